@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# Makefile : netlists, typical benches and tests of Cayo-Lowpass
+# ------------------------------------------------------------------------------
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG     := signoff/lowpass.toml
+
+LEAVES     := psti_core subtractor bias_cgm in_stage coef1 coef2 coef3 coef4
+CELLS      := bias_cgm in_stage int_bal coef1 coef2 coef3 coef4
+BENCHES    := ac step tran im3 offset noise startup cmstep
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists benches table test pytest signoff pending clean
+
+all: benches table
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt line; it is restored here so
+# that the hand-written levels above can instance the cell.
+build/xschem/%.spice: design/%.sch design/%.sym
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+build/netlist/%.spice: build/xschem/%.spice
+	@mkdir -p build/netlist
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+build/netlist/int_bal.spice: design/int_bal.spice build/netlist/psti_core.spice build/netlist/subtractor.spice
+	@mkdir -p build/netlist
+	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Typical benches and results table
+# ------------------------------------------------------------------------------
+benches: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt | tee build/sim_$$bench.log || exit 1; \
+	done
+
+table:
+	$(PYTHON) -m cayo.results build/signoff
+
+# ------------------------------------------------------------------------------
+# Tests: pytest, then every configuration whole, then the pending list
+# ------------------------------------------------------------------------------
+test: netlists pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	  status=$${PIPESTATUS[0]}; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+ac bench of lpf4
+* ------------------------------------------------------------------------------
+* ac.spice : gain at 1 kHz and cutoff of lpf4
+* ------------------------------------------------------------------------------
+.include design/lpf4.spice
+
+* ------------------------------------------------------------------------------
+* Supply, front end and ADC load
+* ------------------------------------------------------------------------------
+vsup   vsrc   0      {vdd}
+rsup   vsrc   vdd    1
+vhalf  half   0      {vdd/2}
+isig   vcm    srcn   dc 0 ac 1
+vmin   srcn   iin    0
+rsrc   iin    vcm    1meg
+csrc   iin    vcm    2p
+xdut   vdd    0      iin    vcm    iout    lpf4
+vmout  iout   adc    0
+rload  adc    half   10k
+cload  adc    0      5p
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+.control
+op
+ac dec 50 100 1meg
+let gain = db(i(vmout) / i(vmin))
+meas ac g1k find gain at=1e3
+let limit = g1k - 3
+meas ac fc when gain=$&limit fall=1
+let cutoff = fc / 1000
+echo "gain_1k_db = $&g1k"
+echo "cutoff_khz = $&cutoff"
+.endc
+.end

@@ -1,0 +1,58 @@
+Cayo-Lowpass cmstep bench: common-mode loop of int_bal
+*-------------------------------------------------------------------------------
+* cmstep.spice : common-mode step response of the balanced integrator
+*-------------------------------------------------------------------------------
+
+*-------------------------------------------------------------------------------
+* Supply and bias
+*-------------------------------------------------------------------------------
+VSUP SUP 0 {vdd}
+RSUP SUP VDD 1
+VGND VSS 0 0
+xbias VDD VSS VBN VBNC VBP VBPC VGG bias_cgm
+xint VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG int_bal
+
+*-------------------------------------------------------------------------------
+* Common-mode step into both inputs, 20 Mohm source impedance
+*-------------------------------------------------------------------------------
+VCM CM VSS 0.45
+RSP INP CM 20Meg
+RSN INN CM 20Meg
+ISTEPP CM INP pwl(0 0 200u 0 201u 0.3u)
+ISTEPN CM INN pwl(0 0 200u 0 201u 0.3u)
+
+*-------------------------------------------------------------------------------
+* Load: coefficient-mirror input replica
+*-------------------------------------------------------------------------------
+VOUT OUT LOAD 0
+XLP LOAD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
+XLN LOADS LOAD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+XLC LOAD VBNC LOADS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+
+.control
+set num_threads=1
+
+* The common-mode output is read as the sum of the two subtractor input
+* voltages, which fall as IA + IB rises. Percentages are of the final change.
+save v(xint.ia) v(xint.ib)
+tran 0.2u 600u 0 0.2u
+let vsum = v(xint.ia) + v(xint.ib)
+meas tran before avg vsum from=150u to=200u
+meas tran after avg vsum from=550u to=600u
+let change = after - before
+let excess = (vsum - after) * change / abs(change)
+meas tran peak max excess from=200u to=600u
+let overshoot_pct = 100 * peak / abs(change)
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+echo "overshoot_pct = $&overshoot_pct"
+
+* Settling to 2% of the change, counted from the step
+let miss = abs(vsum - after) - 0.02 * abs(change)
+meas tran last when miss=0 cross=last
+let settle_us = (last - 200u) * 1e6
+echo "settle_us = $&settle_us"
+.endc
+
+.end

@@ -1,0 +1,36 @@
+im3 bench of lpf4
+* ------------------------------------------------------------------------------
+* im3.spice : two-tone intermodulation of the filter
+* ------------------------------------------------------------------------------
+.include design/lpf4.spice
+
+* ------------------------------------------------------------------------------
+* Supply, front end and ADC load
+* ------------------------------------------------------------------------------
+vsup   vsrc   0      {vdd}
+rsup   vsrc   vdd    1
+vhalf  half   0      {vdd/2}
+itone1 vcm    srcn   sin(0 1u 5k 200u)
+itone2 vcm    srcn   sin(0 1u 5.5k 200u)
+vmin   srcn   iin    0
+rsrc   iin    vcm    1meg
+csrc   iin    vcm    2p
+xdut   vdd    0      iin    vcm    iout    lpf4
+vmout  iout   adc    0
+rload  adc    half   10k
+cload  adc    0      5p
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+* The tones start at 200 us, once the bias and the common-mode loops have
+* settled. The record runs from 500 us for 2 ms (ten periods of 5 kHz, eleven
+* of 5.5 kHz) on a uniform 0.5 us grid of 4000 points.
+.control
+tran 0.5u 2499.5u 500u 0.5u
+linearize i(vmout)
+let response = i(vmout)
+set wr_singlescale
+wrdata im3_record.txt response
+.endc
+.end

@@ -1,0 +1,34 @@
+offset bench of lpf4
+* ------------------------------------------------------------------------------
+* offset.spice : output offset current of lpf4 with no input
+* ------------------------------------------------------------------------------
+.include design/lpf4.spice
+
+* ------------------------------------------------------------------------------
+* Supply, front end and ADC load
+* ------------------------------------------------------------------------------
+vsup   vsrc   0      {vdd}
+rsup   vsrc   vdd    1
+vhalf  half   0      {vdd/2}
+isig   vcm    srcn   dc 0
+vmin   srcn   iin    0
+rsrc   iin    vcm    1meg
+csrc   iin    vcm    2p
+xdut   vdd    0      iin    vcm    iout    lpf4
+vmout  iout   adc    0
+rload  adc    half   10k
+cload  adc    0      5p
+
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+* Read from a transient, after the bias and every common-mode loop have
+* settled, since a failed operating point would pass silently.
+.control
+tran 0.5u 400u 0 0.5u
+meas tran idle avg i(vmout) from=350u to=400u
+let offset = idle * 1e9
+echo "offset_na = $&offset"
+.endc
+.end

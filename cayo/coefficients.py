@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------------------
+# coefficients.py : leapfrog mirror ratios for damped PSTI integrators
+# ------------------------------------------------------------------------------
+"""Mirror ratios d1 to d4 of the two biquad loops.
+
+Each integrator is taken as damped, T(s) = w0 / (s + w1) ("Companding Analog
+Filters in CMOS Technology", Section 4.2, equation 28). A loop of two such
+integrators with local feedback da and loop feedback db has the denominator
+
+    s^2 + (2 w1 + da w0) s + (w1^2 + da w0 w1 + db w0^2)
+
+which is matched to s^2 + (wc / Q) s + wc^2 of one Butterworth section.
+"""
+
+import argparse
+import math
+import sys
+from fractions import Fraction
+
+import numpy as np
+
+BUTTERWORTH_Q = (1 / (2 * math.cos(math.pi / 8)), 1 / (2 * math.cos(3 * math.pi / 8)))
+
+
+# ------------------------------------------------------------------------------
+# Section coefficients
+# ------------------------------------------------------------------------------
+
+def section(w0, w1, wc, q):
+    """Local (da) and loop (db) feedback of one section."""
+    da = (wc / q - 2 * w1) / w0
+    db = (wc ** 2 - w1 ** 2 - da * w0 * w1) / w0 ** 2
+    return da, db
+
+
+def design(w0, w1, fc):
+    """d1 to d4 and the gain scale that brings the filter to 0 dB."""
+    wc = 2 * math.pi * fc
+    d1, d2 = section(w0, w1, wc, BUTTERWORTH_Q[0])
+    d3, d4 = section(w0, w1, wc, BUTTERWORTH_Q[1])
+    if min(d1, d2, d3, d4) <= 0:
+        raise ValueError("damping too large for this cutoff: a coefficient is not positive")
+    section_gain = (w0 / wc) ** 2
+    return {"d1": d1, "d2": d2, "d3": d3, "d4": d4,
+            "dc_gain": section_gain ** 2, "scale": 1 / section_gain ** 2}
+
+
+def response(w0, w1, coefficients, frequencies):
+    """Filter response built from the damped integrators and the loops."""
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+    t = w0 / (s + w1)
+    first = t ** 2 / (1 + coefficients["d1"] * t + coefficients["d2"] * t ** 2)
+    second = t ** 2 / (1 + coefficients["d3"] * t + coefficients["d4"] * t ** 2)
+    return coefficients["scale"] * first * second
+
+
+def butterworth(fc, frequencies):
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float) / (2 * math.pi * fc)
+    result = np.ones_like(s)
+    for q in BUTTERWORTH_Q:
+        result = result / (s ** 2 + s / q + 1)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Unit-device ratios
+# ------------------------------------------------------------------------------
+
+def unit_ratio(value, input_units):
+    """Output units, for an input of input_units, nearest to value."""
+    output_units = max(1, round(value * input_units))
+    return Fraction(output_units, input_units)
+
+
+def error_pct(chosen, computed):
+    return 100 * (float(chosen) / computed - 1)
+
+
+def table(w0, w1, fc, chosen):
+    """Rows of name, computed, chosen units, chosen value, error in percent."""
+    computed = design(w0, w1, fc)
+    rows = []
+    for name in ("d1", "d2", "d3", "d4"):
+        ratio = chosen[name]
+        rows.append((name, computed[name], f"{ratio.numerator}/{ratio.denominator}",
+                     float(ratio), error_pct(ratio, computed[name])))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cayo.coefficients")
+    parser.add_argument("--w0", type=float, required=True, help="rad/s, balanced drive")
+    parser.add_argument("--w1", type=float, required=True, help="rad/s")
+    parser.add_argument("--fc", type=float, default=19.1e3, help="Hz")
+    parser.add_argument("--units", type=int, default=13, help="input units of each mirror")
+    arguments = parser.parse_args(argv)
+    try:
+        computed = design(arguments.w0, arguments.w1, arguments.fc)
+    except ValueError as error:
+        print(f"coefficients: {error}", file=sys.stderr)
+        return 1
+    for name in ("d1", "d2", "d3", "d4"):
+        ratio = unit_ratio(computed[name], arguments.units)
+        print(f"{name} = {computed[name]:.4f}   units {ratio.numerator}/{ratio.denominator}"
+              f"   error {error_pct(ratio, computed[name]):+.2f} %")
+    print(f"dc_gain = {computed['dc_gain']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

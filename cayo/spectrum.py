@@ -1,0 +1,162 @@
+# ------------------------------------------------------------------------------
+# spectrum.py : coherent tone and IM3 measurement of transient records
+# ------------------------------------------------------------------------------
+"""Tone amplitudes from coherently sampled transient records.
+
+A record is uniformly sampled and holds an integer number of periods of every
+tone that is measured, so each tone falls exactly on one DFT bin and no window
+is needed. Records that break either rule are refused, never measured.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+MIN_POINTS = 64
+STEP_TOLERANCE = 1e-3
+CYCLE_TOLERANCE = 1e-3
+
+
+class RecordError(ValueError):
+    """The record cannot be measured."""
+
+
+# ------------------------------------------------------------------------------
+# Reading records
+# ------------------------------------------------------------------------------
+
+def read_record(path, column=1):
+    """Read an ngspice wrdata file: time in column 0, values after it."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                words = line.split()
+                if not words:
+                    continue
+                try:
+                    rows.append([float(word) for word in words])
+                except ValueError:
+                    raise RecordError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}")
+    if not rows:
+        raise RecordError(f"{path}: empty record")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise RecordError(f"{path}: rows of unequal length")
+    if column >= width:
+        raise RecordError(f"{path}: no column {column} (the file has {width})")
+    data = np.array(rows)
+    return data[:, 0], data[:, column]
+
+
+def check_record(time, value):
+    """Refuse short, non-finite or non-uniform records; return the step."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise RecordError("time and value differ in shape")
+    if len(time) < MIN_POINTS:
+        raise RecordError(f"record too short: {len(time)} points, {MIN_POINTS} needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise RecordError("record holds a value that is not finite")
+    steps = np.diff(time)
+    step = float(np.mean(steps))
+    if step <= 0 or np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
+        raise RecordError("record is not uniformly sampled (linearize it first)")
+    return step
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def tone(time, value, frequency):
+    """Peak amplitude of one tone, which must lie on a DFT bin of the record."""
+    step = check_record(time, value)
+    count = len(time)
+    length = count * step
+    cycles = frequency * length
+    if frequency <= 0 or frequency >= 0.5 / step:
+        raise RecordError(f"{frequency:g} Hz is outside 0 to {0.5 / step:g} Hz")
+    if cycles < 1 - CYCLE_TOLERANCE:
+        raise RecordError(f"record too short for {frequency:g} Hz: {cycles:.3f} periods")
+    if abs(cycles - round(cycles)) > CYCLE_TOLERANCE:
+        raise RecordError(f"record is not coherent at {frequency:g} Hz: {cycles:.4f} periods")
+    samples = np.asarray(value, dtype=float)
+    samples = samples - np.mean(samples)
+    phase = 2 * math.pi * round(cycles) * np.arange(count) / count
+    projection = np.sum(samples * np.exp(-1j * phase))
+    return 2 * abs(projection) / count
+
+
+def decibels(ratio):
+    if ratio <= 0:
+        return -math.inf
+    return 20 * math.log10(ratio)
+
+
+def im3(time, value, first, second):
+    """Worse IM3 product in dBc, each product against the nearer tone."""
+    if first == second:
+        raise RecordError("the two tones are equal")
+    low, high = sorted((first, second))
+    products = {2 * low - high: low, 2 * high - low: high}
+    worst = -math.inf
+    for product, nearer in products.items():
+        level = decibels(tone(time, value, product) / tone(time, value, nearer))
+        worst = max(worst, level)
+    return worst
+
+
+def gain(time, source, response, frequency):
+    """Gain in dB of one tone from the source record to the response record."""
+    return decibels(tone(time, response, frequency) / tone(time, source, frequency))
+
+
+# ------------------------------------------------------------------------------
+# Command line (bench post scripts)
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cayo.spectrum")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    two_tone = commands.add_parser("im3", help="worse IM3 product of a two-tone record")
+    two_tone.add_argument("record")
+    two_tone.add_argument("--f1", type=float, required=True)
+    two_tone.add_argument("--f2", type=float, required=True)
+    two_tone.add_argument("--column", type=int, default=1)
+    two_tone.add_argument("--name", default="im3_dbc")
+
+    tones = commands.add_parser("gain", help="gain and rejection of tones, input to output")
+    tones.add_argument("record", help="columns: time, input, output (wrdata, wr_singlescale)")
+    tones.add_argument("--pass", dest="passband", type=float, required=True)
+    tones.add_argument("--stop", type=float, required=True)
+    tones.add_argument("--pass-name", default="gain_db")
+    tones.add_argument("--stop-name", default="rejection_db")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "im3":
+            time, value = read_record(arguments.record, arguments.column)
+            level = im3(time, value, arguments.f1, arguments.f2)
+            print(f"{arguments.name} = {level:.3f}")
+        else:
+            time, source = read_record(arguments.record, 1)
+            _, response = read_record(arguments.record, 2)
+            passband = gain(time, source, response, arguments.passband)
+            rejection = -gain(time, source, response, arguments.stop)
+            print(f"{arguments.pass_name} = {passband:.4f}")
+            print(f"{arguments.stop_name} = {rejection + 0.0:.3f}")
+    except RecordError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

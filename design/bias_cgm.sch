@@ -1,0 +1,317 @@
+v {xschem version=3.4.5 file_version=1.2
+* ------------------------------------------------------------
+* bias_cgm.sch  constant-gm bias bus with start-up
+* ------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Beta multiplier core} 0 -90 0 0 0.35 0.35 {}
+T {nmos reference and temperature correction} 0 450 0 0 0.35 0.35 {}
+T {Cascode gate bias} 0 790 0 0 0.35 0.35 {}
+T {pmos reference} 0 1130 0 0 0.35 0.35 {}
+T {M1 replica} 0 1470 0 0 0.35 0.35 {}
+T {Start-up and bus decoupling} 0 1810 0 0 0.35 0.35 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=VBN}
+C {iopin.sym} -300 -110 0 0 {name=p4 lab=VBNC}
+C {iopin.sym} -300 -80 0 0 {name=p5 lab=VBP}
+C {iopin.sym} -300 -50 0 0 {name=p6 lab=VBPC}
+C {iopin.sym} -300 -20 0 0 {name=p7 lab=VGG}
+C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MP1 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 40 0 0 0 {name=l2 lab=PG}
+C {lab_pin.sym} 80 30 0 1 {name=l3 lab=pc1}
+C {lab_pin.sym} 80 0 0 1 {name=l4 lab=VDD}
+T {pmos unit, matches copies} 100 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP2 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 340 0 0 0 {name=l6 lab=PG}
+C {lab_pin.sym} 380 30 0 1 {name=l7 lab=pc2}
+C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VDD}
+T {pmos unit, diode side} 400 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=MPC1 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 -30 0 1 {name=l9 lab=pc1}
+C {lab_pin.sym} 640 0 0 0 {name=l10 lab=VBPC}
+C {lab_pin.sym} 680 30 0 1 {name=l11 lab=NG}
+C {lab_pin.sym} 680 0 0 1 {name=l12 lab=VDD}
+T {cascode, equal VSD} 700 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MPC2 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=pc2}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=VBPC}
+C {lab_pin.sym} 980 30 0 1 {name=l15 lab=PG}
+C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
+T {cascode, wide-swing diode} 1000 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MNC1 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=NG}
+C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=VBNC}
+C {lab_pin.sym} 1280 30 0 1 {name=l19 lab=nc1}
+C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=VSS}
+T {cascode unit} 1300 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MNC2 L=1 W=2 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 1 {name=l21 lab=PG}
+C {lab_pin.sym} 1540 0 0 0 {name=l22 lab=VBNC}
+C {lab_pin.sym} 1580 30 0 1 {name=l23 lab=nc2}
+C {lab_pin.sym} 1580 0 0 1 {name=l24 lab=VSS}
+T {cascode, one per MN2 unit} 1600 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 200 0 0 {name=MN1 L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 170 0 1 {name=l25 lab=nc1}
+C {lab_pin.sym} 40 200 0 0 {name=l26 lab=NG}
+C {lab_pin.sym} 80 230 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 80 200 0 1 {name=l28 lab=VSS}
+T {wide, weak inversion, 40 um2} 100 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MN2 L=2 W=20 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 170 0 1 {name=l29 lab=nc2}
+C {lab_pin.sym} 340 200 0 0 {name=l30 lab=NG}
+C {lab_pin.sym} 380 230 0 1 {name=l31 lab=ns}
+C {lab_pin.sym} 380 200 0 1 {name=l32 lab=VSS}
+T {K = 8, UT ln 8 across R1} 400 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 660 200 0 0 {name=R1 W=0.35 L=111.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 170 0 1 {name=l33 lab=ns}
+C {lab_pin.sym} 660 230 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 640 200 0 0 {name=l35 lab=VSS}
+T {about 110 kohm, Iu = 1 uA} 700 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 540 0 0 {name=MP7 L=2 W=8 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 510 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 40 540 0 0 {name=l37 lab=PG}
+C {lab_pin.sym} 80 570 0 1 {name=l38 lab=pc7}
+C {lab_pin.sym} 80 540 0 1 {name=l39 lab=VDD}
+T {core current times 2} 100 585 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 540 0 0 {name=MPC7 L=1 W=8 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 510 0 1 {name=l40 lab=pc7}
+C {lab_pin.sym} 340 540 0 0 {name=l41 lab=VBPC}
+C {lab_pin.sym} 380 570 0 1 {name=l42 lab=VBN}
+C {lab_pin.sym} 380 540 0 1 {name=l43 lab=VDD}
+T {cascode} 400 585 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 540 0 0 {name=MNC8 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 510 0 1 {name=l44 lab=VBN}
+C {lab_pin.sym} 640 540 0 0 {name=l45 lab=VBNC}
+C {lab_pin.sym} 680 570 0 1 {name=l46 lab=nc8}
+C {lab_pin.sym} 680 540 0 1 {name=l47 lab=VSS}
+T {reference cascode} 700 585 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 540 0 0 {name=MN8 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 510 0 1 {name=l48 lab=nc8}
+C {lab_pin.sym} 940 540 0 0 {name=l49 lab=VBN}
+C {lab_pin.sym} 980 570 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 980 540 0 1 {name=l51 lab=VSS}
+T {reference nmos, defines VBN} 1000 585 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 540 0 0 {name=R2 W=0.35 L=3150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 510 0 1 {name=l52 lab=VBN}
+C {lab_pin.sym} 1260 570 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 1240 540 0 0 {name=l54 lab=VSS}
+T {bleed of 0.2 uA, flattens Iu/T} 1300 585 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MP3 L=2 W=8 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 850 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 40 880 0 0 {name=l56 lab=PG}
+C {lab_pin.sym} 80 910 0 1 {name=l57 lab=VBNC}
+C {lab_pin.sym} 80 880 0 1 {name=l58 lab=VDD}
+T {core current times 2} 100 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 880 0 0 {name=MN3 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 850 0 1 {name=l59 lab=VBNC}
+C {lab_pin.sym} 340 880 0 0 {name=l60 lab=VBNC}
+C {lab_pin.sym} 380 910 0 1 {name=l61 lab=nb3}
+C {lab_pin.sym} 380 880 0 1 {name=l62 lab=VSS}
+T {replica of W=2 L=1 cascode} 400 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 660 880 0 0 {name=R3 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 850 0 1 {name=l63 lab=nb3}
+C {lab_pin.sym} 660 910 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 640 880 0 0 {name=l65 lab=VSS}
+T {0.2 V under cascode gate drop} 700 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 880 0 0 {name=R4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 850 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 960 910 0 1 {name=l67 lab=pb4}
+C {lab_pin.sym} 940 880 0 0 {name=l68 lab=VSS}
+T {0.2 V above cascode gate drop} 1000 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 880 0 0 {name=MP4 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 850 0 1 {name=l69 lab=pb4}
+C {lab_pin.sym} 1240 880 0 0 {name=l70 lab=VBPC}
+C {lab_pin.sym} 1280 910 0 1 {name=l71 lab=VBPC}
+C {lab_pin.sym} 1280 880 0 1 {name=l72 lab=VDD}
+T {replica of W=8 L=1 cascode} 1300 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 880 0 0 {name=MN4 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 850 0 1 {name=l73 lab=VBPC}
+C {lab_pin.sym} 1540 880 0 0 {name=l74 lab=VBN}
+C {lab_pin.sym} 1580 910 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1580 880 0 1 {name=l76 lab=VSS}
+T {Iu sink} 1600 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1190 0 1 {name=l77 lab=nc5}
+C {lab_pin.sym} 40 1220 0 0 {name=l78 lab=VBN}
+C {lab_pin.sym} 80 1250 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 80 1220 0 1 {name=l80 lab=VSS}
+T {Iu copy} 100 1265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1220 0 0 {name=MNC5 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1190 0 1 {name=l81 lab=VBP}
+C {lab_pin.sym} 340 1220 0 0 {name=l82 lab=VBNC}
+C {lab_pin.sym} 380 1250 0 1 {name=l83 lab=nc5}
+C {lab_pin.sym} 380 1220 0 1 {name=l84 lab=VSS}
+T {cascode} 400 1265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 1220 0 0 {name=MPC5 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1190 0 1 {name=l85 lab=pc5}
+C {lab_pin.sym} 640 1220 0 0 {name=l86 lab=VBPC}
+C {lab_pin.sym} 680 1250 0 1 {name=l87 lab=VBP}
+C {lab_pin.sym} 680 1220 0 1 {name=l88 lab=VDD}
+T {cascode, wide-swing diode} 700 1265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1220 0 0 {name=MP5 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1190 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 940 1220 0 0 {name=l90 lab=VBP}
+C {lab_pin.sym} 980 1250 0 1 {name=l91 lab=pc5}
+C {lab_pin.sym} 980 1220 0 1 {name=l92 lab=VDD}
+T {reference pmos, defines VBP} 1000 1265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 1560 0 0 {name=MP6 L=2 W=8 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1530 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 40 1560 0 0 {name=l94 lab=VBP}
+C {lab_pin.sym} 80 1590 0 1 {name=l95 lab=pc6}
+C {lab_pin.sym} 80 1560 0 1 {name=l96 lab=VDD}
+T {2 Iu} 100 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1560 0 0 {name=MPC6 L=1 W=8 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1530 0 1 {name=l97 lab=pc6}
+C {lab_pin.sym} 340 1560 0 0 {name=l98 lab=VBPC}
+C {lab_pin.sym} 380 1590 0 1 {name=l99 lab=VGG}
+C {lab_pin.sym} 380 1560 0 1 {name=l100 lab=VDD}
+T {cascode} 400 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1560 0 0 {name=MN6 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1530 0 1 {name=l101 lab=VGG}
+C {lab_pin.sym} 640 1560 0 0 {name=l102 lab=VGG}
+C {lab_pin.sym} 680 1590 0 1 {name=l103 lab=ng6}
+C {lab_pin.sym} 680 1560 0 1 {name=l104 lab=VSS}
+T {same size as core M1} 700 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 1560 0 0 {name=R6 W=0.35 L=225.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 1530 0 1 {name=l105 lab=ng6}
+C {lab_pin.sym} 960 1590 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 940 1560 0 0 {name=l107 lab=VSS}
+T {source at 0.45 V} 1000 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 1900 0 0 {name=MS1 L=20 W=0.55 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1870 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 40 1900 0 0 {name=l109 lab=VGG}
+C {lab_pin.sym} 80 1930 0 1 {name=l110 lab=su}
+C {lab_pin.sym} 80 1900 0 1 {name=l111 lab=VDD}
+T {weak pull-up, off once VGG is up} 100 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1900 0 0 {name=MS2 L=20 W=0.55 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1870 0 1 {name=l112 lab=su}
+C {lab_pin.sym} 340 1900 0 0 {name=l113 lab=VGG}
+C {lab_pin.sym} 380 1930 0 1 {name=l114 lab=st}
+C {lab_pin.sym} 380 1900 0 1 {name=l115 lab=VDD}
+T {W=0.42 fails the ss model check} 400 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1900 0 0 {name=MS3 L=4 W=2 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1870 0 1 {name=l116 lab=st}
+C {lab_pin.sym} 640 1900 0 0 {name=l117 lab=VBN}
+C {lab_pin.sym} 680 1930 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 680 1900 0 1 {name=l119 lab=VSS}
+T {2 Iu, beats the pull-up} 700 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1900 0 0 {name=MS4 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1870 0 1 {name=l120 lab=PG}
+C {lab_pin.sym} 940 1900 0 0 {name=l121 lab=st}
+C {lab_pin.sym} 980 1930 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 980 1900 0 1 {name=l123 lab=VSS}
+T {kick, core pmos} 1000 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1900 0 0 {name=MS5 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1870 0 1 {name=l124 lab=VBPC}
+C {lab_pin.sym} 1240 1900 0 0 {name=l125 lab=st}
+C {lab_pin.sym} 1280 1930 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 1280 1900 0 1 {name=l127 lab=VSS}
+T {kick, pmos cascodes} 1300 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1900 0 0 {name=MS6 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1870 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 1540 1900 0 0 {name=l129 lab=st}
+C {lab_pin.sym} 1580 1930 0 1 {name=l130 lab=VBNC}
+C {lab_pin.sym} 1580 1900 0 1 {name=l131 lab=VSS}
+T {kick, nmos cascodes} 1600 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 2100 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 60 2070 0 1 {name=l132 lab=VBN}
+C {lab_pin.sym} 60 2130 0 1 {name=l133 lab=VSS}
+T {1 pF} 100 2145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2100 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 2070 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 360 2130 0 1 {name=l135 lab=VBP}
+T {1 pF} 400 2145 0 0 0.15 0.15 {}

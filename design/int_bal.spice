@@ -1,0 +1,24 @@
+*-------------------------------------------------------------------------------
+* int_bal.spice : balanced PSTI integrator, inverting
+*-------------------------------------------------------------------------------
+.subckt int_bal VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG
+
+*-------------------------------------------------------------------------------
+* Cores
+*-------------------------------------------------------------------------------
+XA VDD VSS INP IA VBN VBNC VBP VBPC VGG psti_core
+XB VDD VSS INN IB VBN VBNC VBP VBPC VGG psti_core
+
+*-------------------------------------------------------------------------------
+* Subtractor and common-mode loop
+*-------------------------------------------------------------------------------
+* OUT sources IA - IB, and the loop returns its correction to both inputs.
+XS VDD VSS IA IB OUT INP INN VBN VBNC VBP VBPC subtractor
+
+*-------------------------------------------------------------------------------
+* Estimated wire load
+*-------------------------------------------------------------------------------
+CWIA IA VSS 2f
+CWIB IB VSS 2f
+
+.ends int_bal
