@@ -9,13 +9,13 @@ CONFIG     := signoff/lowpass.toml
 
 LEAVES     := psti_core subtractor bias_cgm in_stage coef1 coef2 coef3 coef4
 CELLS      := bias_cgm in_stage int_bal coef1 coef2 coef3 coef4
-BENCHES    := ac step tran im3 offset noise startup cmstep
+BENCHES    := ac step tran im3 offset noise startup cmstep core
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists benches table test pytest signoff pending clean
+.PHONY: all netlists benches table coefficients test pytest signoff pending clean
 
 all: benches table
 
@@ -49,6 +49,13 @@ benches: netlists
 
 table:
 	$(PYTHON) -m cayo.results build/signoff
+
+# The core bench fits w0 and w1 at typical; the table compares the built
+# mirror ratios with the ratios computed from that fit.
+coefficients: netlists
+	signoff sim $(CONFIG) core --corner tt | tee build/sim_core.log
+	$(PYTHON) -m cayo.coefficients --table doc/coefficients.rst \
+	  $$(sed -n 's/.*w0_krad=\([-0-9.e]*\), w1_ratio=\([-0-9.e]*\).*/--w0 \1e3 --w1-ratio \2/p' build/sim_core.log)
 
 # ------------------------------------------------------------------------------
 # Tests: pytest, then every configuration whole, then the pending list

@@ -25,6 +25,7 @@ cload  adc    0      5p
 * ------------------------------------------------------------------------------
 * Read from a transient, after the bias and every common-mode loop have
 * settled, since a failed operating point would pass silently.
+.options method=gear
 .control
 tran 0.5u 400u 0 0.5u
 meas tran idle avg i(vmout) from=350u to=400u

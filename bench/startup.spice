@@ -27,6 +27,7 @@ cload  adc    0      5p
 * the beta multiplier resistor (net ns); it is settled from the last time it
 * leaves a 1% band around its final value. Idle current is read once every
 * common-mode loop has settled.
+.options method=gear
 .control
 tran 0.1u 300u 0 0.1u uic
 let ibias = v(xdut.xbias.ns)

@@ -248,11 +248,11 @@ C {lab_pin.sym} 640 1560 0 0 {name=l102 lab=VGG}
 C {lab_pin.sym} 680 1590 0 1 {name=l103 lab=ng6}
 C {lab_pin.sym} 680 1560 0 1 {name=l104 lab=VSS}
 T {same size as core M1} 700 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1560 0 0 {name=R6 W=0.35 L=225.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1560 0 0 {name=R6 W=0.35 L=190 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1530 0 1 {name=l105 lab=ng6}
 C {lab_pin.sym} 960 1590 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 940 1560 0 0 {name=l107 lab=VSS}
-T {source at 0.45 V} 1000 1605 0 0 0.15 0.15 {}
+T {source at 0.38 V, keeps core followers saturated at 125 C} 1000 1605 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1900 0 0 {name=MS1 L=20 W=0.55 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

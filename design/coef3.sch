@@ -208,9 +208,9 @@ C {lab_pin.sym} 1580 150 0 0 {name=l78 lab=IN}
 C {lab_pin.sym} 1620 180 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1620 150 0 1 {name=l80 lab=VSS}
 T {17 units, -17/17 of x} 1660 135 0 0 0.18 0.18 {}
-T {FBP  +13/17} 1960 -440 0 0 0.3 0.3 {}
+T {FBP  +15/17} 1960 -440 0 0 0.3 0.3 {}
 L 4 1960 -405 2280 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M21 L=4 W=1 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M21 L=4 W=1 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -218,8 +218,8 @@ C {lab_pin.sym} 2020 -360 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 1980 -330 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 2020 -300 0 1 {name=l83 lab=fbp_p}
 C {lab_pin.sym} 2020 -330 0 1 {name=l84 lab=VDD}
-T {13 units, +13/17 of x} 2060 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M22 L=2 W=2 nf=1 mult=13
+T {15 units, +15/17 of x} 2060 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M22 L=2 W=2 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1980 -210 0 0 {name=l86 lab=VBPC}
 C {lab_pin.sym} 2020 -180 0 1 {name=l87 lab=FBP}
 C {lab_pin.sym} 2020 -210 0 1 {name=l88 lab=VDD}
 T {VBPC cascode} 2060 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 30 0 0 {name=M23 L=2 W=3 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 2000 30 0 0 {name=M23 L=2 W=3 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 1980 30 0 0 {name=l90 lab=VBNC}
 C {lab_pin.sym} 2020 60 0 1 {name=l91 lab=fbp_n}
 C {lab_pin.sym} 2020 30 0 1 {name=l92 lab=VSS}
 T {matches input cascode} 2060 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M24 L=8 W=0.5 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M24 L=8 W=0.5 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -245,10 +245,10 @@ C {lab_pin.sym} 2020 120 0 1 {name=l93 lab=fbp_n}
 C {lab_pin.sym} 1980 150 0 0 {name=l94 lab=nref}
 C {lab_pin.sym} 2020 180 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2020 150 0 1 {name=l96 lab=VSS}
-T {13 units, cancels the bias} 2060 135 0 0 0.18 0.18 {}
-T {FBN  -13/17} 2360 -440 0 0 0.3 0.3 {}
+T {15 units, cancels the bias} 2060 135 0 0 0.18 0.18 {}
+T {FBN  -15/17} 2360 -440 0 0 0.3 0.3 {}
 L 4 2360 -405 2680 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -330 0 0 {name=M25 L=7.9 W=4 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -330 0 0 {name=M25 L=7.9 W=4 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -256,8 +256,8 @@ C {lab_pin.sym} 2420 -360 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 2380 -330 0 0 {name=l98 lab=VBP}
 C {lab_pin.sym} 2420 -300 0 1 {name=l99 lab=fbn_p}
 C {lab_pin.sym} 2420 -330 0 1 {name=l100 lab=VDD}
-T {13 units, cancels the bias} 2460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M26 L=4 W=4 nf=1 mult=13
+T {15 units, cancels the bias} 2460 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M26 L=4 W=4 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 2380 -210 0 0 {name=l102 lab=VBPC}
 C {lab_pin.sym} 2420 -180 0 1 {name=l103 lab=FBN}
 C {lab_pin.sym} 2420 -210 0 1 {name=l104 lab=VDD}
 T {VBPC cascode at unit density} 2460 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 30 0 0 {name=M27 L=2 W=3 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 2400 30 0 0 {name=M27 L=2 W=3 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 2380 30 0 0 {name=l106 lab=VBNC}
 C {lab_pin.sym} 2420 60 0 1 {name=l107 lab=fbn_n}
 C {lab_pin.sym} 2420 30 0 1 {name=l108 lab=VSS}
 T {matches input cascode} 2460 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M28 L=8 W=0.5 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M28 L=8 W=0.5 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 2420 120 0 1 {name=l109 lab=fbn_n}
 C {lab_pin.sym} 2380 150 0 0 {name=l110 lab=IN}
 C {lab_pin.sym} 2420 180 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2420 150 0 1 {name=l112 lab=VSS}
-T {13 units, -13/17 of x} 2460 135 0 0 0.18 0.18 {}
+T {15 units, -15/17 of x} 2460 135 0 0 0.18 0.18 {}
 T {Ratios are unit counts (mult) over the input's units. Retune a coefficient by
 editing the mult of every device in its output column.
 VBN is not used. The nmos bias sinks copy the replica diode nref, so they

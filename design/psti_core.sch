@@ -71,7 +71,7 @@ C {lab_pin.sym} 1460 310 0 1 {name=l21 lab=S2}
 C {lab_pin.sym} 1420 340 0 0 {name=l22 lab=D4}
 C {lab_pin.sym} 1460 370 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1460 340 0 1 {name=l24 lab=VSS}
-T {sinks IB1 plus IB2 plus input, 1.2 to 5.2 uA} 1530 330 0 0 0.2 0.2 {}
+T {sinks IB1 plus IB2 plus input, 0.2 to 4.2 uA} 1530 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=M11 L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,7 +90,7 @@ C {lab_pin.sym} 460 560 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 500 530 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 500 560 0 1 {name=l32 lab=VDD}
 T {IB1 0.2 Iu, reference made 4x longer} 570 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 560 0 0 {name=M13 L=2 W=8 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 960 560 0 0 {name=M13 L=2 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 980 590 0 1 {name=l33 lab=S2}
 C {lab_pin.sym} 940 560 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 980 530 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 980 560 0 1 {name=l36 lab=VDD}
-T {IB2 3 Iu, class A for 2 uA input} 1050 550 0 0 0.2 0.2 {}
+T {IB2 2 Iu, class A for 2 uA input with IB1} 1050 550 0 0 0.2 0.2 {}
 T {---- sense pair and integrating capacitor ----} -40 790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M14 L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,16 +127,16 @@ C {lab_pin.sym} 940 900 0 0 {name=l46 lab=S2}
 C {lab_pin.sym} 980 870 0 1 {name=l47 lab=SB}
 C {lab_pin.sym} 980 900 0 1 {name=l48 lab=SB}
 T {200 um2 for offset, own well} 1050 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 900 0 0 {name=R1 W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 900 0 0 {name=R1 W=0.35 L=930 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 870 0 1 {name=l49 lab=TAIL}
 C {lab_pin.sym} 1440 930 0 1 {name=l50 lab=SA}
 C {lab_pin.sym} 1420 900 0 0 {name=l51 lab=VSS}
-T {1 Mohm degeneration, Gm tracks 1/R} 1530 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R2 W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
+T {0.9 Mohm degeneration, Gm tracks 1/R; L trims w0} 1530 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R2 W=0.35 L=930 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1090 0 1 {name=l52 lab=TAIL}
 C {lab_pin.sym} 0 1150 0 1 {name=l53 lab=SB}
 C {lab_pin.sym} -20 1120 0 0 {name=l54 lab=VSS}
-T {1 Mohm degeneration, Gm tracks 1/R} 90 1110 0 0 0.2 0.2 {}
+T {0.9 Mohm degeneration, Gm tracks 1/R; L trims w0} 90 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1120 0 0 {name=M9 L=10 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,7 +155,7 @@ C {lab_pin.sym} 940 1120 0 0 {name=l60 lab=PD}
 C {lab_pin.sym} 980 1150 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 980 1120 0 1 {name=l62 lab=VSS}
 T {long load, small gate keeps the mirror pole high} 1050 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1120 0 0 {name=C1 model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1120 0 0 {name=C1 model=cap_mim_m3_1 W=69.5 L=69.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1090 0 1 {name=l63 lab=VC}
 C {lab_pin.sym} 1440 1150 0 1 {name=l64 lab=VSS}
-T {9.2 pF sets w0 with Gm} 1530 1110 0 0 0.2 0.2 {}
+T {9.95 pF, sets w0 with Gm (19.1 kHz filter)} 1530 1110 0 0 0.2 0.2 {}
