@@ -12,3 +12,134 @@ Cayo-Lowpass design failures
 Each failure met while the circuits were designed is kept below with its cause
 and the fix. Figures name the run that showed them.
 
+Runs named ``signoff sim`` used ``signoff/lowpass.toml`` on the schematic
+netlists. The other runs were scratch ngspice decks of one block at typical
+(tt, 1.8 V, 27 C) unless a corner is named. None of the scratch decks is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - 1
+     - A lone psti_core found no operating point.
+     - An open integrator has no DC solution inside its rails.
+     - The core is characterised inside int_bal, whose common-mode loop sets
+       its level.
+   * - 2
+     - The two-tone core transient saturated before the record began.
+     - Cosine tones start at their peak, so the operating point saw DC into
+       an open integrator.
+     - The tones are switched on at 200 us, after settling.
+   * - 3
+     - Device ratios were ignored in hand-written scratch netlists.
+     - On the kit's devices ``mult`` alone scales only the mismatch.
+     - ``m`` is given as well, as the kit's xschem symbols write it.
+   * - 4
+     - An nfet of L = 40 um had no model.
+     - The kit bins end at L = 20 um.
+     - Lengths kept at 20 um or less.
+   * - 5
+     - Core IM3 was -37 to -40 dBc at in-filter amplitudes.
+     - The weak-inversion pfet sense pair is nonlinear over the vDS2 swing.
+     - 1 Mohm of res_high_po degeneration on each side, -47 dBc; Gm then
+       tracks 1/R.
+   * - 6
+     - The core had 5 degrees of excess phase at 20 kHz.
+     - A large (80 um2) mirror load put its pole low.
+     - Load of W = 2 um, L = 10 um, 2.2 degrees.
+   * - 7
+     - M1 had 30 mV of VDS margin at typical.
+     - High-density pmos diodes at the subtractor input sat too low.
+     - Half-density pmos units, 60 mV of margin at typical. At ss, -40 C,
+       1.6 V M1 still left saturation in a run with ideal bias references,
+       before the source level was lowered (No. 22); not rerun since.
+   * - 8
+     - coef1 FBN had H2 of -52 dBc at full scale.
+     - An nmos cascode at reference density left saturation with the pin at
+       0.33 V.
+     - Wide weak-inversion cascode (W = 3 um, L = 2 um), -67 dBc.
+   * - 9
+     - Mirror gains 0.5 to 1% low with self-biased cascodes.
+     - The bottom devices sat at only 0.10 to 0.15 V.
+     - Cascodes on VBNC again.
+   * - 10
+     - Positive mirror outputs had 1.4 to 1.7 MHz of bandwidth.
+     - Too much gate area on the pmos diode node.
+     - pmos signal unit W = 1 um, L = 4 um, 2.1 MHz or more.
+   * - 11
+     - Mirror input node at 0.57 V at full scale, below its range.
+     - nmos unit W = 1 um, L = 8 um ran at too low a density.
+     - W = 0.5 um, 0.60 to 0.72 V.
+   * - 12
+     - Source currents read 25 to 30% wrong in a static transient at -40 C.
+     - Trapezoidal integration.
+     - ``.options method=gear`` in the benches that read DC currents
+       (startup, offset).
+   * - 13
+     - ngspice stopped at ss on a pfet of W = 0.42 um, L = 20 um.
+     - The model's Pclm goes negative there.
+     - W = 0.55 um.
+   * - 14
+     - The weak-inversion beta multiplier gave Iu/T of -1000 ppm/K.
+     - The resistor's temperature coefficient and the core's own drift add.
+     - A nearly flat bleed current, VBN/R2, from the reference node: 63 ppm/K
+       box coefficient of Iu/T.
+   * - 15
+     - The start-up pull-up drew 135 nA once started.
+     - Four long pfets in series still conducted.
+     - Pull-up gated from VGG, off once the bias runs.
+   * - 16
+     - in_stage gain 1.4% low.
+     - The copy's VDS moved with current while the sink's did not.
+     - W/L 8/8 devices and wider cascodes, 0.35% low.
+   * - 17
+     - in_stage peaked to 1.17 at 1.8 MHz.
+     - The front end's 2 pF on IIN in the follower loop.
+     - About 2 pF of MIM on each follower gate.
+   * - 18
+     - An ac deck found the zero-current state of the bias.
+     - A PWL supply is 0 V at the operating point.
+     - A DC supply in every deck that starts from an operating point.
+   * - 19
+     - The core bench's IM3 record was refused as not coherent (8.9989
+       periods at 4.5 kHz).
+     - ``.options interp`` left out the first point of the record.
+     - The record is linearized from its start time, 8000 points.
+   * - 20
+     - The filter's cutoff was 21.9 kHz and its step overshoot 15.4%
+       (``signoff sim ... ac`` and ``step``, tt) with d1 to d4 at their
+       nominal values.
+     - The integrators in the filter run faster and with more excess phase
+       than the lone core bench shows (w0 121 krad/s, w1 = -0.02 w0). After
+       the fix the damped-integrator response from the core-bench fit
+       (117.05 krad/s, -0.0195 w0) gives 17.4 kHz against 19.2 kHz.
+     - Integrating capacitor 9.2 to 9.95 pF, degeneration trimmed for
+       19.2 kHz, d3 set to 15/17 from the step bench: 11.3% overshoot. The
+       gap between the core bench and the filter is left to the model.
+   * - 21
+     - Supply current 153 uA at typical (``signoff sim ... startup``).
+     - Each core carried 3 Iu of class-A bias for its input.
+     - 2 Iu per core, 145 uA. I1 then holds a full-scale 2 uA alias-band
+       input with a margin of 1.1 rather than 1.5.
+   * - 22
+     - The filter was dead at ff_hot and at 125 C (gain -81 dB at 1 kHz).
+     - The VGG replica put the core sources at Iu*R6, 0.45 V at 27 C and
+       0.62 V at 125 C, so the followers M3 and M4 left saturation.
+     - R6 shortened for 0.38 V at 27 C. Every corner now filters; the cutoff
+       at ss_cold is 13.6 kHz (listed in ``signoff/pending``).
+   * - 23
+     - Input-referred noise 4.13 nA at 27 C (``signoff sim ... noise``), not
+       mended.
+     - The noise of each core's pair load reaches the input multiplied by
+       gms2/Gm, which w0 fixes at gms1/(w0 n C).
+     - Open. A lower gms1 or a larger C, or degeneration of the load, is the
+       next step (``signoff/pending``).
+   * - 24
+     - Output offset 367 nA at 3 sigma over 30 samples, not mended.
+     - Mirror units of 0.127 uA and 4 um2, and the bias-cancel copies, give
+       30 to 80 nA sigma per output.
+     - Open (``signoff/pending``).

@@ -35,7 +35,57 @@ The filter is two two-integrator loops in cascade.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the schematic netlists (xschem leaf cells and
+the hand-written int_bal and lpf4 levels), not from a layout and not from a
+model. They were made by `signoff run signoff/lowpass.toml` at the three
+locked corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and C;
+ff_hot: ff, 1.98 V, 125 C, low R and C), the 30 fixed-seed mismatch samples
+at tt, and tt at 27 C and 125 C for noise. The table was written by
+`python3 -m cayo.results build/signoff --whole` from that run. The offset
+cell gives mean - 3 sigma / mean + 3 sigma.
+
+| Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt temp=27 | tt temp=125 |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_1k | dB | -1 to 1 | binding | -0.1561 | -0.2122 | -0.1326 |  |  |  |
+| cutoff | kHz | 14 to 26 | binding | 19.2 | 13.56 | 25.58 |  |  |  |
+| im3 | dBc | <= -40 | binding | -49.71 | -38.57 | -25.51 |  |  |  |
+| offset | nA | -100 to 100 | binding |  |  |  | -316.8 / 367.3 |  |  |
+| noise | nA | <= 2.5 | binding |  |  |  |  | 4.13 | 2.789 |
+| startup | us | <= 50 | binding | 2.236 | 10.61 | 15.11 |  |  |  |
+| supply_current | uA | <= 150 | binding | 145.3 |  |  |  |  |  |
+| function_typ | dB | -1 to 1 | binding | -0.1531 |  |  |  |  |  |
+| function_corners | dB | >= 40 | binding | 57.29 | 69.64 | 49.16 |  |  |  |
+| stability | % | <= 16 | binding | 11.29 | 10.69 | 11.51 |  |  |  |
+| cm_stability | % | <= 20 | binding | 0.00213 | 0.0002226 | 0.002598 |  |  |  |
+| model_cutoff | % | <= 5 | binding | not measured |  |  |  |  |  |
+| im3_stretch | dBc | <= -46 | stretch | -49.71 | -38.57 | -25.51 |  |  |  |
+| cutoff_stretch | kHz | 17 to 23 | stretch | 19.2 | 13.56 | 25.58 |  |  |  |
+
+The run's verdict is SIGNOFF OPEN: every figure that misses its limit is
+listed in `signoff/pending`, with the parts not built yet (the model, the
+int_bal layout and the planted faults). The slow and fast corners are not
+closed yet. The stretch cutoff window (17 to 23 kHz) is out of reach untrimmed
+by analysis, because the process spread of 1/(R C) alone is a ratio of 1.67
+against the window's 1.35.
+
+The design figures of one balanced integrator below come from
+`signoff sim signoff/lowpass.toml core --corner tt` (schematic, int_bal alone
+with a kit-device replica of a mirror input as its load).
+
+| Figure        | Value  | Unit   | Meaning                                            |
+|---------------|--------|--------|----------------------------------------------------|
+| w0_krad       | 117.1  | krad/s | integration constant under balanced drive          |
+| w1_ratio      | -0.019 |        | damping fitted at 2 and 20 kHz, over w0            |
+| gms2_us       | 17.07  | uS     | source transconductance of the input device M2    |
+| idd_ua        | 16.54  | uA     | supply current of one int_bal                      |
+| im3_dbc       | -48.93 | dBc    | two tones of 0.27 uA per side at 5 and 5.5 kHz     |
+
+The mirror ratios against those computed from this fit are in
+`doc/coefficients.rst`. The filter's own cutoff and step response set w0
+and d3, because the integrators in the filter run faster than the lone core
+bench shows: the damped-integrator response built from this fit and the
+built ratios (`cayo/coefficients.py`) gives a cutoff of 17.4 kHz, against
+19.2 kHz on the transistors (`doc/failures.rst`, No. 20).
 
 ## 3. Use
 
