@@ -41,7 +41,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Offset budget rebuilt by node with the DC gains, 7 nA sigma per
        source. Low gms2 (vDS2 of 100 to 150 mV at full scale), pair devices
        near 200 um2, long mirror devices.
-     - offset bench, row ``offset``; core bench prints ``gms2_us``
+     - offset bench, row ``offset`` (missed, listed in ``signoff/pending``);
+       core bench prints ``gms2_us``; the pair offset figure is not built yet
    * - R2
      - The 1 Mohm source resistance returned to a rail draws 0.55 to 0.6 uA
        at no input, which reaches the output as offset.
@@ -81,7 +82,9 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Serious
      - pfet pairs in their own well tied to their source, an uncascoded tail,
        and an overload case at ss_cold in the core bench.
-     - every row at ss_cold; core bench
+     - every row at ss_cold (cutoff and im3 miss there and are listed in
+       ``signoff/pending``); the overload case of the core bench is not
+       built yet (listed)
    * - R7
      - Class-A copies at 1.5 times each branch's peak need 48 to 58 uA in
        the mirrors, 146 to 159 uA in all against 150 uA.

@@ -110,7 +110,7 @@ The folders are listed below.
 |-----------|-----------------------------------------------------------------|
 | design/   | xschem leaf cells (.sch, .sym), int_bal.spice, lpf4.spice       |
 | bench/    | ngspice decks, one for each bench                               |
-| cayo/     | spectrum.py (FFT measurement), coefficients.py                  |
+| cayo/     | spectrum.py (FFT measurement), coefficients.py, results.py      |
 | signoff/  | lowpass.toml, the locked lowpass.limits.toml, pending           |
-| tests/    | pytest tests, cases/, fixtures/, faults/                        |
+| tests/    | pytest tests and their inputs (cases/)                          |
 | doc/      | design_review.rst, failures.rst, coefficients.rst               |
