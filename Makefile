@@ -16,6 +16,7 @@ XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists benches table coefficients test pytest signoff pending clean
+.SECONDARY:
 
 all: benches table
 

@@ -143,7 +143,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1090 0 1 {name=l55 lab=PD}
 C {lab_pin.sym} 460 1120 0 0 {name=l56 lab=PD}
-C {lab_pin.sym} 500 1150 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 500 1150 0 1 {name=l57 lab=N9}
 C {lab_pin.sym} 500 1120 0 1 {name=l58 lab=VSS}
 T {long load, small gate keeps the mirror pole high} 570 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1120 0 0 {name=M10 L=10 W=2 nf=1 mult=1
@@ -152,10 +152,20 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1090 0 1 {name=l59 lab=VC}
 C {lab_pin.sym} 940 1120 0 0 {name=l60 lab=PD}
-C {lab_pin.sym} 980 1150 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 980 1150 0 1 {name=l61 lab=N10}
 C {lab_pin.sym} 980 1120 0 1 {name=l62 lab=VSS}
 T {long load, small gate keeps the mirror pole high} 1050 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1120 0 0 {name=C1 model=cap_mim_m3_1 W=69.5 L=69.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1090 0 1 {name=l63 lab=VC}
 C {lab_pin.sym} 1440 1150 0 1 {name=l64 lab=VSS}
 T {9.95 pF, sets w0 with Gm (19.1 kHz filter)} 1530 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 1340 0 0 {name=R3 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1310 0 1 {name=l90 lab=N9}
+C {lab_pin.sym} 480 1370 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 460 1340 0 0 {name=l92 lab=VSS}
+T {1.4 Mohm load degeneration, cuts load noise} 570 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 1340 0 0 {name=R4 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 1310 0 1 {name=l93 lab=N10}
+C {lab_pin.sym} 960 1370 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 940 1340 0 0 {name=l95 lab=VSS}
+T {matches R3} 1050 1330 0 0 0.2 0.2 {}

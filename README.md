@@ -46,20 +46,20 @@ cell gives mean - 3 sigma / mean + 3 sigma.
 
 | Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt temp=27 | tt temp=125 |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_1k | dB | -1 to 1 | binding | -0.1561 | -0.2122 | -0.1326 |  |  |  |
-| cutoff | kHz | 14 to 26 | binding | 19.2 | 13.56 | 25.58 |  |  |  |
-| im3 | dBc | <= -40 | binding | -49.71 | -38.57 | -25.51 |  |  |  |
-| offset | nA | -100 to 100 | binding |  |  |  | -316.8 / 367.3 |  |  |
-| noise | nA | <= 2.5 | binding |  |  |  |  | 4.13 | 2.789 |
+| gain_1k | dB | -1 to 1 | binding | -0.1362 | -0.1849 | -0.1258 |  |  |  |
+| cutoff | kHz | 14 to 26 | binding | 19 | 13.36 | 24.55 |  |  |  |
+| im3 | dBc | <= -40 | binding | -48.92 | -37.63 | -23.69 |  |  |  |
+| offset | nA | -100 to 100 | binding |  |  |  | -189.6 / 234.1 |  |  |
+| noise | nA | <= 2.5 | binding |  |  |  |  | 2.77 | 1.952 |
 | startup | us | <= 50 | binding | 2.236 | 10.61 | 15.11 |  |  |  |
-| supply_current | uA | <= 150 | binding | 145.3 |  |  |  |  |  |
-| function_typ | dB | -1 to 1 | binding | -0.1531 |  |  |  |  |  |
-| function_corners | dB | >= 40 | binding | 57.29 | 69.64 | 49.16 |  |  |  |
-| stability | % | <= 16 | binding | 11.29 | 10.69 | 11.51 |  |  |  |
-| cm_stability | % | <= 20 | binding | 0.00213 | 0.0002226 | 0.002598 |  |  |  |
+| supply_current | uA | <= 150 | binding | 143.8 |  |  |  |  |  |
+| function_typ | dB | -1 to 1 | binding | -0.1321 |  |  |  |  |  |
+| function_corners | dB | >= 40 | binding | 58.04 | 71 | 51.04 |  |  |  |
+| stability | % | <= 16 | binding | 11.7 | 11.01 | 11.77 |  |  |  |
+| cm_stability | % | <= 20 | binding | 0 | 4.279e-05 | 0 |  |  |  |
 | model_cutoff | % | <= 5 | binding | not measured |  |  |  |  |  |
-| im3_stretch | dBc | <= -46 | stretch | -49.71 | -38.57 | -25.51 |  |  |  |
-| cutoff_stretch | kHz | 17 to 23 | stretch | 19.2 | 13.56 | 25.58 |  |  |  |
+| im3_stretch | dBc | <= -46 | stretch | -48.92 | -37.63 | -23.69 |  |  |  |
+| cutoff_stretch | kHz | 17 to 23 | stretch | 19 | 13.36 | 24.55 |  |  |  |
 
 The run's verdict is SIGNOFF OPEN: every figure that misses its limit is
 listed in `signoff/pending`, with the parts not built yet (the model, the
@@ -74,18 +74,18 @@ with a kit-device replica of a mirror input as its load).
 
 | Figure        | Value  | Unit   | Meaning                                            |
 |---------------|--------|--------|----------------------------------------------------|
-| w0_krad       | 117.1  | krad/s | integration constant under balanced drive          |
-| w1_ratio      | -0.019 |        | damping fitted at 2 and 20 kHz, over w0            |
-| gms2_us       | 17.07  | uS     | source transconductance of the input device M2    |
-| idd_ua        | 16.54  | uA     | supply current of one int_bal                      |
-| im3_dbc       | -48.93 | dBc    | two tones of 0.27 uA per side at 5 and 5.5 kHz     |
+| w0_krad       | 114.7  | krad/s | integration constant under balanced drive          |
+| w1_ratio      | -0.025 |        | damping fitted at 2 and 20 kHz, over w0            |
+| gms2_us       | 17.08  | uS     | source transconductance of the input device M2     |
+| idd_ua        | 16.16  | uA     | supply current of one int_bal                      |
+| im3_dbc       | -48.83 | dBc    | two tones of 0.27 uA per side at 5 and 5.5 kHz     |
 
 The mirror ratios against those computed from this fit are in
 `doc/coefficients.rst`. The filter's own cutoff and step response set w0
 and d3, because the integrators in the filter run faster than the lone core
 bench shows: the damped-integrator response built from this fit and the
-built ratios (`cayo/coefficients.py`) gives a cutoff of 17.4 kHz, against
-19.2 kHz on the transistors (`doc/failures.rst`, No. 20).
+built ratios (`cayo/coefficients.py`) gives a cutoff of 17.1 kHz, against
+19.0 kHz on the transistors (`doc/failures.rst`, No. 20).
 
 ## 3. Use
 
