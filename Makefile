@@ -15,7 +15,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists benches table coefficients test pytest signoff pending clean
+.PHONY: all netlists benches table coefficients plots test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -57,6 +57,13 @@ coefficients: netlists
 	signoff sim $(CONFIG) core --corner tt | tee build/sim_core.log
 	$(PYTHON) -m cayo.coefficients --table doc/coefficients.rst \
 	  $$(sed -n 's/.*w0_krad=\([-0-9.e]*\), w1_ratio=\([-0-9.e]*\).*/--w0 \1e3 --w1-ratio \2/p' build/sim_core.log)
+
+# Plots of the typical ac and step records for the documents (matplotlib).
+plots:
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) step --corner tt
+	$(PYTHON) -m cayo.plots --ac build/signoff/lowpass.sim.ac/spec/ac/tt/ac_response.txt \
+	  --step build/signoff/lowpass.sim.step/spec/step/tt/step_record.txt
 
 # ------------------------------------------------------------------------------
 # Tests: pytest, then every configuration whole, then the pending list

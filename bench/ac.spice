@@ -32,5 +32,7 @@ meas ac fc when gain=$&limit fall=1
 let cutoff = fc / 1000
 echo "gain_1k_db = $&g1k"
 echo "cutoff_khz = $&cutoff"
+let magnitude = abs(i(vmout) / i(vmin))
+wrdata ac_response.txt magnitude
 .endc
 .end

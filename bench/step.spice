@@ -38,5 +38,7 @@ else
   let overshoot = 100 * (trough - after) / change
 end
 echo "overshoot_pct = $&overshoot"
+linearize iout
+wrdata step_record.txt iout
 .endc
 .end

@@ -87,6 +87,16 @@ bench shows: the damped-integrator response built from this fit and the
 built ratios (`cayo/coefficients.py`) gives a cutoff of 17.1 kHz, against
 19.0 kHz on the transistors (`doc/failures.rst`, No. 20).
 
+The response at typical is plotted below against the Butterworth prototype
+at 19.1 kHz, and the response to a 0.2 uA input step (11.7% overshoot against
+10.8% for the prototype). Both come from the schematic netlists, made by
+`make plots`, which runs `signoff sim signoff/lowpass.toml ac --corner tt` and
+`signoff sim signoff/lowpass.toml step --corner tt`.
+
+![Magnitude response at tt](doc/plots/ac_tt.png)
+
+![Step response at tt](doc/plots/step_tt.png)
+
 ## 3. Use
 
 On a fresh machine two commands do all the set-up and work. `make` builds the
@@ -95,6 +105,9 @@ corner, then prints the results table. `make test` runs the tests: pytest,
 then `signoff run` whole on each configuration in `signoff/`, then prints
 `signoff/pending`. CI runs `.ci/run`, which installs the Python packages of
 `requirements.txt`, checks that the tools are on PATH and calls `make test`.
+`make coefficients` rewrites `doc/coefficients.rst` from the core bench, and
+`make plots` redraws the plots (it needs matplotlib, from
+`requirements-plots.txt`).
 
 The project needs these tools on PATH: `xschem`, `ngspice`, `make`, Python 3
 with NumPy and pytest, and `signoff`, the project's sign-off command. The kit
@@ -113,4 +126,4 @@ The folders are listed below.
 | cayo/     | spectrum.py (FFT measurement), coefficients.py, results.py      |
 | signoff/  | lowpass.toml, the locked lowpass.limits.toml, pending           |
 | tests/    | pytest tests and their inputs (cases/)                          |
-| doc/      | design_review.rst, failures.rst, coefficients.rst               |
+| doc/      | design_review.rst, failures.rst, coefficients.rst, plots/       |
