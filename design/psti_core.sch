@@ -34,7 +34,7 @@ C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=IN}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=S2}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=VSS}
-T {gms2 15 uS, vDS2 130 mV at 2 uA} 570 -10 0 0 0.2 0.2 {}
+T {gms2 about 17 uS, vDS2 near 120 mV at 2 uA} 570 -10 0 0 0.2 0.2 {}
 T {---- level shifters ----} -40 230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=M3 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
