@@ -239,7 +239,7 @@ C {lab_pin.sym} 340 1560 0 0 {name=l98 lab=VBPC}
 C {lab_pin.sym} 380 1590 0 1 {name=l99 lab=VGG}
 C {lab_pin.sym} 380 1560 0 1 {name=l100 lab=VDD}
 T {cascode} 400 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1560 0 0 {name=MN6 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 660 1560 0 0 {name=MN6 L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

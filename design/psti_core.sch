@@ -17,7 +17,7 @@ C {iopin.sym} -400 -220 0 0 {name=p7 lab=VBP}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VBPC}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VGG}
 T {---- output and input devices ----} -40 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VGG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {M1 replica size, 2 Iu idle} 90 -10 0 0 0.2 0.2 {}
+T {long for low gms1 (noise), VGG replica size, 2 Iu idle} 90 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M2 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -127,16 +127,16 @@ C {lab_pin.sym} 940 900 0 0 {name=l46 lab=S2}
 C {lab_pin.sym} 980 870 0 1 {name=l47 lab=SB}
 C {lab_pin.sym} 980 900 0 1 {name=l48 lab=SB}
 T {200 um2 for offset, own well} 1050 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 900 0 0 {name=R1 W=0.35 L=930 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 900 0 0 {name=R1 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 870 0 1 {name=l49 lab=TAIL}
 C {lab_pin.sym} 1440 930 0 1 {name=l50 lab=SA}
 C {lab_pin.sym} 1420 900 0 0 {name=l51 lab=VSS}
-T {0.9 Mohm degeneration, Gm tracks 1/R; L trims w0} 1530 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R2 W=0.35 L=930 model=res_high_po spiceprefix=X mult=1}
+T {0.6 Mohm degeneration, Gm tracks 1/R; L trims w0} 1530 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R2 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1090 0 1 {name=l52 lab=TAIL}
 C {lab_pin.sym} 0 1150 0 1 {name=l53 lab=SB}
 C {lab_pin.sym} -20 1120 0 0 {name=l54 lab=VSS}
-T {0.9 Mohm degeneration, Gm tracks 1/R; L trims w0} 90 1110 0 0 0.2 0.2 {}
+T {0.6 Mohm degeneration, Gm tracks 1/R; L trims w0} 90 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1120 0 0 {name=M9 L=10 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -117,8 +117,7 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        than the lone core bench shows (w0 121 krad/s, w1 = -0.02 w0). After
        the fix the damped-integrator response from the core-bench fit
        (117.05 krad/s, -0.0195 w0) gives 17.4 kHz against 19.2 kHz
-       (before the load degeneration of No. 23; 17.1 against 19.0 kHz
-       after it).
+       (before the changes of No. 23; 17.3 against 19.3 kHz after them).
      - Integrating capacitor 9.2 to 9.95 pF, degeneration trimmed for
        19.2 kHz, d3 set to 15/17 from the step bench: 11.3% overshoot. The
        gap between the core bench and the filter is left to the model.
@@ -136,13 +135,15 @@ netlists. The other runs were scratch ngspice decks of one block at typical
    * - 23
      - Input-referred noise 4.13 nA at 27 C (``signoff sim ... noise``, tt).
      - The noise of each core's pair load (M9, M10) reaches the input
-       multiplied by gms2/Gm, which the degenerated pair makes large.
-     - 1.4 Mohm of res_high_po under M9 and M10: 2.77 nA at 27 C and
-       1.95 nA at 125 C. The 27 C figure still misses 2.5 nA
-       (``signoff/pending``).
+       multiplied by gms2/Gm, and for a given w0 that ratio is
+       gms1/(w0 n C), with C already at its 10 pF budget.
+     - 1.4 Mohm of res_high_po under M9 and M10 (2.77 nA), then M1 and its
+       VGG replica lengthened from 4 to 6 um for a lower gms1, with the pair
+       degeneration cut to 0.6 Mohm to hold w0: 2.38 nA at 27 C and
+       1.78 nA at 125 C.
    * - 24
-     - Output offset 367 nA at 3 sigma over 30 samples, before the load
-       degeneration of No. 23; 234 nA after it.
+     - Output offset 367 nA at 3 sigma over 30 samples, before the changes
+       of No. 23; -186 to +229 nA (sigma 69 nA) after them.
      - Not broken down by source yet. The mirrors' own bench gave 30 to
        80 nA sigma per output (units of 0.127 uA and 4 um2).
      - Open (``signoff/pending``).

@@ -42,24 +42,25 @@ locked corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and C;
 ff_hot: ff, 1.98 V, 125 C, low R and C), the 30 fixed-seed mismatch samples
 at tt, and tt at 27 C and 125 C for noise. The table was written by
 `python3 -m cayo.results build/signoff --whole` from that run. The offset
-cell gives mean - 3 sigma / mean + 3 sigma.
+cell gives mean - 3 sigma / mean + 3 sigma. A negative start-up time means
+that the bias current was already within 1% before the supply ramp ended.
 
 | Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt temp=27 | tt temp=125 |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_1k | dB | -1 to 1 | binding | -0.1362 | -0.1849 | -0.1258 |  |  |  |
-| cutoff | kHz | 14 to 26 | binding | 19 | 13.36 | 24.55 |  |  |  |
-| im3 | dBc | <= -40 | binding | -48.92 | -37.63 | -23.69 |  |  |  |
-| offset | nA | -100 to 100 | binding |  |  |  | -189.6 / 234.1 |  |  |
-| noise | nA | <= 2.5 | binding |  |  |  |  | 2.77 | 1.952 |
-| startup | us | <= 50 | binding | 2.236 | 10.61 | 15.11 |  |  |  |
-| supply_current | uA | <= 150 | binding | 143.8 |  |  |  |  |  |
-| function_typ | dB | -1 to 1 | binding | -0.1321 |  |  |  |  |  |
-| function_corners | dB | >= 40 | binding | 58.04 | 71 | 51.04 |  |  |  |
-| stability | % | <= 16 | binding | 11.7 | 11.01 | 11.77 |  |  |  |
-| cm_stability | % | <= 20 | binding | 0 | 4.279e-05 | 0 |  |  |  |
+| gain_1k | dB | -1 to 1 | binding | -0.1583 | -0.2194 | -0.1466 |  |  |  |
+| cutoff | kHz | 14 to 26 | binding | 19.28 | 13.79 | 25.13 |  |  |  |
+| im3 | dBc | <= -40 | binding | -49.91 | -37.81 | -20.9 |  |  |  |
+| offset | nA | -100 to 100 | binding |  |  |  | -185.6 / 228.5 |  |  |
+| noise | nA | <= 2.5 | binding |  |  |  |  | 2.38 | 1.776 |
+| startup | us | <= 50 | binding | 2.117 | 9.322 | -0.9287 |  |  |  |
+| supply_current | uA | <= 150 | binding | 143.7 |  |  |  |  |  |
+| function_typ | dB | -1 to 1 | binding | -0.1538 |  |  |  |  |  |
+| function_corners | dB | >= 40 | binding | 57.45 | 69.11 | 50.76 |  |  |  |
+| stability | % | <= 16 | binding | 11.55 | 10.91 | 11.58 |  |  |  |
+| cm_stability | % | <= 20 | binding | 0 | 0 | 0 |  |  |  |
 | model_cutoff | % | <= 5 | binding | not measured |  |  |  |  |  |
-| im3_stretch | dBc | <= -46 | stretch | -48.92 | -37.63 | -23.69 |  |  |  |
-| cutoff_stretch | kHz | 17 to 23 | stretch | 19 | 13.36 | 24.55 |  |  |  |
+| im3_stretch | dBc | <= -46 | stretch | -49.91 | -37.81 | -20.9 |  |  |  |
+| cutoff_stretch | kHz | 17 to 23 | stretch | 19.28 | 13.79 | 25.13 |  |  |  |
 
 The run's verdict is SIGNOFF OPEN: every figure that misses its limit is
 listed in `signoff/pending`, with the parts not built yet (the model, the
@@ -74,21 +75,21 @@ with a kit-device replica of a mirror input as its load).
 
 | Figure        | Value  | Unit   | Meaning                                            |
 |---------------|--------|--------|----------------------------------------------------|
-| w0_krad       | 114.7  | krad/s | integration constant under balanced drive          |
-| w1_ratio      | -0.025 |        | damping fitted at 2 and 20 kHz, over w0            |
-| gms2_us       | 17.08  | uS     | source transconductance of the input device M2     |
-| idd_ua        | 16.16  | uA     | supply current of one int_bal                      |
-| im3_dbc       | -48.83 | dBc    | two tones of 0.27 uA per side at 5 and 5.5 kHz     |
+| w0_krad       | 116.8  | krad/s | integration constant under balanced drive          |
+| w1_ratio      | -0.021 |        | damping fitted at 2 and 20 kHz, over w0            |
+| gms2_us       | 17.23  | uS     | source transconductance of the input device M2     |
+| idd_ua        | 16.15  | uA     | supply current of one int_bal                      |
+| im3_dbc       | -49.30 | dBc    | two tones of 0.27 uA per side at 5 and 5.5 kHz     |
 
 The mirror ratios against those computed from this fit are in
 `doc/coefficients.rst`. The filter's own cutoff and step response set w0
 and d3, because the integrators in the filter run faster than the lone core
 bench shows: the damped-integrator response built from this fit and the
-built ratios (`cayo/coefficients.py`) gives a cutoff of 17.1 kHz, against
-19.0 kHz on the transistors (`doc/failures.rst`, No. 20).
+built ratios (`cayo/coefficients.py`) gives a cutoff of 17.3 kHz, against
+19.3 kHz on the transistors (`doc/failures.rst`, No. 20).
 
 The response at typical is plotted below against the Butterworth prototype
-at 19.1 kHz, and the response to a 0.2 uA input step (11.7% overshoot against
+at 19.1 kHz, and the response to a 0.2 uA input step (11.6% overshoot against
 10.8% for the prototype). Both come from the schematic netlists, made by
 `make plots`, which runs `signoff sim signoff/lowpass.toml ac --corner tt` and
 `signoff sim signoff/lowpass.toml step --corner tt`.
