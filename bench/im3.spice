@@ -12,13 +12,7 @@ rsup   vsrc   vdd    1
 vhalf  half   0      {vdd/2}
 itone1 vcm    srcn   sin(0 1u 5k 200u)
 itone2 vcm    srcn   sin(0 1u 5.5k 200u)
-vmin   srcn   iin    0
-rsrc   iin    vcm    1meg
-csrc   iin    vcm    2p
-xdut   vdd    0      iin    vcm    iout    lpf4
-vmout  iout   adc    0
-rload  adc    half   10k
-cload  adc    0      5p
+.include bench/fixture.spice
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -11,13 +11,7 @@ vsup   vsrc   0      {vdd}
 rsup   vsrc   vdd    1
 vhalf  half   0      {vdd/2}
 isig   vcm    srcn   dc 0 ac 1
-vmin   srcn   iin    0
-rsrc   iin    vcm    1meg
-csrc   iin    vcm    2p
-xdut   vdd    0      iin    vcm    iout    lpf4
-vmout  iout   adc    0
-rload  adc    half   10k
-cload  adc    0      5p
+.include bench/fixture.spice
 
 
 * ------------------------------------------------------------------------------
