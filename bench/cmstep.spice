@@ -9,8 +9,8 @@ Cayo-Lowpass cmstep bench: common-mode loop of int_bal
 VSUP SUP 0 {vdd}
 RSUP SUP VDD 1
 VGND VSS 0 0
-xbias VDD VSS VBN VBNC VBP VBPC VGG bias_cgm
-xint VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG int_bal
+xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
+xint VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG VBA int_bal
 
 *-------------------------------------------------------------------------------
 * Common-mode step into both inputs, 20 Mohm source impedance

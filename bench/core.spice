@@ -9,11 +9,11 @@ Cayo-Lowpass core bench: int_bal with its sources and load
 VSUP SUP 0 {vdd}
 RSUP SUP VDD 1
 VGND VSS 0 0
-xbias VDD VSS VBN VBNC VBP VBPC VGG bias_cgm
+xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
 
 * int_bal draws its supply through VMEAS, so idd_ua leaves out bias and load.
 VMEAS VDD VDDI 0
-xint VDDI VSS INP INN OUT VBN VBNC VBP VBPC VGG int_bal
+xint VDDI VSS INP INN OUT VBN VBNC VBP VBPC VGG VBA int_bal
 
 *-------------------------------------------------------------------------------
 * Balanced input, 20 Mohm source impedance

@@ -21,6 +21,7 @@ C {iopin.sym} -300 -110 0 0 {name=p4 lab=VBNC}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=VBPC}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=VGG}
+C {iopin.sym} -300 10 0 0 {name=p8 lab=VBA}
 C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MP1 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -315,3 +316,40 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2100 0 0 {name=C2 model=cap_mim_m3_1 W=22 
 C {lab_pin.sym} 360 2070 0 1 {name=l134 lab=VDD}
 C {lab_pin.sym} 360 2130 0 1 {name=l135 lab=VBP}
 T {1 pF} 400 2145 0 0 0.15 0.15 {}
+T {Class-A reference} 0 2200 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 2300 0 0 {name=MP8 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 2270 0 1 {name=lMP8d lab=VDD}
+C {lab_pin.sym} 40 2300 0 0 {name=lMP8g lab=VBA}
+C {lab_pin.sym} 80 2330 0 1 {name=lMP8s lab=pc8}
+C {lab_pin.sym} 80 2300 0 1 {name=lMP8b lab=VDD}
+T {class-A pmos unit, defines VBA} 100 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2300 0 0 {name=MPC8 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2270 0 1 {name=lMPC8d lab=pc8}
+C {lab_pin.sym} 340 2300 0 0 {name=lMPC8g lab=VBPC}
+C {lab_pin.sym} 380 2330 0 1 {name=lMPC8s lab=VBA}
+C {lab_pin.sym} 380 2300 0 1 {name=lMPC8b lab=VDD}
+T {cascode, wide-swing diode} 400 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2300 0 0 {name=MNC9 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 2270 0 1 {name=lMNC9d lab=VBA}
+C {lab_pin.sym} 640 2300 0 0 {name=lMNC9g lab=VBNC}
+C {lab_pin.sym} 680 2330 0 1 {name=lMNC9s lab=nc9}
+C {lab_pin.sym} 680 2300 0 1 {name=lMNC9b lab=VSS}
+T {cascode} 700 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2300 0 0 {name=MN9 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2270 0 1 {name=lMN9d lab=nc9}
+C {lab_pin.sym} 940 2300 0 0 {name=lMN9g lab=VBN}
+C {lab_pin.sym} 980 2330 0 1 {name=lMN9s lab=VSS}
+C {lab_pin.sym} 980 2300 0 1 {name=lMN9b lab=VSS}
+T {Iu sink} 1000 2345 0 0 0.15 0.15 {}

@@ -40,6 +40,9 @@ T {VBN} -55 -85 0 0 0.2 0.2 {}
 T {VBNC} -55 -65 0 0 0.2 0.2 {}
 T {VBP} -55 -45 0 0 0.2 0.2 {}
 T {VBPC} -55 -25 0 0 0.2 0.2 {}
-P 4 5 -60 -160 60 -160 60 0 -60 0 -60 -160 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VBA dir=inout}
+T {VBA} -55 -5 0 0 0.2 0.2 {}
+P 4 5 -60 -160 60 -160 60 20 -60 20 -60 -160 {}
 T {@symname} -40 -180 0 0 0.25 0.25 {}
-T {@name} -40 5 0 0 0.2 0.2 {}
+T {@name} -40 25 0 0 0.2 0.2 {}

@@ -17,6 +17,7 @@ C {iopin.sym} -400 -240 0 0 {name=p7 lab=VBN}
 C {iopin.sym} -400 -210 0 0 {name=p8 lab=VBNC}
 C {iopin.sym} -400 -180 0 0 {name=p9 lab=VBP}
 C {iopin.sym} -400 -150 0 0 {name=p10 lab=VBPC}
+C {iopin.sym} -400 -120 0 0 {name=p11 lab=VBA}
 T {input} -40 -440 0 0 0.3 0.3 {}
 L 4 -40 -405 280 -405 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=M1 L=7.9 W=4 nf=1 mult=24

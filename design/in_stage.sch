@@ -22,6 +22,7 @@ C {iopin.sym} -300 -20 0 0 {name=p7 lab=VBN}
 C {iopin.sym} -300 10 0 0 {name=p8 lab=VBNC}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=VBP}
 C {iopin.sym} -300 70 0 0 {name=p10 lab=VBPC}
+C {iopin.sym} -300 100 0 0 {name=p11 lab=VBA}
 C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MPI L=2 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

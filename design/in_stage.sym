@@ -41,6 +41,9 @@ T {VBP} 75 -45 0 1 0.2 0.2 {}
 L 4 80 -20 100 -20 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=VBPC dir=inout}
 T {VBPC} 75 -25 0 1 0.2 0.2 {}
-P 4 5 -80 -140 80 -140 80 0 -80 0 -80 -140 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VBA dir=inout}
+T {VBA} 75 -5 0 1 0.2 0.2 {}
+P 4 5 -80 -140 80 -140 80 20 -80 20 -80 -140 {}
 T {@symname} -70 -160 0 0 0.25 0.25 {}
-T {@name} -70 5 0 0 0.2 0.2 {}
+T {@name} -70 25 0 0 0.2 0.2 {}

@@ -10,24 +10,24 @@
 * ------------------------------------------------------------------------------
 * Bias and input
 * ------------------------------------------------------------------------------
-xbias  VDD VSS VBN VBNC VBP VBPC VGG                     bias_cgm
-xin    VDD VSS IIN VCM i1p i1n VBN VBNC VBP VBPC         in_stage
+xbias  VDD VSS VBN VBNC VBP VBPC VGG VBA                 bias_cgm
+xin    VDD VSS IIN VCM i1p i1n VBN VBNC VBP VBPC VBA     in_stage
 
 * ------------------------------------------------------------------------------
 * Section A
 * ------------------------------------------------------------------------------
-xi1    VDD VSS i1p i1n x1 VBN VBNC VBP VBPC VGG          int_bal
-xc1    VDD VSS x1 i2p i2n i1p i1n VBN VBNC VBP VBPC      coef1
-xi2    VDD VSS i2p i2n x2 VBN VBNC VBP VBPC VGG          int_bal
-xc2    VDD VSS x2 i3p i3n i1n i1p VBN VBNC VBP VBPC      coef2
+xi1    VDD VSS i1p i1n x1 VBN VBNC VBP VBPC VGG VBA      int_bal
+xc1    VDD VSS x1 i2p i2n i1p i1n VBN VBNC VBP VBPC VBA  coef1
+xi2    VDD VSS i2p i2n x2 VBN VBNC VBP VBPC VGG VBA      int_bal
+xc2    VDD VSS x2 i3p i3n i1n i1p VBN VBNC VBP VBPC VBA  coef2
 
 * ------------------------------------------------------------------------------
 * Section B
 * ------------------------------------------------------------------------------
-xi3    VDD VSS i3p i3n x3 VBN VBNC VBP VBPC VGG          int_bal
-xc3    VDD VSS x3 i4p i4n i3p i3n VBN VBNC VBP VBPC      coef3
-xi4    VDD VSS i4p i4n x4 VBN VBNC VBP VBPC VGG          int_bal
-xc4    VDD VSS x4 IOUT i3n i3p VBN VBNC VBP VBPC         coef4
+xi3    VDD VSS i3p i3n x3 VBN VBNC VBP VBPC VGG VBA      int_bal
+xc3    VDD VSS x3 i4p i4n i3p i3n VBN VBNC VBP VBPC VBA  coef3
+xi4    VDD VSS i4p i4n x4 VBN VBNC VBP VBPC VGG VBA      int_bal
+xc4    VDD VSS x4 IOUT i3n i3p VBN VBNC VBP VBPC VBA     coef4
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads between cells
@@ -52,5 +52,6 @@ cw_vbnc  VBNC  VSS  20f
 cw_vbp   VBP   VSS  20f
 cw_vbpc  VBPC  VSS  20f
 cw_vgg   VGG   VSS  20f
+cw_vba   VBA   VSS  20f
 
 .ends lpf4

@@ -16,6 +16,7 @@ C {iopin.sym} -400 -250 0 0 {name=p6 lab=VBNC}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=VBP}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VBPC}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VGG}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=VBA}
 T {---- output and input devices ----} -40 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

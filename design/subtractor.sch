@@ -18,6 +18,7 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=VBN}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VBNC}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VBP}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=VBPC}
+C {iopin.sym} -400 -70 0 0 {name=p12 lab=VBA}
 T {---- input A and its copy to OUT ----} -40 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=8 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

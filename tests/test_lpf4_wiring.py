@@ -14,13 +14,13 @@ from cayo import coefficients
 
 LPF4 = pathlib.Path(__file__).parents[1] / "design" / "lpf4.spice"
 PORTS = {
-    "int_bal": "VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG".split(),
-    "in_stage": "VDD VSS IIN VCM OUTP OUTN VBN VBNC VBP VBPC".split(),
-    "coef1": "VDD VSS IN FWDP FWDN FBP FBN VBN VBNC VBP VBPC".split(),
-    "coef2": "VDD VSS IN FWDP FWDN FBP FBN VBN VBNC VBP VBPC".split(),
-    "coef3": "VDD VSS IN FWDP FWDN FBP FBN VBN VBNC VBP VBPC".split(),
-    "coef4": "VDD VSS IN IOUT FBP FBN VBN VBNC VBP VBPC".split(),
-    "bias_cgm": "VDD VSS VBN VBNC VBP VBPC VGG".split(),
+    "int_bal": "VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG VBA".split(),
+    "in_stage": "VDD VSS IIN VCM OUTP OUTN VBN VBNC VBP VBPC VBA".split(),
+    "coef1": "VDD VSS IN FWDP FWDN FBP FBN VBN VBNC VBP VBPC VBA".split(),
+    "coef2": "VDD VSS IN FWDP FWDN FBP FBN VBN VBNC VBP VBPC VBA".split(),
+    "coef3": "VDD VSS IN FWDP FWDN FBP FBN VBN VBNC VBP VBPC VBA".split(),
+    "coef4": "VDD VSS IN IOUT FBP FBN VBN VBNC VBP VBPC VBA".split(),
+    "bias_cgm": "VDD VSS VBN VBNC VBP VBPC VGG VBA".split(),
 }
 NOMINAL = {"coef1": 1.8478, "coef2": 1.0, "coef3": 0.7654, "coef4": 1.0}
 
