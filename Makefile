@@ -6,6 +6,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG     := signoff/lowpass.toml
+JOBS       ?= $(shell nproc)
 
 LEAVES     := psti_core subtractor bias_cgm in_stage coef1 coef2 coef3 coef4
 CELLS      := bias_cgm in_stage int_bal coef1 coef2 coef3 coef4
@@ -46,9 +47,7 @@ build/netlist/int_bal.spice: design/int_bal.spice build/netlist/psti_core.spice 
 # signoff sim exits 1 when a row misses, so its status does not stop the
 # main job; a bench that printed nothing shows as "not measured" in the table.
 benches: netlists
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt | tee build/sim_$$bench.log; \
-	done
+	-signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) | tee build/sim_typical.log
 
 table:
 	$(PYTHON) -m cayo.results build/signoff

@@ -13,13 +13,15 @@ xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
 xint VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG VBA int_bal
 
 *-------------------------------------------------------------------------------
-* Common-mode step into both inputs, 20 Mohm source impedance
+* Common-mode error into both inputs, 20 Mohm source impedance
 *-------------------------------------------------------------------------------
+* 130 nA is the 3 sigma common-mode error that the copies may leave at an
+* integrator input.
 VCM CM VSS 0.45
 RSP INP CM 20Meg
 RSN INN CM 20Meg
-ISTEPP CM INP pwl(0 0 200u 0 201u 0.3u)
-ISTEPN CM INN pwl(0 0 200u 0 201u 0.3u)
+ISTEPP CM INP pwl(0 0 200u 0 201u 130n)
+ISTEPN CM INN pwl(0 0 200u 0 201u 130n)
 
 *-------------------------------------------------------------------------------
 * Load: coefficient-mirror input replica
@@ -34,7 +36,7 @@ set num_threads=1
 
 * The common-mode output is read as the sum of the two subtractor input
 * voltages, which fall as IA + IB rises. Percentages are of the final change.
-save v(xint.ia) v(xint.ib)
+save v(xint.ia) v(xint.ib) @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id] @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 0.2u 600u 0 0.2u
 let vsum = v(xint.ia) + v(xint.ib)
 meas tran before avg vsum from=150u to=200u
@@ -48,8 +50,22 @@ if overshoot_pct < 0
 end
 echo "overshoot_pct = $&overshoot_pct"
 
-* Settling to 2% of the change, counted from the step
-let miss = abs(vsum - after) - 0.02 * abs(change)
+* Remaining shift of each core's output current (M1 drain)
+let corea = @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id]
+let coreb = @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[id]
+meas tran abefore avg corea from=150u to=200u
+meas tran aafter avg corea from=550u to=600u
+meas tran bbefore avg coreb from=150u to=200u
+meas tran bafter avg coreb from=550u to=600u
+let shifta = abs(aafter - abefore)
+let shiftb = abs(bafter - bbefore)
+let shift_na = 1e9 * (shifta > shiftb ? shifta : shiftb)
+echo "shift_na = $&shift_na"
+
+* Settling: both outputs within 10 nA of their final values, from the step
+let missa = abs(corea - aafter)
+let missb = abs(coreb - bafter)
+let miss = (missa + missb + abs(missa - missb)) / 2 - 10n
 meas tran last when miss=0 cross=last
 let settle_us = (last - 200u) * 1e6
 echo "settle_us = $&settle_us"

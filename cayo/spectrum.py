@@ -17,6 +17,7 @@ import numpy as np
 MIN_POINTS = 64
 STEP_TOLERANCE = 1e-3
 CYCLE_TOLERANCE = 1e-3
+PRESENCE = 0.01
 
 
 class RecordError(ValueError):
@@ -93,13 +94,39 @@ def tone(time, value, frequency):
     return 2 * abs(projection) / count
 
 
+def level(value):
+    """Peak of a sine with the record's own AC power."""
+    samples = np.asarray(value, dtype=float)
+    return math.sqrt(2) * float(np.std(samples))
+
+
+def present_tone(time, value, frequency, name, floor=0.0):
+    """Amplitude of a tone that must carry a fair share of the record.
+
+    A dead output leaves a flat record, or one of rounding noise, whose tones
+    would otherwise give an infinite or arbitrary ratio. The floor refuses a
+    tone that is present but far below the amplitude the bench applied.
+    """
+    amplitude = tone(time, value, frequency)
+    own = level(value)
+    if own == 0:
+        raise RecordError(f"{name} record is flat: no {frequency:g} Hz tone")
+    if amplitude < PRESENCE * own:
+        raise RecordError(f"{name} record has no {frequency:g} Hz tone "
+                          f"({amplitude:.3g} against a level of {own:.3g})")
+    if amplitude < floor:
+        raise RecordError(f"{name} record: the {frequency:g} Hz tone is {amplitude:.3g}, "
+                          f"under the floor of {floor:.3g}")
+    return amplitude
+
+
 def decibels(ratio):
-    if ratio <= 0:
-        return -math.inf
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise RecordError(f"ratio {ratio:g} has no finite level in dB")
     return 20 * math.log10(ratio)
 
 
-def im3(time, value, first, second):
+def im3(time, value, first, second, floor=0.0):
     """Worse IM3 product in dBc, each product against the nearer tone."""
     if first == second:
         raise RecordError("the two tones are equal")
@@ -107,14 +134,22 @@ def im3(time, value, first, second):
     products = {2 * low - high: low, 2 * high - low: high}
     worst = -math.inf
     for product, nearer in products.items():
-        level = decibels(tone(time, value, product) / tone(time, value, nearer))
-        worst = max(worst, level)
+        reference = present_tone(time, value, nearer, "two-tone", floor)
+        worst = max(worst, decibels(tone(time, value, product) / reference))
     return worst
 
 
-def gain(time, source, response, frequency):
-    """Gain in dB of one tone from the source record to the response record."""
-    return decibels(tone(time, response, frequency) / tone(time, source, frequency))
+def gain(time, source, response, frequency, passband=True):
+    """Gain in dB of one tone from the source record to the response record.
+
+    A passband tone must be present at the output; a stopband tone may be
+    small there, but never exactly absent.
+    """
+    applied = present_tone(time, source, frequency, "source")
+    if passband:
+        floor = PRESENCE * applied
+        return decibels(present_tone(time, response, frequency, "response", floor) / applied)
+    return decibels(tone(time, response, frequency) / applied)
 
 
 # ------------------------------------------------------------------------------
@@ -131,6 +166,8 @@ def main(argv=None):
     two_tone.add_argument("--f2", type=float, required=True)
     two_tone.add_argument("--column", type=int, default=1)
     two_tone.add_argument("--name", default="im3_dbc")
+    two_tone.add_argument("--floor", type=float, default=0.0,
+                          help="least amplitude of each tone at the output")
 
     tones = commands.add_parser("gain", help="gain and rejection of tones, input to output")
     tones.add_argument("record", help="columns: time, input, output (wrdata, wr_singlescale)")
@@ -143,13 +180,13 @@ def main(argv=None):
     try:
         if arguments.command == "im3":
             time, value = read_record(arguments.record, arguments.column)
-            level = im3(time, value, arguments.f1, arguments.f2)
+            level = im3(time, value, arguments.f1, arguments.f2, arguments.floor)
             print(f"{arguments.name} = {level:.3f}")
         else:
             time, source = read_record(arguments.record, 1)
             _, response = read_record(arguments.record, 2)
             passband = gain(time, source, response, arguments.passband)
-            rejection = -gain(time, source, response, arguments.stop)
+            rejection = -gain(time, source, response, arguments.stop, passband=False)
             print(f"{arguments.pass_name} = {passband:.4f}")
             print(f"{arguments.stop_name} = {rejection + 0.0:.3f}")
     except RecordError as error:

@@ -68,7 +68,7 @@ def test_gain_and_rejection_signs(tmp_path):
     source = 1e-6 * (np.sin(2 * math.pi * 2e3 * time) + np.sin(2 * math.pi * 100e3 * time))
     response = 0.9e-6 * np.sin(2 * math.pi * 2e3 * time) + 1e-9 * np.sin(2 * math.pi * 100e3 * time)
     assert spectrum.gain(time, source, response, 2e3) == pytest.approx(20 * math.log10(0.9), abs=1e-4)
-    assert -spectrum.gain(time, source, response, 100e3) == pytest.approx(60.0, abs=1e-3)
+    assert -spectrum.gain(time, source, response, 100e3, passband=False) == pytest.approx(60.0, abs=1e-3)
     path = tmp_path / "tran.txt"
     np.savetxt(path, np.column_stack([time, source, response]))
     assert spectrum.main(["gain", str(path), "--pass", "2e3", "--stop", "1e5"]) == 0
@@ -136,3 +136,85 @@ def test_bad_files_fail(name):
 def test_missing_file_fails_on_command_line(tmp_path, capsys):
     assert spectrum.main(["im3", str(tmp_path / "none.txt"), "--f1", "5e3", "--f2", "5.5e3"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Dead outputs
+# ------------------------------------------------------------------------------
+
+def dead_records(count=4096, length=4e-3):
+    time = np.arange(count) * (length / count)
+    generator = np.random.default_rng(7)
+    return time, {
+        "flat": np.full(count, 2.5e-6),
+        "near_zero": 1e-18 * generator.standard_normal(count),
+    }
+
+
+@pytest.mark.parametrize("kind", ["flat", "near_zero"])
+def test_im3_refuses_dead_record(kind):
+    time, records = dead_records()
+    with pytest.raises(spectrum.RecordError, match="flat|no 5"):
+        spectrum.im3(time, records[kind], 5e3, 5.5e3)
+
+
+@pytest.mark.parametrize("kind", ["flat", "near_zero"])
+def test_im3_command_refuses_dead_record(kind, tmp_path, capsys):
+    time, records = dead_records()
+    path = tmp_path / "im3.txt"
+    np.savetxt(path, np.column_stack([time, records[kind]]))
+    assert spectrum.main(["im3", str(path), "--f1", "5e3", "--f2", "5.5e3"]) == 1
+    assert "spectrum:" in capsys.readouterr().err
+
+
+def test_im3_floor_refuses_faint_tones():
+    # Clean tones a million times too small still measure -50 dBc, so the
+    # bench names the least amplitude it expects.
+    time, value = two_tone(lower_dbc=-50.0, upper_dbc=-55.0, amplitude=1e-12, offset=0.0)
+    assert spectrum.im3(time, value, 5e3, 5.5e3) == pytest.approx(-50.0, abs=0.01)
+    with pytest.raises(spectrum.RecordError, match="floor"):
+        spectrum.im3(time, value, 5e3, 5.5e3, floor=0.1e-6)
+
+
+def test_im3_refuses_one_missing_tone():
+    time = np.arange(4096) * (4e-3 / 4096)
+    value = 1e-6 * np.sin(2 * math.pi * 5e3 * time) + 1e-9 * np.sin(2 * math.pi * 6e3 * time)
+    with pytest.raises(spectrum.RecordError, match="no 5500 Hz"):
+        spectrum.im3(time, value, 5e3, 5.5e3)
+
+
+@pytest.mark.parametrize("kind", ["flat", "near_zero"])
+def test_gain_refuses_dead_response(kind, tmp_path, capsys):
+    time, records = dead_records(count=8192, length=1e-3)
+    source = 1e-6 * (np.sin(2 * math.pi * 2e3 * time) + np.sin(2 * math.pi * 100e3 * time))
+    with pytest.raises(spectrum.RecordError, match="response"):
+        spectrum.gain(time, source, records[kind], 2e3)
+    path = tmp_path / "tran.txt"
+    np.savetxt(path, np.column_stack([time, source, records[kind]]))
+    assert spectrum.main(["gain", str(path), "--pass", "2e3", "--stop", "1e5"]) == 1
+    assert "spectrum:" in capsys.readouterr().err
+
+
+def test_gain_refuses_faint_passband():
+    time = np.arange(8192) * (1e-3 / 8192)
+    source = 1e-6 * (np.sin(2 * math.pi * 2e3 * time) + np.sin(2 * math.pi * 100e3 * time))
+    response = 1e-12 * np.sin(2 * math.pi * 2e3 * time)
+    with pytest.raises(spectrum.RecordError, match="floor"):
+        spectrum.gain(time, source, response, 2e3)
+
+
+def test_rejection_refuses_absent_stop_tone_as_infinite():
+    time = np.arange(8192) * (1e-3 / 8192)
+    source = 1e-6 * (np.sin(2 * math.pi * 2e3 * time) + np.sin(2 * math.pi * 100e3 * time))
+    response = 1e-6 * np.sin(2 * math.pi * 2e3 * time)
+    rejection = -spectrum.gain(time, source, response, 100e3, passband=False)
+    assert rejection > 150
+    with pytest.raises(spectrum.RecordError, match="finite"):
+        spectrum.gain(time, source, np.zeros_like(time), 100e3, passband=False)
+
+
+def test_gain_refuses_dead_source():
+    time = np.arange(8192) * (1e-3 / 8192)
+    response = 1e-6 * np.sin(2 * math.pi * 2e3 * time)
+    with pytest.raises(spectrum.RecordError, match="source record is flat"):
+        spectrum.gain(time, np.zeros_like(time), response, 2e3)
