@@ -16,7 +16,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists benches table coefficients plots test pytest signoff pending clean
+.PHONY: all netlists layout benches table coefficients plots test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -42,11 +42,23 @@ build/netlist/int_bal.spice: design/int_bal.spice build/netlist/psti_core.spice 
 	cat $^ > $@
 
 # ------------------------------------------------------------------------------
+# Layout of int_bal
+# ------------------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/int_bal.gds
+
+build/layout/int_bal.gds: layout/int_bal.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_bal.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS (build/layout/magic.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Typical benches and results table
 # ------------------------------------------------------------------------------
 # signoff sim exits 1 when a row misses, so its status does not stop the
 # main job; a bench that printed nothing shows as "not measured" in the table.
-benches: netlists
+benches: netlists layout
 	-signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) | tee build/sim_typical.log
 
 table:
@@ -54,7 +66,7 @@ table:
 
 # The core bench fits w0 and w1 at typical; the table compares the built
 # mirror ratios with the ratios computed from that fit.
-coefficients: netlists
+coefficients: netlists layout
 	signoff sim $(CONFIG) core --corner tt | tee build/sim_core.log
 	$(PYTHON) -m cayo.coefficients --table doc/coefficients.rst \
 	  $$(sed -n 's/.*w0_krad=\([-0-9.e]*\), w1_ratio=\([-0-9.e]*\).*/--w0 \1e3 --w1-ratio \2/p' build/sim_core.log)
@@ -69,12 +81,12 @@ plots:
 # ------------------------------------------------------------------------------
 # Tests: pytest, then every configuration whole, then the pending list
 # ------------------------------------------------------------------------------
-test: netlists pytest signoff pending
+test: netlists layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
