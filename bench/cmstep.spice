@@ -24,6 +24,22 @@ ISTEPP CM INP pwl(0 0 200u 0 201u 130n)
 ISTEPN CM INN pwl(0 0 200u 0 201u 130n)
 
 *-------------------------------------------------------------------------------
+* Core output probes
+*-------------------------------------------------------------------------------
+* Device currents cannot be read from an extracted netlist, so a replica of
+* each core's M1 (same size, same gate, source and drain voltages, copied from
+* the probed nets) carries the same current into its own ammeter. The copies
+* load nothing inside int_bal.
+BSA RSA 0 V = v(xint.xa.s1)
+BDA RDA 0 V = v(xint.ia)
+BSB RSB 0 V = v(xint.xb.s1)
+BDB RDB 0 V = v(xint.ib)
+VRA RDA RDAM 0
+VRB RDB RDBM 0
+XRA RDAM VGG RSA VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XRB RDBM VGG RSB VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+
+*-------------------------------------------------------------------------------
 * Load: coefficient-mirror input replica
 *-------------------------------------------------------------------------------
 VOUT OUT LOAD 0
@@ -36,7 +52,7 @@ set num_threads=1
 
 * The common-mode output is read as the sum of the two subtractor input
 * voltages, which fall as IA + IB rises. Percentages are of the final change.
-save v(xint.ia) v(xint.ib) @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id] @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(xint.ia) v(xint.ib) i(vra) i(vrb)
 tran 0.2u 600u 0 0.2u
 let vsum = v(xint.ia) + v(xint.ib)
 meas tran before avg vsum from=150u to=200u
@@ -51,8 +67,8 @@ end
 echo "overshoot_pct = $&overshoot_pct"
 
 * Remaining shift of each core's output current (M1 drain)
-let corea = @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id]
-let coreb = @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[id]
+let corea = i(vra)
+let coreb = i(vrb)
 meas tran abefore avg corea from=150u to=200u
 meas tran aafter avg corea from=550u to=600u
 meas tran bbefore avg coreb from=150u to=200u
