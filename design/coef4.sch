@@ -18,17 +18,17 @@ C {iopin.sym} -400 -210 0 0 {name=p8 lab=VBNC}
 C {iopin.sym} -400 -180 0 0 {name=p9 lab=VBP}
 C {iopin.sym} -400 -150 0 0 {name=p10 lab=VBPC}
 C {iopin.sym} -400 -120 0 0 {name=p11 lab=VBA}
-T {input} -40 -440 0 0 0.3 0.3 {}
-L 4 -40 -405 280 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=M1 L=7.9 W=4 nf=1 mult=24
+T {input} 0 -440 0 0 0.3 0.3 {}
+L 4 0 -405 320 -405 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=M1 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -360 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -330 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} -20 -330 0 0 {name=l2 lab=VBA}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=in_p}
 C {lab_pin.sym} 20 -330 0 1 {name=l4 lab=VDD}
-T {24 units, L=7.9 gives 0.127 uA at VBP} 60 -345 0 0 0.18 0.18 {}
+T {24 units, 3.3 uA, 1.5 x peak of x4 at 0.95 VBA} 60 -345 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=M2 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,8 +37,8 @@ C {lab_pin.sym} 20 -240 0 1 {name=l5 lab=in_p}
 C {lab_pin.sym} -20 -210 0 0 {name=l6 lab=VBPC}
 C {lab_pin.sym} 20 -180 0 1 {name=l7 lab=IN}
 C {lab_pin.sym} 20 -210 0 1 {name=l8 lab=VDD}
-T {VBPC cascode at unit density} 60 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 30 0 0 {name=M3 L=2 W=3 nf=1 mult=24
+T {VBPC cascode} 60 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 30 0 0 {name=M3 L=1 W=12 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,8 +46,8 @@ C {lab_pin.sym} 20 0 0 1 {name=l9 lab=IN}
 C {lab_pin.sym} -20 30 0 0 {name=l10 lab=VBNC}
 C {lab_pin.sym} 20 60 0 1 {name=l11 lab=in_n}
 C {lab_pin.sym} 20 30 0 1 {name=l12 lab=VSS}
-T {wide, output swing to 0.3 V} 60 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=8 W=0.5 nf=1 mult=24
+T {wide, lifts the diode VDS to the output level} 60 15 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=16 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,10 +55,10 @@ C {lab_pin.sym} 20 120 0 1 {name=l13 lab=in_n}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l16 lab=VSS}
-T {24 units, long, IN near 0.67 V} 60 135 0 0 0.18 0.18 {}
-T {pmos side} 360 -440 0 0 0.3 0.3 {}
-L 4 360 -405 680 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=4 W=1 nf=1 mult=12
+T {diode, 16 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
+T {pmos side} 400 -440 0 0 0.3 0.3 {}
+L 4 400 -405 720 -405 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=8 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 420 -360 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -330 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 420 -300 0 1 {name=l19 lab=copy_p}
 C {lab_pin.sym} 420 -330 0 1 {name=l20 lab=VDD}
-T {12 units, small gate for bandwidth} 460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=2 W=2 nf=1 mult=12
+T {8 units of 16 um2, strong inversion} 460 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=2 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 380 -210 0 0 {name=l22 lab=VBPC}
 C {lab_pin.sym} 420 -180 0 1 {name=l23 lab=pgate}
 C {lab_pin.sym} 420 -210 0 1 {name=l24 lab=VDD}
 T {VBPC cascode} 460 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 30 0 0 {name=M7 L=2 W=3 nf=1 mult=12
+C {sky130_fd_pr/nfet_01v8.sym} 400 30 0 0 {name=M7 L=1 W=12 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 380 30 0 0 {name=l26 lab=VBNC}
 C {lab_pin.sym} 420 60 0 1 {name=l27 lab=copy_n}
 C {lab_pin.sym} 420 30 0 1 {name=l28 lab=VSS}
 T {matches input cascode} 460 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=8 W=0.5 nf=1 mult=12
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=16 W=1 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -93,19 +93,19 @@ C {lab_pin.sym} 420 120 0 1 {name=l29 lab=copy_n}
 C {lab_pin.sym} 380 150 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} 420 180 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 150 0 1 {name=l32 lab=VSS}
-T {12 units, fewer units save current} 460 135 0 0 0.18 0.18 {}
-T {bias replica} 760 -440 0 0 0.3 0.3 {}
-L 4 760 -405 1080 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -330 0 0 {name=M9 L=7.9 W=4 nf=1 mult=6
+T {8/24 of the input, saves current} 460 135 0 0 0.18 0.18 {}
+T {bias replica} 800 -440 0 0 0.3 0.3 {}
+L 4 800 -405 1120 -405 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -330 0 0 {name=M9 L=12 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -360 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 780 -330 0 0 {name=l34 lab=VBP}
+C {lab_pin.sym} 780 -330 0 0 {name=l34 lab=VBA}
 C {lab_pin.sym} 820 -300 0 1 {name=l35 lab=ref_p}
 C {lab_pin.sym} 820 -330 0 1 {name=l36 lab=VDD}
-T {6 units of the input bias} 860 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=4 W=4 nf=1 mult=6
+T {3 units of the input bias} 860 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=4 W=4 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -113,8 +113,8 @@ C {lab_pin.sym} 820 -240 0 1 {name=l37 lab=ref_p}
 C {lab_pin.sym} 780 -210 0 0 {name=l38 lab=VBPC}
 C {lab_pin.sym} 820 -180 0 1 {name=l39 lab=nref}
 C {lab_pin.sym} 820 -210 0 1 {name=l40 lab=VDD}
-T {VBPC cascode at unit density} 860 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 30 0 0 {name=M11 L=2 W=3 nf=1 mult=6
+T {VBPC cascode} 860 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 30 0 0 {name=M11 L=1 W=12 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 780 30 0 0 {name=l42 lab=VBNC}
 C {lab_pin.sym} 820 60 0 1 {name=l43 lab=ref_n}
 C {lab_pin.sym} 820 30 0 1 {name=l44 lab=VSS}
 T {matches input cascode} 860 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M12 L=8 W=0.5 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M12 L=20 W=2 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -131,19 +131,19 @@ C {lab_pin.sym} 820 120 0 1 {name=l45 lab=ref_n}
 C {lab_pin.sym} 780 150 0 0 {name=l46 lab=nref}
 C {lab_pin.sym} 820 180 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 150 0 1 {name=l48 lab=VSS}
-T {6 units, carries bias only} 860 135 0 0 0.18 0.18 {}
-T {IOUT  +24/24} 1160 -440 0 0 0.3 0.3 {}
-L 4 1160 -405 1480 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=4 W=1 nf=1 mult=24
+T {40 um2 unit, bias node only} 860 135 0 0 0.18 0.18 {}
+T {IOUT  -24/24} 1200 -440 0 0 0.3 0.3 {}
+L 4 1200 -405 1520 -405 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -360 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} 1180 -330 0 0 {name=l50 lab=pgate}
+C {lab_pin.sym} 1180 -330 0 0 {name=l50 lab=VBA}
 C {lab_pin.sym} 1220 -300 0 1 {name=l51 lab=iout_p}
 C {lab_pin.sym} 1220 -330 0 1 {name=l52 lab=VDD}
-T {24 units, +24/24 of x} 1260 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=2 W=2 nf=1 mult=24
+T {24 units, cancels the bias} 1260 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1180 -210 0 0 {name=l54 lab=VBPC}
 C {lab_pin.sym} 1220 -180 0 1 {name=l55 lab=IOUT}
 C {lab_pin.sym} 1220 -210 0 1 {name=l56 lab=VDD}
 T {VBPC cascode} 1260 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=M15 L=2 W=3 nf=1 mult=24
+C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=M15 L=1 W=12 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -160,28 +160,28 @@ C {lab_pin.sym} 1220 0 0 1 {name=l57 lab=IOUT}
 C {lab_pin.sym} 1180 30 0 0 {name=l58 lab=VBNC}
 C {lab_pin.sym} 1220 60 0 1 {name=l59 lab=iout_n}
 C {lab_pin.sym} 1220 30 0 1 {name=l60 lab=VSS}
-T {matches input cascode} 1260 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M16 L=8 W=0.5 nf=1 mult=24
+T {cascode, IOUT sits at 0.6 to 1.2 V} 1260 15 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M16 L=16 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=l61 lab=iout_n}
-C {lab_pin.sym} 1180 150 0 0 {name=l62 lab=nref}
+C {lab_pin.sym} 1180 150 0 0 {name=l62 lab=IN}
 C {lab_pin.sym} 1220 180 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 150 0 1 {name=l64 lab=VSS}
-T {24 units, cancels the bias} 1260 135 0 0 0.18 0.18 {}
-T {FBP  +24/24} 1560 -440 0 0 0.3 0.3 {}
-L 4 1560 -405 1880 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M17 L=4 W=1 nf=1 mult=24
+T {-24/24 of x} 1260 135 0 0 0.18 0.18 {}
+T {FBP  -24/24} 1600 -440 0 0 0.3 0.3 {}
+L 4 1600 -405 1920 -405 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M17 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -360 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 1580 -330 0 0 {name=l66 lab=pgate}
+C {lab_pin.sym} 1580 -330 0 0 {name=l66 lab=VBA}
 C {lab_pin.sym} 1620 -300 0 1 {name=l67 lab=fbp_p}
 C {lab_pin.sym} 1620 -330 0 1 {name=l68 lab=VDD}
-T {24 units, +24/24 of x} 1660 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M18 L=2 W=2 nf=1 mult=24
+T {24 units, cancels the bias} 1660 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M18 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -190,63 +190,50 @@ C {lab_pin.sym} 1580 -210 0 0 {name=l70 lab=VBPC}
 C {lab_pin.sym} 1620 -180 0 1 {name=l71 lab=FBP}
 C {lab_pin.sym} 1620 -210 0 1 {name=l72 lab=VDD}
 T {VBPC cascode} 1660 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 30 0 0 {name=M19 L=2 W=3 nf=1 mult=24
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M19 L=16 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 0 0 1 {name=l73 lab=FBP}
-C {lab_pin.sym} 1580 30 0 0 {name=l74 lab=VBNC}
-C {lab_pin.sym} 1620 60 0 1 {name=l75 lab=fbp_n}
-C {lab_pin.sym} 1620 30 0 1 {name=l76 lab=VSS}
-T {matches input cascode} 1660 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M20 L=8 W=0.5 nf=1 mult=24
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 120 0 1 {name=l77 lab=fbp_n}
-C {lab_pin.sym} 1580 150 0 0 {name=l78 lab=nref}
-C {lab_pin.sym} 1620 180 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1620 150 0 1 {name=l80 lab=VSS}
-T {24 units, cancels the bias} 1660 135 0 0 0.18 0.18 {}
-T {FBN  -24/24} 1960 -440 0 0 0.3 0.3 {}
-L 4 1960 -405 2280 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M21 L=7.9 W=4 nf=1 mult=24
+C {lab_pin.sym} 1620 120 0 1 {name=l73 lab=FBP}
+C {lab_pin.sym} 1580 150 0 0 {name=l74 lab=IN}
+C {lab_pin.sym} 1620 180 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1620 150 0 1 {name=l76 lab=VSS}
+T {-24/24 of x, no cascode for compliance} 1660 135 0 0 0.18 0.18 {}
+T {FBN  +24/24} 2000 -440 0 0 0.3 0.3 {}
+L 4 2000 -405 2320 -405 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M20 L=8 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -360 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1980 -330 0 0 {name=l82 lab=VBP}
-C {lab_pin.sym} 2020 -300 0 1 {name=l83 lab=fbn_p}
-C {lab_pin.sym} 2020 -330 0 1 {name=l84 lab=VDD}
-T {24 units, cancels the bias} 2060 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M22 L=4 W=4 nf=1 mult=24
+C {lab_pin.sym} 2020 -360 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 1980 -330 0 0 {name=l78 lab=pgate}
+C {lab_pin.sym} 2020 -300 0 1 {name=l79 lab=fbn_p}
+C {lab_pin.sym} 2020 -330 0 1 {name=l80 lab=VDD}
+T {24 units, +24/24 of x} 2060 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M21 L=2 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -240 0 1 {name=l85 lab=fbn_p}
-C {lab_pin.sym} 1980 -210 0 0 {name=l86 lab=VBPC}
-C {lab_pin.sym} 2020 -180 0 1 {name=l87 lab=FBN}
-C {lab_pin.sym} 2020 -210 0 1 {name=l88 lab=VDD}
-T {VBPC cascode at unit density} 2060 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 30 0 0 {name=M23 L=2 W=3 nf=1 mult=24
+C {lab_pin.sym} 2020 -240 0 1 {name=l81 lab=fbn_p}
+C {lab_pin.sym} 1980 -210 0 0 {name=l82 lab=VBPC}
+C {lab_pin.sym} 2020 -180 0 1 {name=l83 lab=FBN}
+C {lab_pin.sym} 2020 -210 0 1 {name=l84 lab=VDD}
+T {VBPC cascode} 2060 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M22 L=20 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 0 0 1 {name=l89 lab=FBN}
-C {lab_pin.sym} 1980 30 0 0 {name=l90 lab=VBNC}
-C {lab_pin.sym} 2020 60 0 1 {name=l91 lab=fbn_n}
-C {lab_pin.sym} 2020 30 0 1 {name=l92 lab=VSS}
-T {matches input cascode} 2060 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M24 L=8 W=0.5 nf=1 mult=24
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 120 0 1 {name=l93 lab=fbn_n}
-C {lab_pin.sym} 1980 150 0 0 {name=l94 lab=IN}
-C {lab_pin.sym} 2020 180 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2020 150 0 1 {name=l96 lab=VSS}
-T {24 units, -24/24 of x} 2060 135 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2020 120 0 1 {name=l85 lab=FBN}
+C {lab_pin.sym} 1980 150 0 0 {name=l86 lab=nref}
+C {lab_pin.sym} 2020 180 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 2020 150 0 1 {name=l88 lab=VSS}
+T {24 units, cancels the bias, no cascode} 2060 135 0 0 0.18 0.18 {}
 T {Ratios are unit counts (mult) over the input's units. Retune a coefficient by
 editing the mult of every device in its output column.
-VBN is not used. The nmos bias sinks copy the replica diode nref, so they
-cancel exactly the pmos class-A bias that the input carries.} 0 260 0 0 0.25 0.25 {}
+VBN and VBP are not used. The class-A bias comes from VBA, whose unit is
+W=8 L=2 at 1 uA. The nmos sinks on nref copy the replica, so they cancel
+the pmos class-A bias that the input carries. The sinks that drive an
+integrator input have no cascode, to keep its compliance low.
+I4 integrates -x3 (see coef3), so IOUT and FBP are the nmos copies
+of the input and FBN the pmos one: the loop stays negative and IOUT
+keeps the sign of the filter. IOUT then carries no replica error.} 0 260 0 0 0.25 0.25 {}
