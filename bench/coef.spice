@@ -16,10 +16,14 @@ xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
 *-------------------------------------------------------------------------------
 * Every output returns through an ammeter to LOAD, held at the integrator input
 * level that the cores set at typical. IOUT works into the ADC load instead.
-xc1 VDD VSS IN1 P1F N1F P1B N1B VBN VBNC VBP VBPC VBA coef1
-xc2 VDD VSS IN2 P2F N2F P2B N2B VBN VBNC VBP VBPC VBA coef2
-xc3 VDD VSS IN3 P3F N3F P3B N3B VBN VBNC VBP VBPC VBA coef3
-xc4 VDD VSS IN4 IOUT P4B N4B VBN VBNC VBP VBPC VBA coef4
+VDD1 VDD VDD1 0
+VDD2 VDD VDD2 0
+VDD3 VDD VDD3 0
+VDD4 VDD VDD4 0
+xc1 VDD1 VSS IN1 P1F N1F P1B N1B VBN VBNC VBP VBPC VBA coef1
+xc2 VDD2 VSS IN2 P2F N2F P2B N2B VBN VBNC VBP VBPC VBA coef2
+xc3 VDD3 VSS IN3 P3F N3F P3B N3B VBN VBNC VBP VBPC VBA coef3
+xc4 VDD4 VSS IN4 IOUT P4B N4B VBN VBNC VBP VBPC VBA coef4
 
 VLOAD LOAD VSS 0.37
 VA1F P1F LOAD 0
@@ -105,6 +109,16 @@ echo "coef3_fb_dm_na = $&c3b_dm_na"
 echo "coef4_fb_cm_na = $&c4b_cm_na"
 echo "coef4_fb_dm_na = $&c4b_dm_na"
 echo "coef4_iout_na = $&c4_iout_na"
+
+* Supply current of each mirror
+let idd1 = 1e6 * i(vdd1)
+let idd2 = 1e6 * i(vdd2)
+let idd3 = 1e6 * i(vdd3)
+let idd4 = 1e6 * i(vdd4)
+echo "coef1_idd_ua = $&idd1"
+echo "coef2_idd_ua = $&idd2"
+echo "coef3_idd_ua = $&idd3"
+echo "coef4_idd_ua = $&idd4"
 
 * Class-A margin: input diode current over the full-scale peak of x
 let b1 = @m.xc1.xm4.msky130_fd_pr__nfet_01v8[id]
