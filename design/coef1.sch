@@ -48,7 +48,7 @@ C {lab_pin.sym} -20 30 0 0 {name=l10 lab=VBNC}
 C {lab_pin.sym} 20 60 0 1 {name=l11 lab=in_n}
 C {lab_pin.sym} 20 30 0 1 {name=l12 lab=VSS}
 T {wide, lifts the diode VDS to the output level} 60 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=16 W=1 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=11 W=0.7 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 120 0 1 {name=l13 lab=in_n}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l16 lab=VSS}
-T {diode, 16 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
+T {diode, 7.7 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
 T {pmos side} 400 -440 0 0 0.3 0.3 {}
 L 4 400 -405 720 -405 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=8 W=2 nf=1 mult=13
@@ -86,7 +86,7 @@ C {lab_pin.sym} 380 30 0 0 {name=l26 lab=VBNC}
 C {lab_pin.sym} 420 60 0 1 {name=l27 lab=copy_n}
 C {lab_pin.sym} 420 30 0 1 {name=l28 lab=VSS}
 T {matches input cascode} 460 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=16 W=1 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=11 W=0.7 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1580 -210 0 0 {name=l66 lab=VBPC}
 C {lab_pin.sym} 1620 -180 0 1 {name=l67 lab=FWDN}
 C {lab_pin.sym} 1620 -210 0 1 {name=l68 lab=VDD}
 T {VBPC cascode} 1660 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M18 L=16 W=1 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M18 L=11 W=0.7 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 2380 -210 0 0 {name=l90 lab=VBPC}
 C {lab_pin.sym} 2420 -180 0 1 {name=l91 lab=FBN}
 C {lab_pin.sym} 2420 -210 0 1 {name=l92 lab=VDD}
 T {VBPC cascode} 2460 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M24 L=16 W=1 nf=1 mult=24
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M24 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
