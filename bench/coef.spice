@@ -147,6 +147,7 @@ set worst4 = 0
 set iout_low = 0
 set iout_high = 10
 set iout_sink = 10
+set iout_source = 10
 foreach sign 1 -1
   alter isrc1 dc = $sign * 1.08u
   alter isrc2 dc = $sign * 2u
@@ -189,6 +190,10 @@ foreach sign 1 -1
   if margin < $iout_sink
     set iout_sink = "$&margin"
   end
+  let margin = v(vdd4) - v(xc4.iout_p) - @m.xc4.xm13.msky130_fd_pr__pfet_01v8[vdsat]
+  if margin < $iout_source
+    set iout_source = "$&margin"
+  end
   let high = v(xc4.iout_p) - @m.xc4.xm14.msky130_fd_pr__pfet_01v8[vdsat] - 0.05
   if high < $iout_high
     set iout_high = "$&high"
@@ -205,6 +210,7 @@ echo "coef4_compliance_v = $&comp4"
 echo "coef4_iout_low_v = $iout_low"
 echo "coef4_iout_high_v = $iout_high"
 echo "coef4_iout_sink_margin_v = $iout_sink"
+echo "coef4_iout_source_margin_v = $iout_source"
 
 *-------------------------------------------------------------------------------
 * Two tones at the in-filter amplitudes
