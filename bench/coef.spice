@@ -15,7 +15,7 @@ xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
 * Mirrors
 *-------------------------------------------------------------------------------
 * Every output returns through an ammeter to LOAD, held at the integrator input
-* level that the cores set at typical. IOUT works into the ADC load instead.
+* level that the cores set at typical (vload). IOUT works into the ADC load.
 VDD1 VDD VDD1 0
 VDD2 VDD VDD2 0
 VDD3 VDD VDD3 0
@@ -25,7 +25,8 @@ xc2 VDD2 VSS IN2 P2F N2F P2B N2B VBN VBNC VBP VBPC VBA coef2
 xc3 VDD3 VSS IN3 P3F N3F P3B N3B VBN VBNC VBP VBPC VBA coef3
 xc4 VDD4 VSS IN4 IOUT P4B N4B VBN VBNC VBP VBPC VBA coef4
 
-VLOAD LOAD VSS 0.37
+.param vload=0.37
+VLOAD LOAD VSS {vload}
 VA1F P1F LOAD 0
 VB1F N1F LOAD 0
 VA1B P1B LOAD 0
@@ -51,7 +52,6 @@ CADC ADC VSS 5p
 *-------------------------------------------------------------------------------
 * An int_bal output is a cascoded current source, so each input sees 1 Gohm
 * and the wire load. Tones start at 100 us; DC levels are set by alter.
-.param peak1=1.08u peak2=2u peak3=1.51u peak4=2u
 .param tone1=0.27u tone2=1u tone3=0.27u tone4=1u
 ISRC1 VSS IN1 dc 0
 ISRC2 VSS IN2 dc 0
