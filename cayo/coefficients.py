@@ -112,24 +112,30 @@ def built_ratio(path, output):
 
     Negative outputs are nmos copies of the input diode (gate IN); positive ones
     are pmos copies of the pmos diode pgate, which an nmos copy of the input
-    feeds. Each output sits under a cascode whose source is the named net.
+    feeds. A copy either drives the pin itself or sits under a cascode whose
+    source is the pin's name with _n (nmos) or _p (pmos).
     """
     table = devices(path)
 
-    def mult(drain, gate):
-        matches = [device["mult"] for device in table
-                   if device["drain"] == drain and device["gate"] == gate]
-        if len(matches) != 1:
-            raise ValueError(f"{path}: no single device with drain {drain} and gate {gate}")
-        return matches[0]
+    def matches(drains, gate):
+        return [device for device in table if device["drain"] in drains and device["gate"] == gate]
 
-    source = output.lower() + "_n" if output != "IOUT" else "iout_n"
-    upper = output.lower() + "_p" if output != "IOUT" else "iout_p"
-    unit_input = mult("in_n", "IN")
-    if any(device["drain"] == source and device["gate"] == "IN" for device in table):
-        return -Fraction(mult(source, "IN"), unit_input)
-    copy = Fraction(mult("copy_n", "IN"), unit_input)
-    return copy * Fraction(mult(upper, "pgate"), mult("copy_p", "pgate"))
+    def single(drains, gate):
+        found = matches(drains, gate)
+        if len(found) != 1:
+            raise ValueError(f"{path}: no single device with drain {' or '.join(drains)} and gate {gate}")
+        return found[0]["mult"]
+
+    name = output.lower()
+    sinks = matches((output, name + "_n"), "IN")
+    sources = matches((output, name + "_p"), "pgate")
+    if len(sinks) + len(sources) != 1:
+        raise ValueError(f"{path}: {output} has {len(sinks)} nmos and {len(sources)} pmos copies, one expected")
+    unit_input = single(("in_n",), "IN")
+    if sinks:
+        return -Fraction(sinks[0]["mult"], unit_input)
+    copy = Fraction(single(("copy_n",), "IN"), unit_input)
+    return copy * Fraction(sources[0]["mult"], single(("copy_p",), "pgate"))
 
 
 def write_table(path, w0, w1, fc, netlists):
@@ -145,8 +151,8 @@ def write_table(path, w0, w1, fc, netlists):
         f"The ratios are computed for w0 = {w0 / 1e3:.2f} krad/s and w1 = {w1 / 1e3:.3f} krad/s,",
         "fitted on the schematic by the core bench at typical",
         "(``signoff sim signoff/lowpass.toml core --corner tt``), and a cutoff of",
-        f"{fc / 1e3:.1f} kHz. The built ratios are read from the mirror netlists (FBP",
-        "output over input).",
+        f"{fc / 1e3:.1f} kHz. The built ratios are read from the mirror netlists",
+        "(magnitude of the FBP output over the input).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -158,7 +164,7 @@ def write_table(path, w0, w1, fc, netlists):
         "     - Error (%)",
     ]
     for name, cell in cells.items():
-        ratio = built_ratio(pathlib.Path(netlists) / f"{cell}.spice", "FBP")
+        ratio = abs(built_ratio(pathlib.Path(netlists) / f"{cell}.spice", "FBP"))
         lines += [f"   * - {name}", f"     - {cell}", f"     - {computed[name]:.4f}",
                   f"     - {ratio.numerator}/{ratio.denominator} = {float(ratio):.4f}",
                   f"     - {error_pct(ratio, computed[name]):+.2f}"]

@@ -77,6 +77,14 @@ def test_built_ratios_and_signs():
     assert coefficients.built_ratio(CASE, "IOUT") == Fraction(5, 6)
 
 
+UNCASCODED = CASE.parent / "coef_uncascoded.spice"
+
+
+def test_uncascoded_sinks_in_both_signs():
+    assert coefficients.built_ratio(UNCASCODED, "FBP") == Fraction(-3, 2)
+    assert coefficients.built_ratio(UNCASCODED, "FBN") == Fraction(1, 1)
+
+
 def test_missing_output_is_refused():
     with pytest.raises(ValueError):
         coefficients.built_ratio(CASE, "FWDP")
