@@ -9,7 +9,7 @@ V {}
 S {}
 E {}
 T {Beta multiplier core} 0 -90 0 0 0.35 0.35 {}
-T {nmos reference and temperature correction} 0 450 0 0 0.35 0.35 {}
+T {nmos reference (the VBN/R2 bleed is removed: with the equal-gate core it made w0 rise with T)} 0 450 0 0 0.35 0.35 {}
 T {Cascode gate bias} 0 790 0 0 0.35 0.35 {}
 T {pmos reference} 0 1130 0 0 0.35 0.35 {}
 T {M1 replica} 0 1470 0 0 0.35 0.35 {}
@@ -94,11 +94,11 @@ C {lab_pin.sym} 340 200 0 0 {name=l30 lab=NG}
 C {lab_pin.sym} 380 230 0 1 {name=l31 lab=ns}
 C {lab_pin.sym} 380 200 0 1 {name=l32 lab=VSS}
 T {K = 8, UT ln 8 across R1} 400 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 660 200 0 0 {name=R1 W=0.35 L=111.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 660 200 0 0 {name=R1 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 170 0 1 {name=l33 lab=ns}
 C {lab_pin.sym} 660 230 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 640 200 0 0 {name=l35 lab=VSS}
-T {about 110 kohm, Iu = 1 uA} 700 245 0 0 0.15 0.15 {}
+T {about 150 kohm: Iu = 2 Icore, about 1.1 uA at typical (no bleed)} 700 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 540 0 0 {name=MP7 L=2 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,11 +135,6 @@ C {lab_pin.sym} 940 540 0 0 {name=l49 lab=VBN}
 C {lab_pin.sym} 980 570 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 980 540 0 1 {name=l51 lab=VSS}
 T {reference nmos, defines VBN} 1000 585 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 540 0 0 {name=R2 W=0.35 L=3150 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 510 0 1 {name=l52 lab=VBN}
-C {lab_pin.sym} 1260 570 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 1240 540 0 0 {name=l54 lab=VSS}
-T {bleed of 0.2 uA, flattens Iu/T} 1300 585 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MP3 L=2 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -227,19 +222,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1530 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 40 1560 0 0 {name=l94 lab=VBP}
-C {lab_pin.sym} 80 1590 0 1 {name=l95 lab=pc6}
+C {lab_pin.sym} 40 1560 0 0 {name=l94 lab=VBA}
+C {lab_pin.sym} 80 1590 0 1 {name=l95 lab=VGG}
 C {lab_pin.sym} 80 1560 0 1 {name=l96 lab=VDD}
-T {2 Iu} 100 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1560 0 0 {name=MPC6 L=1 W=8 nf=1 mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1530 0 1 {name=l97 lab=pc6}
-C {lab_pin.sym} 340 1560 0 0 {name=l98 lab=VBPC}
-C {lab_pin.sym} 380 1590 0 1 {name=l99 lab=VGG}
-C {lab_pin.sym} 380 1560 0 1 {name=l100 lab=VDD}
-T {cascode} 400 1605 0 0 0.15 0.15 {}
+T {2 VBA units, no cascode: VGG sits near VDD - 0.25 V at 1.6 V} 100 1605 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1560 0 0 {name=MN6 L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -248,12 +234,21 @@ C {lab_pin.sym} 680 1530 0 1 {name=l101 lab=VGG}
 C {lab_pin.sym} 640 1560 0 0 {name=l102 lab=VGG}
 C {lab_pin.sym} 680 1590 0 1 {name=l103 lab=ng6}
 C {lab_pin.sym} 680 1560 0 1 {name=l104 lab=VSS}
-T {same size as core M1} 700 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1560 0 0 {name=R6 W=0.35 L=190 model=res_high_po spiceprefix=X mult=1}
+T {same size as core M1: VGG = source level + VGS1 at 2 VBA units} 700 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 1560 0 0 {name=R6 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1530 0 1 {name=l105 lab=ng6}
-C {lab_pin.sym} 960 1590 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 960 1590 0 1 {name=l106 lab=nd6}
 C {lab_pin.sym} 940 1560 0 0 {name=l107 lab=VSS}
-T {source at 0.38 V, keeps core followers saturated at 125 C} 1000 1605 0 0 0.15 0.15 {}
+T {small PTAT lift on MN7 (about 0.08 V)} 1000 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1560 0 0 {name=MN7 L=2 W=2 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1530 0 1 {name=l140 lab=nd6}
+C {lab_pin.sym} 1240 1560 0 0 {name=l141 lab=nd6}
+C {lab_pin.sym} 1280 1590 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 1280 1560 0 1 {name=l143 lab=VSS}
+T {wide nfet diode: core source level = VGS7 + 2 IA R6, 0.45 to 0.6 V (IN floor and pair ceiling)} 1300 1605 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1900 0 0 {name=MS1 L=20 W=0.55 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
