@@ -105,8 +105,8 @@ alter VTONE dc = 0
 * in_floor_mv is the least V(INP) less the 0.3 V the copy sinks need.
 save all
 save @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint.xa.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xint.xa.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint.xa.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xa.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xa.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xa.xm15.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm15.msky130_fd_pr__nfet_01v8[vdsat]
@@ -114,8 +114,8 @@ save @m.xint.xa.xm16.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm16.msky130_fd_pr
 save @m.xint.xa.xm17.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm17.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xa.xm18.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm18.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xint.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xb.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xb.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xint.xb.xm15.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm15.msky130_fd_pr__nfet_01v8[vdsat]
@@ -179,12 +179,12 @@ echo "in_max_v = $&in_max_v"
 let m_xa_xm1 = 1000*(abs(@m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
 let mn_xa_xm1 = vecmin(m_xa_xm1)
 let margin_mv = mn_xa_xm1
-let m_xa_xm3 = 1000*(abs(@m.xint.xa.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xa.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_xa_xm3 = 1000*(abs(@m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
 let mn_xa_xm3 = vecmin(m_xa_xm3)
 if mn_xa_xm3 < margin_mv
   let margin_mv = mn_xa_xm3
 end
-let m_xa_xm4 = 1000*(abs(@m.xint.xa.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xa.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_xa_xm4 = 1000*(abs(@m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
 let mn_xa_xm4 = vecmin(m_xa_xm4)
 if mn_xa_xm4 < margin_mv
   let margin_mv = mn_xa_xm4
@@ -224,12 +224,12 @@ let mn_xb_xm1 = vecmin(m_xb_xm1)
 if mn_xb_xm1 < margin_mv
   let margin_mv = mn_xb_xm1
 end
-let m_xb_xm3 = 1000*(abs(@m.xint.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_xb_xm3 = 1000*(abs(@m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
 let mn_xb_xm3 = vecmin(m_xb_xm3)
 if mn_xb_xm3 < margin_mv
   let margin_mv = mn_xb_xm3
 end
-let m_xb_xm4 = 1000*(abs(@m.xint.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_xb_xm4 = 1000*(abs(@m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
 let mn_xb_xm4 = vecmin(m_xb_xm4)
 if mn_xb_xm4 < margin_mv
   let margin_mv = mn_xb_xm4

@@ -235,20 +235,11 @@ C {lab_pin.sym} 640 1560 0 0 {name=l102 lab=VGG}
 C {lab_pin.sym} 680 1590 0 1 {name=l103 lab=ng6}
 C {lab_pin.sym} 680 1560 0 1 {name=l104 lab=VSS}
 T {same size as core M1: VGG = source level + VGS1 at 2 VBA units} 700 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1560 0 0 {name=R6 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1560 0 0 {name=R6 W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1530 0 1 {name=l105 lab=ng6}
-C {lab_pin.sym} 960 1590 0 1 {name=l106 lab=nd6}
+C {lab_pin.sym} 960 1590 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 940 1560 0 0 {name=l107 lab=VSS}
-T {small PTAT lift on MN7 (about 0.08 V)} 1000 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1560 0 0 {name=MN7 L=2 W=2 nf=1 mult=16
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1530 0 1 {name=l140 lab=nd6}
-C {lab_pin.sym} 1240 1560 0 0 {name=l141 lab=nd6}
-C {lab_pin.sym} 1280 1590 0 1 {name=l142 lab=VSS}
-C {lab_pin.sym} 1280 1560 0 1 {name=l143 lab=VSS}
-T {wide nfet diode: core source level = VGS7 + 2 IA R6, 0.45 to 0.6 V (IN floor and pair ceiling)} 1300 1605 0 0 0.15 0.15 {}
+T {core source level 2 IA R6: 0.45 V at ss_cold, 0.7 V at ff_hot (IN floor, pair ceiling)} 1000 1605 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1900 0 0 {name=MS1 L=20 W=0.55 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -37,7 +37,7 @@ C {lab_pin.sym} 500 30 0 1 {name=l7 lab=S2}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=VSS}
 T {2 units of M1, gate VGG: gms2 = 2 gms1 over T and process, IF2 = 2 IA; linear} 570 -10 0 0 0.2 0.2 {}
 T {---- flipped followers: S1 = S2 = VC - VGS3 ----} -40 330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=1 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -45,8 +45,8 @@ C {lab_pin.sym} 20 410 0 1 {name=l9 lab=D3}
 C {lab_pin.sym} -20 440 0 0 {name=l10 lab=VC}
 C {lab_pin.sym} 20 470 0 1 {name=l11 lab=S1}
 C {lab_pin.sym} 20 440 0 1 {name=l12 lab=VSS}
-T {follower, 2 units for low VGS: VC stays below the pair source (M8 VDS); matches M4} 90 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 440 0 0 {name=M4 L=1 W=4 nf=1 mult=2
+T {follower, 4 units for low VGS: VC stays below the pair source (M8 VDS); matches M4} 90 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 440 0 0 {name=M4 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1460 1350 0 1 {name=l63 lab=TAIL}
 C {lab_pin.sym} 1460 1320 0 1 {name=l64 lab=VDD}
 T {tail 1 x 0.2 Iu: sets Gm with R1 R2 (w0); degeneration gm R near 2 for IM3} 1530 1310 0 0 0.2 0.2 {}
 T {---- sense pair and integrating capacitor ----} -40 1650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M7 L=4 W=10 nf=1 mult=5
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M7 L=2 W=10 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -173,8 +173,8 @@ C {lab_pin.sym} 20 1730 0 1 {name=l65 lab=SA}
 C {lab_pin.sym} -20 1760 0 0 {name=l66 lab=IN}
 C {lab_pin.sym} 20 1790 0 1 {name=l67 lab=PD}
 C {lab_pin.sym} 20 1760 0 1 {name=l68 lab=SA}
-T {5 units W=10 L=4, 200 um2 for offset; W/L 12.5 balances the IN ceiling against M8 VDS; own well; matches M8} 90 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1760 0 0 {name=M8 L=4 W=10 nf=1 mult=5
+T {10 units W=10 L=2, 200 um2 for offset; short and wide for low VSG (IN ceiling at ss_cold) against M8 VDS; own well; matches M8} 90 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1760 0 0 {name=M8 L=2 W=10 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -183,12 +183,12 @@ C {lab_pin.sym} 460 1760 0 0 {name=l70 lab=S2}
 C {lab_pin.sym} 500 1790 0 1 {name=l71 lab=VC}
 C {lab_pin.sym} 500 1760 0 1 {name=l72 lab=SB}
 T {matches M7} 570 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1760 0 0 {name=R1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1760 0 0 {name=R1 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1730 0 1 {name=l73 lab=TAIL}
 C {lab_pin.sym} 960 1790 0 1 {name=l74 lab=SA}
 C {lab_pin.sym} 940 1760 0 0 {name=l75 lab=VSS}
 T {degeneration, sets w0 with the tail current; matches R2} 1050 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 1760 0 0 {name=R2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 1760 0 0 {name=R2 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 1730 0 1 {name=l76 lab=TAIL}
 C {lab_pin.sym} 1440 1790 0 1 {name=l77 lab=SB}
 C {lab_pin.sym} 1420 1760 0 0 {name=l78 lab=VSS}
