@@ -50,15 +50,17 @@ XLC LOAD VBNC LOADS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 .control
 set num_threads=1
 
-* The common-mode output is read as the sum of the two subtractor input
-* voltages, which fall as IA + IB rises. Percentages are of the final change.
-save v(xint.ia) v(xint.ib) i(vra) i(vrb)
+* The common-mode output is the sum of the two core output currents.
+* Percentages are of the final change.
+save i(vra) i(vrb)
 tran 0.2u 600u 0 0.2u
-let vsum = v(xint.ia) + v(xint.ib)
-meas tran before avg vsum from=150u to=200u
-meas tran after avg vsum from=550u to=600u
+let corea = i(vra)
+let coreb = i(vrb)
+let total = corea + coreb
+meas tran before avg total from=150u to=200u
+meas tran after avg total from=550u to=600u
 let change = after - before
-let excess = (vsum - after) * change / abs(change)
+let excess = (total - after) * change / abs(change)
 meas tran peak max excess from=200u to=600u
 let overshoot_pct = 100 * peak / abs(change)
 if overshoot_pct < 0
@@ -67,8 +69,6 @@ end
 echo "overshoot_pct = $&overshoot_pct"
 
 * Remaining shift of each core's output current (M1 drain)
-let corea = i(vra)
-let coreb = i(vrb)
 meas tran abefore avg corea from=150u to=200u
 meas tran aafter avg corea from=550u to=600u
 meas tran bbefore avg coreb from=150u to=200u
