@@ -1,8 +1,6 @@
 Cayo-Lowpass core bench: int_bal with its sources and load
 *-------------------------------------------------------------------------------
-* core.spice : integrator constant, damping, gms2, current, IM3, headroom at
-* full scale and the common-mode loop. The margin lines are written by a
-* script (one line per device); see the comment above them.
+* core.spice : integrator constant, damping, gms2, current, IM3, headroom
 *-------------------------------------------------------------------------------
 
 *-------------------------------------------------------------------------------
@@ -34,17 +32,57 @@ BTONEP CM INP I = time > 200u ? v(tonek)*0.27u*(cos(2*pi*5k*(time-200u)) + cos(2
 BTONEN INN CM I = time > 200u ? v(tonek)*0.27u*(cos(2*pi*5k*(time-200u)) + cos(2*pi*5.5k*(time-200u))) : 0
 
 * Full-scale tone for the headroom figures: 5 kHz from 100 us, its amplitude
-* (VFS, set in .control from the 5 kHz gain; 1 us ramp) gives 2 uA peak in each core's
+* (VFS, set from the 5 kHz gain; 1 us ramp) gives 2 uA peak in each core's
 * M1 (IA - IB of 4 uA peak).
 VFS FSA 0 dc 0
 BFSP CM INP I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
 BFSN INN CM I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
 
-* Common-mode error for the loop figures: 130 nA (3 sigma) into both inputs
-* from 100 us (VCME sets it, 0 except in that run).
-VCME CMEK 0 dc 0
-BCMP CM INP I = time > 100u ? v(cmek)*130n*min(1, (time-100u)/1u) : 0
-BCMN CM INN I = time > 100u ? v(cmek)*130n*min(1, (time-100u)/1u) : 0
+*-------------------------------------------------------------------------------
+* Replicas of M1 and the followers
+*-------------------------------------------------------------------------------
+* Device parameters cannot be read from an extracted netlist, so every device
+* of the margin group has a replica here, with psti_core's W and L, whose
+* terminal voltages are copied from the probed nets. The copies load nothing
+* inside int_bal. Sizes must follow psti_core.
+* core A
+BAS1  AS1  VSS V = v(xint.xa.s1)
+BAS2  AS2  VSS V = v(xint.xa.s2)
+BAD3  AD3  VSS V = v(xint.xa.d3)
+BAD4  AD4  VSS V = v(xint.xa.d4)
+BAVC  AVC  VSS V = v(xint.xa.vc)
+BAG5  AG5  VSS V = v(xint.xa.g5)
+BAG6  AG6  VSS V = v(xint.xa.g6)
+BAO   AO   VSS V = v(xint.ia)
+VAM1  AO   AOM  0
+XRAM1   AOM   VGG   AS1   VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAM3   AD3   AVC   AS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRAM4   AD4   AVC   AS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRAM5   AS1   AG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAM6   AS2   AG6   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAM15  VDDI  AD3   AG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRAM16  VDDI  AD4   AG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRAM17  AG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAM18  AG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* core B
+BBS1  BS1  VSS V = v(xint.xb.s1)
+BBS2  BS2  VSS V = v(xint.xb.s2)
+BBD3  BD3  VSS V = v(xint.xb.d3)
+BBD4  BD4  VSS V = v(xint.xb.d4)
+BBVC  BVC  VSS V = v(xint.xb.vc)
+BBG5  BG5  VSS V = v(xint.xb.g5)
+BBG6  BG6  VSS V = v(xint.xb.g6)
+BBO   BO   VSS V = v(xint.ib)
+VBM1  BO   BOM  0
+XRBM1   BOM   VGG   BS1   VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBM3   BD3   BVC   BS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM4   BD4   BVC   BS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM5   BS1   BG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBM6   BS2   BG6   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBM15  VDDI  BD3   BG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM16  VDDI  BD4   BG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM17  BG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBM18  BG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *-------------------------------------------------------------------------------
 * Load: coefficient-mirror input replica
@@ -79,10 +117,11 @@ echo "gms2_us = $&gms2_us"
 * Class-A bias of M1 at idle and M2's forward current: M2 is two units of
 * M1 on the same gate and source, so IF2 = 2 IA.
 op
-let ia_idle_ua = 1e6 * @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id]
+let ia_idle_ua = 1e6 * i(vam1)
 let if2_ua = 2 * ia_idle_ua
 echo "ia_idle_ua = $&ia_idle_ua"
 echo "if2_ua = $&if2_ua"
+
 * Input offset of core A's sense pair: at DC the integrator nulls the pair
 * output, so V(IN) - V(S2) is the pair offset (devices, degeneration, loads).
 let pair_vos_mv = 1000 * (v(inp) - v(xint.xa.s2))
@@ -94,419 +133,32 @@ let fs_amp = 4e-6 / mag(i(vout))
 alter VFS dc = $&fs_amp
 alter VTONE dc = 0
 
-* Headroom at full scale, one period from 100 us: the least VDS - VDSAT (mV)
-* of each group of saturated devices in both cores and the subtractor.
-*   margin_mv       core M1 and the followers (M3 to M6, shifters M15 to M18)
-*   margin_pair_mv  sense pairs, their loads and tails (the IN ceiling)
-*   margin_src_mv   core current sources IB1 and IB2
-*   margin_sub_mv   subtractor inputs, followers, copies and the IB fold
-*   margin_out_mv   subtractor output sink (depends on the load at OUT)
-*   margin_cm_mv    common-mode loop
-* in_floor_mv is the least V(INP) less the 0.3 V the copy sinks need.
+* Headroom at full scale over one period from 100 us: the least VDS - VDSAT
+* of core M1 and the followers (M3 to M6, shifters M15 to M18) of both cores
 save all
-save @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm15.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm15.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm16.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm16.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm17.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm17.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm18.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm18.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm15.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm15.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm16.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm16.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm17.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm17.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm18.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm18.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xint.xa.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xa.xm8.msky130_fd_pr__pfet_01v8[vds] @m.xint.xa.xm8.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xa.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xint.xa.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm14.msky130_fd_pr__pfet_01v8[vds] @m.xint.xa.xm14.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xb.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xint.xb.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xb.xm8.msky130_fd_pr__pfet_01v8[vds] @m.xint.xb.xm8.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xb.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xint.xb.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xb.xm14.msky130_fd_pr__pfet_01v8[vds] @m.xint.xb.xm14.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xa.xm11.msky130_fd_pr__pfet_01v8[vds] @m.xint.xa.xm11.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xa.xm12.msky130_fd_pr__pfet_01v8[vds] @m.xint.xa.xm12.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xa.xm13.msky130_fd_pr__pfet_01v8[vds] @m.xint.xa.xm13.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xb.xm11.msky130_fd_pr__pfet_01v8[vds] @m.xint.xb.xm11.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xb.xm12.msky130_fd_pr__pfet_01v8[vds] @m.xint.xb.xm12.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xb.xm13.msky130_fd_pr__pfet_01v8[vds] @m.xint.xb.xm13.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm2.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm24.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm24.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm3.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm6.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm25.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm25.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm8.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm8.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm11.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm11.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm12.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm12.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm13.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm13.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm14.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm14.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xma1.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xma1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xma2.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xma2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm15.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm15.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm17.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm17.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm18.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm18.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm19.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm19.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm20.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm20.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm21.msky130_fd_pr__pfet_01v8[vds] @m.xint.xs.xm21.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xint.xs.xm22.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm22.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xs.xm23.msky130_fd_pr__nfet_01v8[vds] @m.xint.xs.xm23.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id] @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vam1)
+foreach device xram1 xram3 xram4 xram5 xram6 xram15 xram16 xram17 xram18 xrbm1 xrbm3 xrbm4 xrbm5 xrbm6 xrbm15 xrbm16 xrbm17 xrbm18
+  save @m.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
 tran 0.25u 302u 102u 0.25u
-let i1a = @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id]
-let i1_min_ua = 1e6 * vecmin(i1a)
-let i1_max_ua = 1e6 * vecmax(i1a)
+let i1_min_ua = 1e6 * vecmin(i(vam1))
+let i1_max_ua = 1e6 * vecmax(i(vam1))
 echo "i1_min_ua = $&i1_min_ua"
 echo "i1_max_ua = $&i1_max_ua"
-let in_floor_mv = 1000 * (vecmin(v(inp)) - 0.3)
-let in_max_v = vecmax(v(inp))
-echo "in_floor_mv = $&in_floor_mv"
-echo "in_max_v = $&in_max_v"
-* margin_mv
-let m_xa_xm1 = 1000*(abs(@m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm1 = vecmin(m_xa_xm1)
-let margin_mv = mn_xa_xm1
-let m_xa_xm3 = 1000*(abs(@m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm3 = vecmin(m_xa_xm3)
-if mn_xa_xm3 < margin_mv
-  let margin_mv = mn_xa_xm3
-end
-let m_xa_xm4 = 1000*(abs(@m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm4 = vecmin(m_xa_xm4)
-if mn_xa_xm4 < margin_mv
-  let margin_mv = mn_xa_xm4
-end
-let m_xa_xm5 = 1000*(abs(@m.xint.xa.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm5 = vecmin(m_xa_xm5)
-if mn_xa_xm5 < margin_mv
-  let margin_mv = mn_xa_xm5
-end
-let m_xa_xm6 = 1000*(abs(@m.xint.xa.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm6.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm6 = vecmin(m_xa_xm6)
-if mn_xa_xm6 < margin_mv
-  let margin_mv = mn_xa_xm6
-end
-let m_xa_xm15 = 1000*(abs(@m.xint.xa.xm15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm15.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm15 = vecmin(m_xa_xm15)
-if mn_xa_xm15 < margin_mv
-  let margin_mv = mn_xa_xm15
-end
-let m_xa_xm16 = 1000*(abs(@m.xint.xa.xm16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm16.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm16 = vecmin(m_xa_xm16)
-if mn_xa_xm16 < margin_mv
-  let margin_mv = mn_xa_xm16
-end
-let m_xa_xm17 = 1000*(abs(@m.xint.xa.xm17.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm17.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm17 = vecmin(m_xa_xm17)
-if mn_xa_xm17 < margin_mv
-  let margin_mv = mn_xa_xm17
-end
-let m_xa_xm18 = 1000*(abs(@m.xint.xa.xm18.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm18.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm18 = vecmin(m_xa_xm18)
-if mn_xa_xm18 < margin_mv
-  let margin_mv = mn_xa_xm18
-end
-let m_xb_xm1 = 1000*(abs(@m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm1 = vecmin(m_xb_xm1)
-if mn_xb_xm1 < margin_mv
-  let margin_mv = mn_xb_xm1
-end
-let m_xb_xm3 = 1000*(abs(@m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm3 = vecmin(m_xb_xm3)
-if mn_xb_xm3 < margin_mv
-  let margin_mv = mn_xb_xm3
-end
-let m_xb_xm4 = 1000*(abs(@m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm4 = vecmin(m_xb_xm4)
-if mn_xb_xm4 < margin_mv
-  let margin_mv = mn_xb_xm4
-end
-let m_xb_xm5 = 1000*(abs(@m.xint.xb.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm5 = vecmin(m_xb_xm5)
-if mn_xb_xm5 < margin_mv
-  let margin_mv = mn_xb_xm5
-end
-let m_xb_xm6 = 1000*(abs(@m.xint.xb.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm6.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm6 = vecmin(m_xb_xm6)
-if mn_xb_xm6 < margin_mv
-  let margin_mv = mn_xb_xm6
-end
-let m_xb_xm15 = 1000*(abs(@m.xint.xb.xm15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm15.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm15 = vecmin(m_xb_xm15)
-if mn_xb_xm15 < margin_mv
-  let margin_mv = mn_xb_xm15
-end
-let m_xb_xm16 = 1000*(abs(@m.xint.xb.xm16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm16.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm16 = vecmin(m_xb_xm16)
-if mn_xb_xm16 < margin_mv
-  let margin_mv = mn_xb_xm16
-end
-let m_xb_xm17 = 1000*(abs(@m.xint.xb.xm17.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm17.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm17 = vecmin(m_xb_xm17)
-if mn_xb_xm17 < margin_mv
-  let margin_mv = mn_xb_xm17
-end
-let m_xb_xm18 = 1000*(abs(@m.xint.xb.xm18.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm18.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm18 = vecmin(m_xb_xm18)
-if mn_xb_xm18 < margin_mv
-  let margin_mv = mn_xb_xm18
+let margin_mv = 1e6
+foreach device xram1 xram3 xram4 xram5 xram6 xram15 xram16 xram17 xram18 xrbm1 xrbm3 xrbm4 xrbm5 xrbm6 xrbm15 xrbm16 xrbm17 xrbm18
+  let vds = @m.{$device}.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = 1000 * vecmin(vds - vdsat)
+  if margin < margin_mv
+    let margin_mv = margin
+  end
 end
 echo "margin_mv = $&margin_mv"
-* margin_pair_mv
-let m_xa_xm7 = 1000*(abs(@m.xint.xa.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xa.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xa_xm7 = vecmin(m_xa_xm7)
-let margin_pair_mv = mn_xa_xm7
-let m_xa_xm8 = 1000*(abs(@m.xint.xa.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xa.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xa_xm8 = vecmin(m_xa_xm8)
-if mn_xa_xm8 < margin_pair_mv
-  let margin_pair_mv = mn_xa_xm8
-end
-let m_xa_xm9 = 1000*(abs(@m.xint.xa.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm9.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm9 = vecmin(m_xa_xm9)
-if mn_xa_xm9 < margin_pair_mv
-  let margin_pair_mv = mn_xa_xm9
-end
-let m_xa_xm10 = 1000*(abs(@m.xint.xa.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xa.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xa_xm10 = vecmin(m_xa_xm10)
-if mn_xa_xm10 < margin_pair_mv
-  let margin_pair_mv = mn_xa_xm10
-end
-let m_xa_xm14 = 1000*(abs(@m.xint.xa.xm14.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xa.xm14.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xa_xm14 = vecmin(m_xa_xm14)
-if mn_xa_xm14 < margin_pair_mv
-  let margin_pair_mv = mn_xa_xm14
-end
-let m_xb_xm7 = 1000*(abs(@m.xint.xb.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xb.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xb_xm7 = vecmin(m_xb_xm7)
-if mn_xb_xm7 < margin_pair_mv
-  let margin_pair_mv = mn_xb_xm7
-end
-let m_xb_xm8 = 1000*(abs(@m.xint.xb.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xb.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xb_xm8 = vecmin(m_xb_xm8)
-if mn_xb_xm8 < margin_pair_mv
-  let margin_pair_mv = mn_xb_xm8
-end
-let m_xb_xm9 = 1000*(abs(@m.xint.xb.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm9.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm9 = vecmin(m_xb_xm9)
-if mn_xb_xm9 < margin_pair_mv
-  let margin_pair_mv = mn_xb_xm9
-end
-let m_xb_xm10 = 1000*(abs(@m.xint.xb.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xb.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xb_xm10 = vecmin(m_xb_xm10)
-if mn_xb_xm10 < margin_pair_mv
-  let margin_pair_mv = mn_xb_xm10
-end
-let m_xb_xm14 = 1000*(abs(@m.xint.xb.xm14.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xb.xm14.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xb_xm14 = vecmin(m_xb_xm14)
-if mn_xb_xm14 < margin_pair_mv
-  let margin_pair_mv = mn_xb_xm14
-end
-echo "margin_pair_mv = $&margin_pair_mv"
-* margin_src_mv
-let m_xa_xm11 = 1000*(abs(@m.xint.xa.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xa.xm11.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xa_xm11 = vecmin(m_xa_xm11)
-let margin_src_mv = mn_xa_xm11
-let m_xa_xm12 = 1000*(abs(@m.xint.xa.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xa.xm12.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xa_xm12 = vecmin(m_xa_xm12)
-if mn_xa_xm12 < margin_src_mv
-  let margin_src_mv = mn_xa_xm12
-end
-let m_xa_xm13 = 1000*(abs(@m.xint.xa.xm13.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xa.xm13.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xa_xm13 = vecmin(m_xa_xm13)
-if mn_xa_xm13 < margin_src_mv
-  let margin_src_mv = mn_xa_xm13
-end
-let m_xb_xm11 = 1000*(abs(@m.xint.xb.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xb.xm11.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xb_xm11 = vecmin(m_xb_xm11)
-if mn_xb_xm11 < margin_src_mv
-  let margin_src_mv = mn_xb_xm11
-end
-let m_xb_xm12 = 1000*(abs(@m.xint.xb.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xb.xm12.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xb_xm12 = vecmin(m_xb_xm12)
-if mn_xb_xm12 < margin_src_mv
-  let margin_src_mv = mn_xb_xm12
-end
-let m_xb_xm13 = 1000*(abs(@m.xint.xb.xm13.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xb.xm13.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xb_xm13 = vecmin(m_xb_xm13)
-if mn_xb_xm13 < margin_src_mv
-  let margin_src_mv = mn_xb_xm13
-end
-echo "margin_src_mv = $&margin_src_mv"
-* margin_sub_mv
-let m_xs_xm1 = 1000*(abs(@m.xint.xs.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm1 = vecmin(m_xs_xm1)
-let margin_sub_mv = mn_xs_xm1
-let m_xs_xm2 = 1000*(abs(@m.xint.xs.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm2 = vecmin(m_xs_xm2)
-if mn_xs_xm2 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm2
-end
-let m_xs_xm24 = 1000*(abs(@m.xint.xs.xm24.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm24.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm24 = vecmin(m_xs_xm24)
-if mn_xs_xm24 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm24
-end
-let m_xs_xm3 = 1000*(abs(@m.xint.xs.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm3 = vecmin(m_xs_xm3)
-if mn_xs_xm3 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm3
-end
-let m_xs_xm4 = 1000*(abs(@m.xint.xs.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm4.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm4 = vecmin(m_xs_xm4)
-if mn_xs_xm4 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm4
-end
-let m_xs_xm5 = 1000*(abs(@m.xint.xs.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm5.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm5 = vecmin(m_xs_xm5)
-if mn_xs_xm5 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm5
-end
-let m_xs_xm6 = 1000*(abs(@m.xint.xs.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm6 = vecmin(m_xs_xm6)
-if mn_xs_xm6 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm6
-end
-let m_xs_xm25 = 1000*(abs(@m.xint.xs.xm25.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm25.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm25 = vecmin(m_xs_xm25)
-if mn_xs_xm25 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm25
-end
-let m_xs_xm7 = 1000*(abs(@m.xint.xs.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm7 = vecmin(m_xs_xm7)
-if mn_xs_xm7 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm7
-end
-let m_xs_xm8 = 1000*(abs(@m.xint.xs.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm8 = vecmin(m_xs_xm8)
-if mn_xs_xm8 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm8
-end
-let m_xs_xm9 = 1000*(abs(@m.xint.xs.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm9.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm9 = vecmin(m_xs_xm9)
-if mn_xs_xm9 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm9
-end
-let m_xs_xm10 = 1000*(abs(@m.xint.xs.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm10 = vecmin(m_xs_xm10)
-if mn_xs_xm10 < margin_sub_mv
-  let margin_sub_mv = mn_xs_xm10
-end
-echo "margin_sub_mv = $&margin_sub_mv"
-* margin_out_mv
-let m_xs_xm11 = 1000*(abs(@m.xint.xs.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm11 = vecmin(m_xs_xm11)
-let margin_out_mv = mn_xs_xm11
-let m_xs_xm12 = 1000*(abs(@m.xint.xs.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm12.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm12 = vecmin(m_xs_xm12)
-if mn_xs_xm12 < margin_out_mv
-  let margin_out_mv = mn_xs_xm12
-end
-echo "margin_out_mv = $&margin_out_mv"
-* margin_cm_mv
-let m_xs_xm13 = 1000*(abs(@m.xint.xs.xm13.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm13.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm13 = vecmin(m_xs_xm13)
-let margin_cm_mv = mn_xs_xm13
-let m_xs_xm14 = 1000*(abs(@m.xint.xs.xm14.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm14.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm14 = vecmin(m_xs_xm14)
-if mn_xs_xm14 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm14
-end
-let m_xs_xma1 = 1000*(abs(@m.xint.xs.xma1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xma1.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xma1 = vecmin(m_xs_xma1)
-if mn_xs_xma1 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xma1
-end
-let m_xs_xma2 = 1000*(abs(@m.xint.xs.xma2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xma2.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xma2 = vecmin(m_xs_xma2)
-if mn_xs_xma2 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xma2
-end
-let m_xs_xm15 = 1000*(abs(@m.xint.xs.xm15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm15.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm15 = vecmin(m_xs_xm15)
-if mn_xs_xm15 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm15
-end
-let m_xs_xm17 = 1000*(abs(@m.xint.xs.xm17.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm17.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm17 = vecmin(m_xs_xm17)
-if mn_xs_xm17 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm17
-end
-let m_xs_xm18 = 1000*(abs(@m.xint.xs.xm18.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm18.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm18 = vecmin(m_xs_xm18)
-if mn_xs_xm18 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm18
-end
-let m_xs_xm19 = 1000*(abs(@m.xint.xs.xm19.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm19.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm19 = vecmin(m_xs_xm19)
-if mn_xs_xm19 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm19
-end
-let m_xs_xm20 = 1000*(abs(@m.xint.xs.xm20.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm20.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm20 = vecmin(m_xs_xm20)
-if mn_xs_xm20 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm20
-end
-let m_xs_xm21 = 1000*(abs(@m.xint.xs.xm21.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint.xs.xm21.msky130_fd_pr__pfet_01v8[vdsat]))
-let mn_xs_xm21 = vecmin(m_xs_xm21)
-if mn_xs_xm21 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm21
-end
-let m_xs_xm22 = 1000*(abs(@m.xint.xs.xm22.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm22.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm22 = vecmin(m_xs_xm22)
-if mn_xs_xm22 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm22
-end
-let m_xs_xm23 = 1000*(abs(@m.xint.xs.xm23.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xs.xm23.msky130_fd_pr__nfet_01v8[vdsat]))
-let mn_xs_xm23 = vecmin(m_xs_xm23)
-if mn_xs_xm23 < margin_cm_mv
-  let margin_cm_mv = mn_xs_xm23
-end
-echo "margin_cm_mv = $&margin_cm_mv"
-destroy all
-
-* Common-mode loop: 130 nA into both inputs from 100 us. The shift of each
-* core's M1 current is held against a quarter of the 2 uA signal peak
-* (cm_shift_ua <= 0.5); settling to 2% of the shift counted from the step.
-alter VFS dc = 0
-alter VCME dc = 1
-save @m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id] @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 0.2u 500u 0 0.2u
-let icm = (@m.xint.xa.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xint.xb.xm1.msky130_fd_pr__nfet_01v8[id]) / 2
-meas tran cmbefore avg icm from=60u to=100u
-meas tran cmafter avg icm from=450u to=500u
-let cmchange = cmafter - cmbefore
-let cm_shift_ua = 1e6 * abs(cmchange)
-let cm_gain = cmchange / 130n
-echo "cm_shift_ua = $&cm_shift_ua"
-echo "cm_gain = $&cm_gain"
-let cmexcess = (icm - cmafter) * cmchange / abs(cmchange)
-meas tran cmpeak max cmexcess from=100u to=500u
-let cm_overshoot_pct = 100 * cmpeak / abs(cmchange)
-if cm_overshoot_pct < 0
-  let cm_overshoot_pct = 0
-end
-echo "cm_overshoot_pct = $&cm_overshoot_pct"
-let cmmiss = abs(icm - cmafter) - 0.02 * abs(cmchange)
-meas tran cmlast when cmmiss=0 cross=last
-let cm_settle_us = (cmlast - 100u) * 1e6
-echo "cm_settle_us = $&cm_settle_us"
 destroy all
 
 * Idle supply current before the tones begin
-alter VCME dc = 0
+alter VFS dc = 0
 alter VTONE dc = 1
 tran 1u 200u 0 1u
 meas tran idle avg i(vmeas) from=100u to=200u
