@@ -11,7 +11,10 @@ Cayo-Lowpass design review findings
 
 The plan of the filter was reviewed before any circuit existed, by reading and
 hand calculation against the specification and the kit's model files. No
-circuit was simulated in that review. Each finding was worked as a concrete
+circuit was simulated in that review. Findings R12 to R18 come from a review
+of the first circuit (its locked run and decks made from its run folders),
+R19 to R23 from a review of the revised plan, and P1 to P4 from a second
+reading of the plan that simulated nothing. Each finding was worked as a concrete
 failing case, and the plan was changed before design work began. No limit of
 the specification was eased.
 
@@ -118,3 +121,129 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - None needed: a row with samples and no corners runs at typical alone,
        as the specification asks.
      - offset bench, row ``offset``
+   * - R12
+     - The cutoff followed temperature (13.35 / 19.27 / 26.88 kHz at -40 /
+       27 / 125 C at tt) because M2's gate sat at VDD and M1's at VGG, so
+       gms1/gms2 followed mobility.
+     - Serious
+     - Equal gates on VGG for M1 and M2, and a correction of the
+       constant-gm current for what is left of w0's drift.
+     - core bench ``w0_krad`` at -40, 27 and 125 C at every corner; rows
+       ``cutoff`` and ``cutoff_crossings``
+   * - R13
+     - At 125 C the core's source level, set by Iu R6, rose while the
+       followers' VGS fell; M3 left saturation and the output clipped
+       (-20.9 dBc at ff_hot).
+     - Serious
+     - The source level tracks an nfet VGS (a diode-connected nfet in the
+       VGG replica), and every stack is held at VDSAT + 50 mV.
+     - core bench ``margin_mv``, row ``core_margin``; headroom bench
+       (``doc/headroom.rst``); row ``im3``
+   * - R14
+     - At ss_cold the subtractor's pfet diode held IA near VDD - 1.17 V, so
+       M1 left saturation (-37.8 dBc, 13.79 kHz).
+     - Serious
+     - Regulated (flipped-follower) subtractor inputs hold IA about
+       0.25 V under VDD.
+     - rows ``core_margin``, ``im3`` and ``cutoff`` at ss_cold; headroom
+       bench ``margin_sub_mv``
+   * - R15
+     - Output offset twice the limit (sigma 69 nA) from mirror units of
+       4 um2 in weak inversion.
+     - Serious
+     - Sigma broken down by source; larger mirror units and class-A bias
+       from VBA; further work on in_stage and the cores.
+     - row ``offset`` (listed in ``signoff/pending`` with its attempts in
+       ``doc/attempts/offset.rst``)
+   * - R16
+     - A flat record gave ``im3_dbc = -inf`` with exit status 0, and the
+       gain command an infinite rejection.
+     - Serious
+     - ``cayo.spectrum`` refuses a record whose measured tone is absent
+       (flat, or far below the record's own level or the bench's floor),
+       and any ratio with no finite level.
+     - ``tests/test_spectrum.py`` (flat and near-zero records in both
+       commands)
+   * - R17
+     - The damped model built from the lone core bench gave 17.3 kHz
+       against 19.3 kHz on the transistors.
+     - Serious
+     - The core bench must drive and load int_bal as the filter does.
+     - not built yet (the model bench and row ``model_cutoff``, listed in
+       ``signoff/pending``)
+   * - R18
+     - ``make`` ran the typical benches one call at a time, and the leaf
+       schematics were grids of labelled devices.
+     - Minor
+     - One ``signoff sim`` call with ``-j`` for all typical benches. The
+       redrawing of psti_core and subtractor with wires is not done yet.
+     - ``make`` (Makefile target ``benches``); redrawing listed in
+       ``signoff/pending``
+   * - R19
+     - With equal gates M2's triode term sets IM3: at the first circuit's
+       sizes IF2 was 0.95 uA and one int_bal gave -42.4 dBc.
+     - Serious
+     - M2 is two units of M1 on the same gate and source, so IF2 = 2 IA,
+       3 uA or more at the lowest bias.
+     - core bench ``if2_ua``, row ``core_if2``; ``core_im3`` (stretch);
+       row ``im3``
+   * - R20
+     - Class-A branches at 1.5 times their peak where the bias falls to
+       0.83 of typical need about 165 uA in all.
+     - Serious
+     - Class-A branches take VBA, a bias meant to stay within 0.95 to 1.1
+       of typical at every corner and crossing; the constant-gm current
+       serves only the pair tails.
+     - startup bench ``class_a_ratio`` at every corner; row
+       ``supply_current``
+   * - R21
+     - The copies gave 64 of the 69 nA of offset sigma; buying it back
+       with area needed about 8.8 times the first circuit's mirror gate.
+     - Serious
+     - Offset budgeted against gate area (0.3 mm2 for the filter).
+     - row ``offset`` (listed, with its breakdown in
+       ``doc/attempts/offset.rst``)
+   * - R22
+     - The integrator input had no voltage window at ss_cold (-0.26 V
+       between the copy sinks' compliance and the pair's ceiling).
+     - Serious
+     - Uncascoded, low-VDSAT sinks on the integrator inputs and a sense
+       pair with room; IN is a stack of the headroom table.
+     - headroom bench ``in_floor_mv``; mirror bench compliance figures;
+       ``doc/headroom.rst``
+   * - R23
+     - 19.1 kHz at typical becomes 26.2 kHz at low R and C, -40 C.
+     - Serious
+     - Typical cutoff at 18.7 kHz, the centre of the window under the
+       kit's spread.
+     - rows ``cutoff`` and ``cutoff_crossings``
+   * - P1
+     - A bias stuck in its zero state passes the start-up row (settling
+       timed against its own final value) and the supply row (a maximum
+       alone).
+     - Serious
+     - The startup bench settles against the working operating point's
+       current at the same corner, fails a final value more than 1% off,
+       and checks that a small input step reaches IOUT after the ramp.
+     - startup bench, rows ``startup`` and the project rows of its
+       working-point and step figures
+   * - P2
+     - A common-mode loop of gain 1 or less passes ``cm_stability`` (no
+       overshoot) while the cores shift by microamps.
+     - Serious
+     - The cmstep bench applies the 130 nA error and prints each core's
+       output shift and the settling time.
+     - cmstep bench, rows ``cm_shift`` and ``cm_settle`` at every corner
+   * - P3
+     - A constant-gm class-A bias falls to about 0.68 of typical cold, so
+       class-A margin and supply cannot both be met.
+     - Serious
+     - A class-A bias nearly flat over corners (VBA) for the class-A
+       branches; the constant-gm current only for the pair tails.
+     - as R20
+   * - P4
+     - A copy that leaves its bias as common mode puts microamps into a
+       loop sized for 130 nA, driving both cores to a rail.
+     - Serious
+     - Every copy cancels its own bias before the integrator input.
+     - mirror bench residues (under 10 nA at typical); cmstep rows
