@@ -325,7 +325,7 @@ C {lab_pin.sym} 80 2270 0 1 {name=lMP8d lab=VDD}
 C {lab_pin.sym} 40 2300 0 0 {name=lMP8g lab=VBA}
 C {lab_pin.sym} 80 2330 0 1 {name=lMP8s lab=pc8}
 C {lab_pin.sym} 80 2300 0 1 {name=lMP8b lab=VDD}
-T {class-A pmos unit, defines VBA} 100 2345 0 0 0.15 0.15 {}
+T {class-A unit, defines VBA} 100 2345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 2300 0 0 {name=MPC8 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -335,21 +335,76 @@ C {lab_pin.sym} 340 2300 0 0 {name=lMPC8g lab=VBPC}
 C {lab_pin.sym} 380 2330 0 1 {name=lMPC8s lab=VBA}
 C {lab_pin.sym} 380 2300 0 1 {name=lMPC8b lab=VDD}
 T {cascode, wide-swing diode} 400 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2300 0 0 {name=MNC9 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 660 2300 0 0 {name=MA2 L=1 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 2270 0 1 {name=lMNC9d lab=VBA}
-C {lab_pin.sym} 640 2300 0 0 {name=lMNC9g lab=VBNC}
-C {lab_pin.sym} 680 2330 0 1 {name=lMNC9s lab=nc9}
-C {lab_pin.sym} 680 2300 0 1 {name=lMNC9b lab=VSS}
-T {cascode} 700 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2300 0 0 {name=MN9 L=4 W=2 nf=1 mult=1
+C {lab_pin.sym} 680 2270 0 1 {name=lMA2d lab=VBA}
+C {lab_pin.sym} 640 2300 0 0 {name=lMA2g lab=GA}
+C {lab_pin.sym} 680 2330 0 1 {name=lMA2s lab=sa}
+C {lab_pin.sym} 680 2300 0 1 {name=lMA2b lab=VSS}
+T {wide, weak inversion} 700 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=144 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 2270 0 1 {name=lRAa lab=sa}
+C {lab_pin.sym} 960 2330 0 1 {name=lRAb lab=VSS}
+C {lab_pin.sym} 940 2300 0 0 {name=lRAw lab=VSS}
+T {delta VGS over RA sets 1 uA} 1000 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 2500 0 0 {name=MP9 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 2470 0 1 {name=lMP9d lab=VDD}
+C {lab_pin.sym} 40 2500 0 0 {name=lMP9g lab=VBA}
+C {lab_pin.sym} 80 2530 0 1 {name=lMP9s lab=pc9}
+C {lab_pin.sym} 80 2500 0 1 {name=lMP9b lab=VDD}
+T {class-A unit} 100 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2500 0 0 {name=MPC9 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2470 0 1 {name=lMPC9d lab=pc9}
+C {lab_pin.sym} 340 2500 0 0 {name=lMPC9g lab=VBPC}
+C {lab_pin.sym} 380 2530 0 1 {name=lMPC9s lab=GA}
+C {lab_pin.sym} 380 2500 0 1 {name=lMPC9b lab=VDD}
+T {cascode} 400 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MA1 L=0.18 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 2270 0 1 {name=lMN9d lab=nc9}
-C {lab_pin.sym} 940 2300 0 0 {name=lMN9g lab=VBN}
-C {lab_pin.sym} 980 2330 0 1 {name=lMN9s lab=VSS}
-C {lab_pin.sym} 980 2300 0 1 {name=lMN9b lab=VSS}
-T {Iu sink} 1000 2345 0 0 0.15 0.15 {}
+C {lab_pin.sym} 680 2470 0 1 {name=lMA1d lab=GA}
+C {lab_pin.sym} 640 2500 0 0 {name=lMA1g lab=GA}
+C {lab_pin.sym} 680 2530 0 1 {name=lMA1s lab=VSS}
+C {lab_pin.sym} 680 2500 0 1 {name=lMA1b lab=VSS}
+T {short and narrow, its corner shift offsets RA} 700 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2500 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 2470 0 1 {name=lC3a lab=VDD}
+C {lab_pin.sym} 960 2530 0 1 {name=lC3b lab=VBA}
+T {1 pF} 1000 2545 0 0 0.15 0.15 {}
+T {Class-A start-up} 0 2650 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 2750 0 0 {name=MS7 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 2720 0 1 {name=lMS7d lab=VDD}
+C {lab_pin.sym} 40 2750 0 0 {name=lMS7g lab=VBP}
+C {lab_pin.sym} 80 2780 0 1 {name=lMS7s lab=sta}
+C {lab_pin.sym} 80 2750 0 1 {name=lMS7b lab=VDD}
+T {about 5 nA from VBP} 100 2795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2750 0 0 {name=MS8 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2720 0 1 {name=lMS8d lab=sta}
+C {lab_pin.sym} 340 2750 0 0 {name=lMS8g lab=GA}
+C {lab_pin.sym} 380 2780 0 1 {name=lMS8s lab=VSS}
+C {lab_pin.sym} 380 2750 0 1 {name=lMS8b lab=VSS}
+T {releases the kick once GA is up} 400 2795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2750 0 0 {name=MS9 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 2720 0 1 {name=lMS9d lab=VBA}
+C {lab_pin.sym} 640 2750 0 0 {name=lMS9g lab=sta}
+C {lab_pin.sym} 680 2780 0 1 {name=lMS9s lab=VSS}
+C {lab_pin.sym} 680 2750 0 1 {name=lMS9b lab=VSS}
+T {kick, class-A diode} 700 2795 0 0 0.15 0.15 {}
