@@ -387,9 +387,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 2720 0 1 {name=lMS7d lab=VDD}
 C {lab_pin.sym} 40 2750 0 0 {name=lMS7g lab=VBP}
-C {lab_pin.sym} 80 2780 0 1 {name=lMS7s lab=sta}
+C {lab_pin.sym} 80 2780 0 1 {name=lMS7s lab=st1}
 C {lab_pin.sym} 80 2750 0 1 {name=lMS7b lab=VDD}
-T {about 5 nA from VBP} 100 2795 0 0 0.15 0.15 {}
+T {weak pull-up from VBP} 100 2795 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 2750 0 0 {name=MS8 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -408,3 +408,12 @@ C {lab_pin.sym} 640 2750 0 0 {name=lMS9g lab=sta}
 C {lab_pin.sym} 680 2780 0 1 {name=lMS9s lab=VSS}
 C {lab_pin.sym} 680 2750 0 1 {name=lMS9b lab=VSS}
 T {kick, class-A diode} 700 2795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2750 0 0 {name=MS10 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2720 0 1 {name=lMS10d lab=st1}
+C {lab_pin.sym} 940 2750 0 0 {name=lMS10g lab=VBP}
+C {lab_pin.sym} 980 2780 0 1 {name=lMS10s lab=sta}
+C {lab_pin.sym} 980 2750 0 1 {name=lMS10b lab=VDD}
+T {in series, start-up current under 50 nA} 1000 2795 0 0 0.15 0.15 {}
