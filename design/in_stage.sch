@@ -28,10 +28,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 40 0 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 40 0 0 0 {name=l2 lab=VBA}
 C {lab_pin.sym} 80 30 0 1 {name=l3 lab=pi}
 C {lab_pin.sym} 80 0 0 1 {name=l4 lab=VDD}
-T {three Iu units, 1.5 x 2 uA peak} 100 45 0 0 0.15 0.15 {}
+T {three VBA units, 1.5 x 2 uA peak} 100 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPIC L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,10 +68,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 310 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 40 340 0 0 {name=l20 lab=VBP}
+C {lab_pin.sym} 40 340 0 0 {name=l20 lab=VBA}
 C {lab_pin.sym} 80 370 0 1 {name=l21 lab=pm}
 C {lab_pin.sym} 80 340 0 1 {name=l22 lab=VDD}
-T {three Iu units, 1.5 x 2 uA peak} 100 385 0 0 0.15 0.15 {}
+T {three VBA units, 1.5 x 2 uA peak} 100 385 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 340 0 0 {name=MPMC L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,10 +108,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 650 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 40 680 0 0 {name=l38 lab=VBP}
+C {lab_pin.sym} 40 680 0 0 {name=l38 lab=VBA}
 C {lab_pin.sym} 80 710 0 1 {name=l39 lab=pn}
 C {lab_pin.sym} 80 680 0 1 {name=l40 lab=VDD}
-T {three Iu units cancel the bias} 100 725 0 0 0.15 0.15 {}
+T {three VBA units cancel the bias} 100 725 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 680 0 0 {name=MPNC L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,10 +144,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 990 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 40 1020 0 0 {name=l54 lab=VBP}
+C {lab_pin.sym} 40 1020 0 0 {name=l54 lab=VBA}
 C {lab_pin.sym} 80 1050 0 1 {name=l55 lab=pp}
 C {lab_pin.sym} 80 1020 0 1 {name=l56 lab=VDD}
-T {three Iu units cancel the bias} 100 1065 0 0 0.15 0.15 {}
+T {three VBA units cancel the bias} 100 1065 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1020 0 0 {name=MPPC L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
