@@ -41,7 +41,7 @@ C {lab_pin.sym} 340 0 0 0 {name=l6 lab=VBPC}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=AI}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VDD}
 T {cascode} 400 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MCI L=1 W=8 nf=1 mult=3
+C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MCI L=1 W=4 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 680 -30 0 1 {name=l9 lab=AI}
 C {lab_pin.sym} 640 0 0 0 {name=l10 lab=VBNC}
 C {lab_pin.sym} 680 30 0 1 {name=l11 lab=IIN}
 C {lab_pin.sym} 680 0 0 1 {name=l12 lab=VSS}
-T {wide common gate, sink VDS 0.26 V} 700 45 0 0 0.15 0.15 {}
+T {common gate, sink VDS near IN of I1} 700 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MSI L=8 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +81,7 @@ C {lab_pin.sym} 340 340 0 0 {name=l24 lab=VBPC}
 C {lab_pin.sym} 380 370 0 1 {name=l25 lab=AM}
 C {lab_pin.sym} 380 340 0 1 {name=l26 lab=VDD}
 T {cascode} 400 385 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 340 0 0 {name=MCM L=1 W=8 nf=1 mult=3
+C {sky130_fd_pr/nfet_01v8.sym} 660 340 0 0 {name=MCM L=1 W=4 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 680 310 0 1 {name=l27 lab=AM}
 C {lab_pin.sym} 640 340 0 0 {name=l28 lab=VBNC}
 C {lab_pin.sym} 680 370 0 1 {name=l29 lab=VCM}
 C {lab_pin.sym} 680 340 0 1 {name=l30 lab=VSS}
-T {wide common gate, sink VDS 0.26 V} 700 385 0 0 0.15 0.15 {}
+T {common gate, sink VDS near IN of I1} 700 385 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 340 0 0 {name=MSM L=8 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,24 +121,15 @@ C {lab_pin.sym} 340 680 0 0 {name=l42 lab=VBPC}
 C {lab_pin.sym} 380 710 0 1 {name=l43 lab=OUTN}
 C {lab_pin.sym} 380 680 0 1 {name=l44 lab=VDD}
 T {cascode} 400 725 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 680 0 0 {name=MNNC L=1 W=8 nf=1 mult=3
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 650 0 1 {name=l45 lab=OUTN}
-C {lab_pin.sym} 640 680 0 0 {name=l46 lab=VBNC}
-C {lab_pin.sym} 680 710 0 1 {name=l47 lab=nn}
-C {lab_pin.sym} 680 680 0 1 {name=l48 lab=VSS}
-T {same as common gate, tracks sink VDS} 700 725 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 680 0 0 {name=MNN L=8 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 650 0 1 {name=l49 lab=nn}
+C {lab_pin.sym} 980 650 0 1 {name=l49 lab=OUTN}
 C {lab_pin.sym} 940 680 0 0 {name=l50 lab=AI}
 C {lab_pin.sym} 980 710 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 980 680 0 1 {name=l52 lab=VSS}
-T {copy of the sink} 1000 725 0 0 0.15 0.15 {}
+T {copy of the sink, no cascode: IN of I1 is too low for one} 1000 725 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1020 0 0 {name=MPP L=2 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -157,21 +148,12 @@ C {lab_pin.sym} 340 1020 0 0 {name=l58 lab=VBPC}
 C {lab_pin.sym} 380 1050 0 1 {name=l59 lab=OUTP}
 C {lab_pin.sym} 380 1020 0 1 {name=l60 lab=VDD}
 T {cascode} 400 1065 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1020 0 0 {name=MNPC L=1 W=8 nf=1 mult=3
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 990 0 1 {name=l61 lab=OUTP}
-C {lab_pin.sym} 640 1020 0 0 {name=l62 lab=VBNC}
-C {lab_pin.sym} 680 1050 0 1 {name=l63 lab=np}
-C {lab_pin.sym} 680 1020 0 1 {name=l64 lab=VSS}
-T {same as common gate, tracks sink VDS} 700 1065 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1020 0 0 {name=MNP L=8 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 990 0 1 {name=l65 lab=np}
+C {lab_pin.sym} 980 990 0 1 {name=l65 lab=OUTP}
 C {lab_pin.sym} 940 1020 0 0 {name=l66 lab=AM}
 C {lab_pin.sym} 980 1050 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 980 1020 0 1 {name=l68 lab=VSS}
-T {copy of the sink} 1000 1065 0 0 0.15 0.15 {}
+T {copy of the sink, no cascode: IN of I1 is too low for one} 1000 1065 0 0 0.15 0.15 {}
