@@ -26,7 +26,7 @@ isig   vcm    srcn   pwl(0 0 300u 0 301u 200n)
 .options method=gear
 .control
 save v(xdut.xbias.ns) v(xdut.xbias.sa) i(vsup) i(vmout)
-save @m.xdut.xbias.xmp9.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xin.xmpi.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xms7.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xms2.msky130_fd_pr__pfet_01v8[id]
 
@@ -69,9 +69,10 @@ end
 let gm_final_pct = gm_final_error * 100
 let class_final_pct = class_final_error * 100
 
-* class-A unit (MP9 with its cascode) against its design value of 1 uA
-meas tran class_unit avg @m.xdut.xbias.xmp9.msky130_fd_pr__pfet_01v8[id] from=280u to=300u
-let class_a_ratio = abs(class_unit) / 1u
+* class-A unit against its design value of 1 uA, read on the three units
+* (MPI, cascoded by MPIC) that bias the input follower of in_stage
+meas tran class_unit avg @m.xdut.xin.xmpi.msky130_fd_pr__pfet_01v8[id] from=280u to=300u
+let class_a_ratio = abs(class_unit) / 3u
 
 * start-up branches once started
 meas tran startup_kick avg @m.xdut.xbias.xms2.msky130_fd_pr__pfet_01v8[id] from=280u to=300u

@@ -344,12 +344,12 @@ C {lab_pin.sym} 640 2300 0 0 {name=lMA2g lab=GA}
 C {lab_pin.sym} 680 2330 0 1 {name=lMA2s lab=sa}
 C {lab_pin.sym} 680 2300 0 1 {name=lMA2b lab=VSS}
 T {wide, weak inversion} 700 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=142 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=123 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 2270 0 1 {name=lRAa lab=sa}
 C {lab_pin.sym} 960 2330 0 1 {name=lRAb lab=VSS}
 C {lab_pin.sym} 940 2300 0 0 {name=lRAw lab=VSS}
 T {delta VGS over RA sets 1 uA} 1000 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2500 0 0 {name=MP9 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 2500 0 0 {name=MP9 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -357,8 +357,8 @@ C {lab_pin.sym} 80 2470 0 1 {name=lMP9d lab=VDD}
 C {lab_pin.sym} 40 2500 0 0 {name=lMP9g lab=VBA}
 C {lab_pin.sym} 80 2530 0 1 {name=lMP9s lab=pc9}
 C {lab_pin.sym} 80 2500 0 1 {name=lMP9b lab=VDD}
-T {class-A unit} 100 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2500 0 0 {name=MPC9 L=1 W=8 nf=1 mult=1
+T {half unit, MA1 at 0.5 uA saves supply} 100 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2500 0 0 {name=MPC9 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
