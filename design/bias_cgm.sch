@@ -417,3 +417,12 @@ C {lab_pin.sym} 940 2750 0 0 {name=lMS10g lab=VBP}
 C {lab_pin.sym} 980 2780 0 1 {name=lMS10s lab=sta}
 C {lab_pin.sym} 980 2750 0 1 {name=lMS10b lab=VDD}
 T {in series, start-up current under 50 nA} 1000 2795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2750 0 0 {name=MS11 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2720 0 1 {name=lMS11t lab=VBP}
+C {lab_pin.sym} 1240 2750 0 0 {name=lMS11g lab=st}
+C {lab_pin.sym} 1280 2780 0 1 {name=lMS11b lab=VSS}
+C {lab_pin.sym} 1280 2750 0 1 {name=lMS11w lab=VSS}
+T {kick, VBP bus, until VGG is up} 1300 2795 0 0 0.15 0.15 {}
