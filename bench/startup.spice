@@ -51,6 +51,8 @@ set class_point = $&class_point
 set bus_point = $&bus_point
 let gm_point_mv = gm_point * 1e3
 let class_point_mv = class_point * 1e3
+set gm_point_mv = $&gm_point_mv
+set class_point_mv = $&class_point_mv
 
 * start-up from 0 V
 tran 0.1u 500u 0 0.1u uic
@@ -94,8 +96,8 @@ let idd = -idle * 1e6
 let step_out_na = (out_after - out_before) * 1e9
 
 echo "settle_us = $&settle"
-echo "gm_point_mv = $&gm_point_mv"
-echo "class_point_mv = $&class_point_mv"
+echo "gm_point_mv = $gm_point_mv"
+echo "class_point_mv = $class_point_mv"
 echo "settle_bus_us = $&settle_bus_us"
 echo "gm_final_pct = $&gm_final_pct"
 echo "class_final_pct = $&class_final_pct"
