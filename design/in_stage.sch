@@ -49,7 +49,7 @@ C {lab_pin.sym} 680 -30 0 1 {name=l9 lab=AI}
 C {lab_pin.sym} 640 0 0 0 {name=l10 lab=VBNC}
 C {lab_pin.sym} 680 30 0 1 {name=l11 lab=IIN}
 C {lab_pin.sym} 680 0 0 1 {name=l12 lab=VSS}
-T {common gate, sink VDS near IN of I1} 700 45 0 0 0.15 0.15 {}
+T {narrow common gate, lowers IIN to keep its own VDS when hot} 700 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MSI L=8 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 680 310 0 1 {name=l27 lab=AM}
 C {lab_pin.sym} 640 340 0 0 {name=l28 lab=VBNC}
 C {lab_pin.sym} 680 370 0 1 {name=l29 lab=VCM}
 C {lab_pin.sym} 680 340 0 1 {name=l30 lab=VSS}
-T {common gate, sink VDS near IN of I1} 700 385 0 0 0.15 0.15 {}
+T {narrow common gate, lowers IIN to keep its own VDS when hot} 700 385 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 340 0 0 {name=MSM L=8 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
