@@ -344,7 +344,7 @@ C {lab_pin.sym} 640 2300 0 0 {name=lMA2g lab=GA}
 C {lab_pin.sym} 680 2330 0 1 {name=lMA2s lab=sa}
 C {lab_pin.sym} 680 2300 0 1 {name=lMA2b lab=VSS}
 T {wide, weak inversion} 700 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=123 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 2270 0 1 {name=lRAa lab=sa}
 C {lab_pin.sym} 960 2330 0 1 {name=lRAb lab=VSS}
 C {lab_pin.sym} 940 2300 0 0 {name=lRAw lab=VSS}
