@@ -22,16 +22,15 @@ xref   vref   0      rvbn   rvbnc  rvbp   rvbpc  rvgg   rvba   bias_cgm
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* The working point is the operating point of a second bias_cgm (xref) on a
-* steady supply of its own, solved while the filter's supply is still at 0 V.
-* The operating point of the whole filter with its supply up does not
-* converge at ss_cold, which is why the reference is a separate cell. The
-* ramp run then judges the filter's own bias_cgm by its constant-gm current
-* (drop on ns) and its class-A current (drop on sa). A bias that ends over 1%
-* off the working point, or a working point near zero, gives a settling time
-* of 1000 us, which fails the startup row.
+* The whole filter's operating point at ss_cold either fails or lands in a
+* half-started state, so the working point is the operating point of a second
+* bias_cgm (xref) on a steady supply of its own, solved while the filter's
+* supply is still at 0 V. The ramp run judges the filter's own constant-gm
+* current (drop on ns) and class-A current (drop on sa) against it. A bias
+* that ends over 1% off, or a working point near zero, gives a settling time
+* of 1000 us, so the startup row fails.
 *
-* settle_bus_us times the VBP bus the same way, through the weak current of
+* settle_bus_us times the VBP bus the same way through the weak current of
 * MS7, which is far more sensitive to VBP than a unit is.
 .options method=gear
 .control
