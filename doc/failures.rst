@@ -147,3 +147,86 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - Not broken down by source yet. The mirrors' own bench gave 30 to
        80 nA sigma per output (units of 0.127 uA and 4 um2).
      - Open (``signoff/pending``).
+   * - 25
+     - The first circuit's mirrors gave 71.6 nA of output offset sigma (30
+       seeds, mismatch in the mirrors alone, scratch copy of the offset
+       deck).
+     - Units of 4 um2 in moderate inversion, a pmos-side path and bias
+       replica of few units, and IOUT single-ended through the whole path.
+     - Larger units (class-A pfet W=8 L=12, signal nfet W=0.7 L=11), a larger
+       path and replica in coef1 and coef2, IOUT as an nmos copy of the
+       input: 41.1 nA.
+   * - 26
+     - Without their cascodes the mirror sinks left -15.6 nA of common mode
+       per pair at tt (mirror bench).
+     - The sinks sat at 0.37 V while the input diodes had 0.28 V across them.
+     - Diode cascodes W=12 L=1 lift the diodes to the output level: -3.9 nA.
+   * - 27
+     - A W=1 L=16 signal unit pushed the cutoff to 26.06 kHz at ff_hot (ac
+       bench).
+     - The larger gate area on the integrator input lowered the mirror's
+       input pole, which adds phase in the loops.
+     - W=0.7 L=11, the same density and compliance: 25.50 kHz.
+   * - 28
+     - The shifted follower loop of the core oscillated, S1 swinging 0.17 to
+       0.92 V at idle (core bench, tt).
+     - The level shifters M15 and M16 added a pole inside the flipped-
+       follower loop.
+     - MOS capacitors of 0.85 pF (nfet W=10 L=10) on D3 and D4.
+   * - 29
+     - R3 and R4 at 2.8 Mohm lifted PD to 1.02 V at 125 C, M7 left saturation
+       and w0 fell to 88 krad/s (core bench, tt at 125 C).
+     - The load degeneration's drop grows with temperature.
+     - Back to 1.4 Mohm.
+   * - 30
+     - With the common-mode loop's sinks M22 and M23 at L=16, a 130 nA error
+       moved IA by 1.38 uA (core bench).
+     - 60 nA left in M20 left the loop too little range.
+     - Restored to W=2 L=4, two units.
+   * - 31
+     - At 1.6 V the cascode of the VGG replica had no room and the core's
+       source level fell 68 mV (core bench, ss_cold).
+     - Replica stack taller than the supply allows at ss.
+     - Cascode MPC6 removed; MP6 takes two VBA units.
+   * - 32
+     - The equal-gate core with nfet_01v8_lvt followers was committed on the
+       way (followers M3 and M4).
+     - The specification allows only nfet_01v8, pfet_01v8, res_high_po and
+       cap_mim_m3_1.
+     - Followers on nfet_01v8, four units of W=4 L=1.
+   * - 33
+     - A constant-gm copy used as class-A bias ranged from 0.69 to 1.50 of
+       typical over the corners and crossings (bias_cgm scratch deck).
+     - The resistor's process spread and the constant-gm temperature law.
+     - A beta multiplier of a short, narrow nfet diode and a wide weak-
+       inversion nfet over res_high_po (VBA): 1.00 to 1.07.
+   * - 34
+     - The filter's own operating point at ss_cold failed, or landed half
+       started with VBNC at VDD (startup bench).
+     - The whole filter is a hard DC problem at 1.6 V and -40 C.
+     - The working point comes from a second bias_cgm on a steady supply,
+       solved on its own.
+   * - 35
+     - The in_stage copy cascodes were out of saturation, -44 mV at ff, 125
+       C, 1.6 V (scratch headroom deck).
+     - I1's input sits at only 0.25 to 0.40 V.
+     - No cascode on the copies, narrower common-gate devices.
+   * - 36
+     - The VBP bus reached 1% only 110 us after the ramp at ss_cold, and the
+       class-A start-up waited on it (startup bench, 41.9 us).
+     - One Iu drives about 25 pF of gates.
+     - A kick (MS11) pulls VBP down while the start-up node is high: 19.2 us.
+       A slower 2 mV disturbance at about 90 us remains (settle_bus_us, no
+       row).
+   * - 37
+     - The core bench's margins and M1 current were read as device
+       parameters, which an extracted netlist does not keep.
+     - Devices are renumbered by extraction; only nets keep their schematic
+       names.
+     - Bench replicas of M1 and the followers, driven from the probed nets;
+       the full headroom table moved to a schematic-only bench.
+   * - 38
+     - The cmstep overshoot, read on V(IA) + V(IB), moved only 0.1 mV with
+       the regulated subtractor inputs.
+     - The regulated inputs hold IA and IB nearly constant.
+     - The bench reads the two core output currents through M1 replicas.
