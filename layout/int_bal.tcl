@@ -1,11 +1,74 @@
 # ------------------------------------------------------------------------------
 # int_bal.tcl : Magic layout of the balanced PSTI integrator
 # ------------------------------------------------------------------------------
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int_bal.tcl
-# Writes build/layout/int_bal.gds. Devices come from the kit's generators; every
-# wire is drawn on the coordinates given in the tables below.
 
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+# MOS: kind, w per finger, l, fingers (the schematic's mult). Resistor: kind,
+# schematic length, segments of the snake. One table per subcircuit.
+array set core_size {
+    M1   {nfet  1     6   1}
+    M2   {nfet  1     6   2}
+    M3   {nfet  4     1   4}
+    M4   {nfet  4     1   4}
+    M5   {nfet  2     2   2}
+    M6   {nfet  2     2   2}
+    M9   {nfet  2    10   1}
+    M10  {nfet  2    10   1}
+    M15  {nfet  4     1   1}
+    M16  {nfet  4     1   1}
+    M17  {nfet  2    16   1}
+    M18  {nfet  2    16   1}
+    MC3  {nfet 10    10   1}
+    MC4  {nfet 10    10   1}
+    M7   {pfet 10     2  10}
+    M8   {pfet 10     2  10}
+    M11  {pfet  8     8   1}
+    M12  {pfet  8     8   1}
+    M13  {pfet  8     2   2}
+    M14  {pfet  8     8   1}
+    R1   {res   280  10}
+    R2   {res   280  10}
+    R3   {res  1400  48}
+    R4   {res  1400  48}
+}
+
+array set sub_size {
+    M1   {pfet  8     2   4}
+    M2   {pfet  8     1   1}
+    M3   {pfet  8     2   4}
+    M4   {pfet  8     1   4}
+    M5   {pfet  8     2   4}
+    M6   {pfet  8     1   1}
+    M7   {pfet  8     2   4}
+    M8   {pfet  8     1   4}
+    M13  {pfet  8     2   1}
+    M14  {pfet  8     2   1}
+    M19  {pfet  8     8   1}
+    M20  {pfet  8     8   2}
+    M21  {pfet  8     8   2}
+    MA1  {pfet  8     8   1}
+    M9   {nfet  2     4   8}
+    M10  {nfet  2     1   8}
+    M11  {nfet  2     4   8}
+    M12  {nfet  2     1   8}
+    M15  {nfet  2     4   6}
+    M17  {nfet  2     4   1}
+    M18  {nfet  2     4   1}
+    M22  {nfet  2     4   2}
+    M23  {nfet  2     4   2}
+    M24  {nfet  2    16   1}
+    M25  {nfet  2    16   1}
+    MA2  {nfet  2     4   1}
+}
+
+# MIM units of one core: w, l, count
+set cap_unit {28 28 6}
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
 set out build/layout
 file mkdir $out
 foreach stale [glob -nocomplain $out/*.mag] { file delete $stale }
@@ -191,10 +254,11 @@ proc capbank {name units w l x y} {
 # ------------------------------------------------------------------------------
 # Each net has one metal1 track at a given height in the channel below the
 # devices. A pin drops to it on metal2 and lands with a via; a pin on metal1
-# gets a via of its own first.
-proc net {name ytrack pins} {
+# gets a via of its own first. EXTRA widens the track to points that a riser
+# takes; on a body rail (SPAN 0) the rail itself is the track.
+proc net {name ytrack pins {extra {}} {span 1}} {
     global pin track
-    set xs {}
+    set xs $extra
     foreach p $pins {
         lassign $pin($p) x y layer
         if {$layer eq "metal1"} { via12 $x $y }
@@ -203,7 +267,9 @@ proc net {name ytrack pins} {
         lappend xs $x
     }
     set xs [lsort -real $xs]
-    hwire metal1 $ytrack [lindex $xs 0] [lindex $xs end] 0.23
+    if {$span && [lindex $xs end] > [lindex $xs 0]} {
+        hwire metal1 $ytrack [lindex $xs 0] [lindex $xs end] 0.23
+    }
     set track($name) [list [lindex $xs 0] $ytrack]
 }
 
@@ -221,3 +287,296 @@ proc portlabel {name layer x y} {
     label $name c $layer
     port make
 }
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Core A lies left of the axis x = 0 and core B is its mirror image, both
+# listed from their spine outward, so that every device of B sits where its
+# twin of A sits. The subtractor lies between the spines with its pairs side
+# by side (M1/M5, M3/M7, M13/M14, M20/M21 and M8/M6 on top, M9/M11 and
+# M10/M12, M24/M25 and M22/M23 below). The spines hold no device: every net
+# that leaves its channel rises there on metal3.
+#   row  core                              subtractor
+set rows {
+    P   {M11 M12 M13 M14 M8 M7}           {MA1 M2 M4 M13 M14 M1 M5 M3 M7 M20 M21 M8 M6 M19}
+    N1  {M1 M2 M3 M4 M5 M6 M10 M9}        {M10 M9 M11 M12}
+    N2  {M15 M16 M17 M18 MC3 MC4}         {M24 M25 M22 M23 MA2 M15 M17 M18}
+    R   {R1 R2 R3 R4}                     {}
+}
+
+set gap(nfet) 1.0
+set gap(pfet) 1.5
+set gap(res)  1.5
+set pitch     0.6
+set slots     20
+
+# Width and height above the ring line of a generated device
+proc extent {kind size} {
+    if {$kind eq "res"} {
+        lassign $size length nx
+        return [list [expr {($nx - 1) * 0.83 + 2.01}] [expr {[seglength $length $nx] + 1.395}]]
+    }
+    lassign $size w l nf
+    return [list [expr {$nf * ($l + 0.29) + 1.67}] [expr {$w + ($kind eq "nfet" ? 1.835 : 1.925)}]]
+}
+
+# Extraction reads a snake as nx (l + 0.13) - 4.29 um long (fitted on 4, 10
+# and 48 segments), so the segment length is set from the schematic's length.
+proc seglength {length nx} {
+    return [format %.2f [expr {($length + 4.29) / $nx - 0.13}]]
+}
+
+proc put {name spec x y} {
+    set kind [lindex $spec 0]
+    if {$kind eq "res"} {
+        lassign $spec kind length nx
+        place $name res [list l [seglength $length $nx] nx $nx] [expr {$x + 0.265}] $y
+    } else {
+        lassign $spec kind w l nf
+        place $name $kind [list w $w l $l nf $nf] [expr {$x + 0.265}] $y
+    }
+}
+
+proc wide {spec} { return [lindex [extent [lindex $spec 0] [lrange $spec 1 end]] 0] }
+proc tall {spec} { return [lindex [extent [lindex $spec 0] [lrange $spec 1 end]] 1] }
+
+# ------------------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------------------
+# row, net, track (0 is the highest; rail is the row's body rail), pins.
+# Core nets are drawn once for each core; IN and OUT become INP and IA in
+# core A, INN and IB in core B.
+set core_nets {
+    P   PD    2     {M7/d}
+    P   VC    5     {M8/d}
+    P   S2    4     {M8/g M13/d}
+    P   D3    9     {M11/d}
+    P   D4    8     {M12/d}
+    P   TAIL  7     {M14/d}
+    P   SA    0     {M7/s M7/rail}
+    P   SB    3     {M8/s M8/rail}
+    P   IN    1     {M7/g}
+    P   VDD   rail  {M11/s M12/s M13/s M14/s}
+    N1  S1    7     {M1/s M3/s M5/d}
+    N1  S2    5     {M2/s M4/s M6/d}
+    N1  D3    9     {M3/d}
+    N1  D4    8     {M4/d}
+    N1  VC    3     {M3/g M4/g M10/d}
+    N1  G5    6     {M5/g}
+    N1  G6    4     {M6/g}
+    N1  PD    1     {M10/g M9/d M9/g}
+    N1  N9    0     {M9/s}
+    N1  N10   2     {M10/s}
+    N1  IN    11    {M2/d}
+    N1  OUT   12    {M1/d}
+    N1  VSS   rail  {M5/s M6/s}
+    N2  D3    1     {M15/g MC3/g}
+    N2  D4    0     {M16/g MC4/g}
+    N2  G5    4     {M15/s M17/d}
+    N2  G6    3     {M16/s M18/d}
+    N2  VDD   5     {M15/d M16/d}
+    N2  VSS   rail  {M17/s M18/s MC3/d MC3/s MC4/d MC4/s}
+    R   SA    4     {R1/p}
+    R   SB    2     {R2/p}
+    R   TAIL  3     {R1/n R2/n}
+    R   N9    1     {R3/n}
+    R   N10   0     {R4/n}
+    R   VSS   rail  {R3/p R4/p}
+}
+
+set top_nets {
+    P   VBP   6     {A_M11/g A_M12/g A_M13/g A_M14/g B_M11/g B_M12/g B_M13/g B_M14/g}
+    P   VDD   rail  {S_MA1/s S_M13/s S_M14/s S_M1/s S_M5/s S_M3/s S_M7/s S_M20/s S_M21/s S_M19/s}
+    P   NA    2     {S_MA1/d}
+    P   VBA   5     {S_MA1/g}
+    P   IA    1     {S_M2/s S_M1/d}
+    P   GA    3     {S_M2/d S_M13/g S_M1/g S_M3/g}
+    P   VBPC  2     {S_M2/g S_M4/g S_M8/g S_M6/g}
+    P   OUT   0     {S_M4/d}
+    P   XAO   5     {S_M4/s S_M3/d}
+    P   X     0     {S_M13/d S_M14/d}
+    P   GB    7     {S_M14/g S_M5/g S_M7/g S_M6/d}
+    P   IB    1     {S_M5/d S_M6/s}
+    P   XBO   3     {S_M7/d S_M8/s}
+    P   INP   4     {S_M20/d}
+    P   INN   4     {S_M21/d}
+    P   P     5     {S_M20/g S_M21/g S_M19/d S_M19/g}
+    P   NB    3     {S_M8/d}
+    N1  VGG   10    {A_M1/g A_M2/g B_M1/g B_M2/g}
+    N1  NB    3     {S_M10/d S_M9/g S_M11/g}
+    N1  YB    1     {S_M10/s S_M9/d}
+    N1  YO    1     {S_M11/d S_M12/s}
+    N1  VBNC  2     {S_M10/g S_M12/g}
+    N1  OUT   0     {S_M12/d}
+    N1  VSS   rail  {S_M9/s S_M11/s}
+    N1  VSSL  rail  {}
+    N1  VSSR  rail  {}
+    N2  VBN   2     {A_M17/g A_M18/g B_M17/g B_M18/g S_M24/g S_M25/g}
+    N2  GA    1     {S_M24/d}
+    N2  GB    1     {S_M25/d}
+    N2  INP   3     {S_M22/d}
+    N2  INN   3     {S_M23/d}
+    N2  NA    0     {S_M22/g S_M23/g S_MA2/d S_MA2/g S_M15/g}
+    N2  X     0     {S_M15/d S_M17/d S_M17/g S_M18/g}
+    N2  P     4     {S_M18/d}
+    N2  VSS   rail  {S_M24/s S_M25/s S_M22/s S_M23/s S_MA2/s S_M15/s S_M17/s S_M18/s}
+    N2  VSSL  rail  {}
+    N2  VSSR  rail  {}
+    R   VSSL  rail  {}
+    R   VSSR  rail  {}
+}
+
+# Spine slots, counted from the subtractor outward (side -1 left, 1 right).
+# Core nets take the outer slots on their own core's side.
+set top_spine {
+    IA    -1  0    INP   -1  1    GA    -1  2    NA    -1  3    OUT   -1  4
+    VSSL  -1  5
+    IB     1  0    INN    1  1    GB     1  2    NB     1  3    X      1  4
+    P      1  5    VSSR   1  6
+}
+set core_spine {
+    VC 7  PD 8  S2 9  D3 10  D4 11  TAIL 12  SA 13  SB 14  G5 15  G6 16
+    N9 17  N10 18  VDD 19
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+proc corespec {name} { global core_size; return $core_size($name) }
+proc subspec {name}  { global sub_size;  return $sub_size($name) }
+
+foreach {row core sub} $rows {
+    set width($row) 0.0
+    foreach d $sub { set width($row) [expr {$width($row) + [wide [subspec $d]] + $gap([lindex [subspec $d] 0])}] }
+    set width($row) [expr {$width($row) - ($sub eq "" ? 0 : $gap([lindex [subspec [lindex $sub end]] 0]))}]
+    set height($row) 0.0
+    foreach d $core { set height($row) [expr {max($height($row), [tall [corespec $d]])}] }
+    foreach d $sub  { set height($row) [expr {max($height($row), [tall [subspec $d]])}] }
+    set tracks($row) 0
+}
+foreach {row name t pins} [concat $core_nets $top_nets] {
+    if {$t ne "rail"} { set tracks($row) [expr {max($tracks($row), $t + 1)}] }
+}
+
+set inner [expr {max($width(P), $width(N1), $width(N2)) / 2 + 1.0}]
+set outer [expr {$inner + 1.5 + $slots}]
+proc slotx {side k} { global inner; return [expr {$side * ($inner + 0.75 + $k)}] }
+
+set y 0.0
+set below {}
+foreach {row core sub} $rows {
+    if {$below ne ""} {
+        set y [expr {$ybase($below) - 1.3 - $pitch * ($tracks($below) - 1) - 0.8 - $height($row)}]
+    }
+    set ybase($row) $y
+    set below $row
+
+    set xa [expr {-$outer}]
+    set xb $outer
+    foreach d $core {
+        set spec [corespec $d]
+        set xa [expr {$xa - [wide $spec]}]
+        put A_$d $spec $xa $y
+        put B_$d $spec $xb $y
+        set xa [expr {$xa - $gap([lindex $spec 0])}]
+        set xb [expr {$xb + [wide $spec] + $gap([lindex $spec 0])}]
+    }
+    set left($row) [expr {$xa + $gap([lindex [corespec [lindex $core end]] 0])}]
+    set right($row) [expr {-$left($row)}]
+
+    set x [expr {-$width($row) / 2}]
+    foreach d $sub {
+        set spec [subspec $d]
+        put S_$d $spec $x $y
+        set x [expr {$x + [wide $spec] + $gap([lindex $spec 0])}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Body rails
+# ------------------------------------------------------------------------------
+# The pfet pair M7/M8 sits in wells of its own, tied to its sources
+foreach row {N1 N2 R} {
+    rect metal1 $left($row) [expr {$ybase($row) - 0.8}] $right($row) [expr {$ybase($row) + 0.1}]
+}
+rect metal1 [lindex $size(A_M14) 0] [expr {$ybase(P) - 0.8}] [lindex $size(B_M14) 2] [expr {$ybase(P) + 0.1}]
+foreach c {A B} {
+    foreach d {M7 M8} {
+        lassign $size(${c}_$d) x0 y0 x1 y1
+        rail ${c}_$d $ybase(P) $x0 $x1 [expr {$x1 - 0.6}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Capacitor banks
+# ------------------------------------------------------------------------------
+lassign $cap_unit cw cl units
+set ycap [expr {$ybase(P) + $height(P) + 4.6}]
+set bank [expr {$units * ($cw + 3.0) - 3.0}]
+capbank A_C1 $units $cw $cl [expr {-1.5 - $bank}] $ycap
+capbank B_C1 $units $cw $cl 1.5 $ycap
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+foreach {name side k} $top_spine { set riserx($name) [slotx $side $k] }
+foreach {name k} $core_spine {
+    set riserx(A_$name) [slotx -1 $k]
+    set riserx(B_$name) [slotx 1 $k]
+}
+
+proc route {row name t pins} {
+    global ybase pitch riserx risery
+    if {$t eq "rail"} {
+        set y [expr {$ybase($row) - 0.35}]
+        set span 0
+    } else {
+        set y [expr {$ybase($row) - 1.3 - $pitch * $t}]
+        set span 1
+    }
+    set extra {}
+    if {[info exists riserx($name)]} {
+        set extra [list $riserx($name)]
+        lappend risery($name) $y
+    }
+    net $name $y [lmap p $pins { string map {/ ,} $p }] $extra $span
+}
+
+foreach c {A B} {
+    array set alias [list IN [expr {$c eq "A" ? "INP" : "INN"}] OUT [expr {$c eq "A" ? "IA" : "IB"}]]
+    foreach {row name t pins} $core_nets {
+        set key [expr {[info exists alias($name)] ? $alias($name) : "${c}_$name"}]
+        route $row $key $t [lmap p $pins { string cat ${c}_ $p }]
+    }
+}
+foreach {row name t pins} $top_nets { route $row $name $t $pins }
+
+lappend risery(A_VC) [lindex $pin(A_C1,t) 1]
+lappend risery(B_VC) [lindex $pin(B_C1,t) 1]
+lappend risery(VSSL) [lindex $pin(A_C1,m) 1]
+lappend risery(VSSR) [lindex $pin(B_C1,m) 1]
+
+# Risers: a via stack on every track of the net, metal3 between
+foreach name [array names risery] {
+    set ys [lsort -real -unique $risery($name)]
+    set x $riserx($name)
+    foreach y $ys {
+        via12 $x $y
+        via23 $x $y
+    }
+    if {[llength $ys] > 1} { vwire metal3 $x [lindex $ys 0] [lindex $ys end] 0.3 }
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+portlabel VDD metal1 0 [expr {$ybase(P) - 0.6}]
+portlabel VSS metal1 0 [expr {$ybase(R) - 0.6}]
+foreach name {INP INN OUT VBN VBNC VBP VBPC VGG VBA} {
+    lassign $track($name) x y
+    portlabel $name metal1 $x $y
+}
+
+gds write int_bal
+quit -noprompt
