@@ -28,6 +28,8 @@ array set core_size {
     M12  {pfet  8     8   1}
     M13  {pfet  8     2   2}
     M14  {pfet  8     8   1}
+    DPI  {pfet 10     2   1}
+    DPO  {pfet 10     2   1}
     R1   {res   280  10}
     R2   {res   280  10}
     R3   {res  1400  48}
@@ -49,6 +51,7 @@ array set sub_size {
     M20  {pfet  8     8   2}
     M21  {pfet  8     8   2}
     MA1  {pfet  8     8   1}
+    D1   {pfet  8     2   1}
     M9   {nfet  2     4   8}
     M10  {nfet  2     1   8}
     M11  {nfet  2     4   8}
@@ -61,6 +64,9 @@ array set sub_size {
     M24  {nfet  2    16   1}
     M25  {nfet  2    16   1}
     MA2  {nfet  2     4   1}
+    D2   {nfet  2     1   1}
+    D3   {nfet  2     1   1}
+    D4   {nfet  2     4   1}
 }
 
 # MIM units of one core: w, l, count
@@ -299,9 +305,9 @@ proc portlabel {name layer x y} {
 # that leaves its channel rises there on metal3.
 #   row  core                              subtractor
 set rows {
-    P   {M11 M12 M13 M14 M8 M7}           {MA1 M2 M4 M13 M14 M1 M5 M3 M7 M20 M21 M8 M6 M19}
-    N1  {M1 M2 M3 M4 M5 M6 M10 M9}        {M10 M9 M11 M12}
-    N2  {M15 M16 M17 M18 MC3 MC4}         {M24 M25 M22 M23 MA2 M15 M17 M18}
+    P   {M11 M12 M13 M14 DPI M8 M7 DPO}   {MA1 M2 M4 M13 M14 M1 M5 M3 M7 D1 M20 M21 M8 M6 M19}
+    N1  {M1 M2 M3 M4 M5 M6 M10 M9}        {D2 M10 M9 M11 M12 D3}
+    N2  {M15 M16 M17 M18 MC3 MC4}         {M24 M25 D4 M22 M23 MA2 M15 M17 M18}
     R   {R1 R2 R3 R4}                     {}
 }
 
@@ -348,16 +354,17 @@ proc tall {spec} { return [lindex [extent [lindex $spec 0] [lrange $spec 1 end]]
 # Core nets are drawn once for each core; IN and OUT become INP and IA in
 # core A, INN and IB in core B.
 set core_nets {
-    P   PD    2     {M7/d}
-    P   VC    5     {M8/d}
-    P   S2    4     {M8/g M13/d}
+    P   PD    3     {M7/d}
+    P   VC    6     {M8/d}
+    P   S2    5     {M8/g M13/d}
     P   D3    9     {M11/d}
     P   D4    8     {M12/d}
     P   TAIL  7     {M14/d}
-    P   SA    0     {M7/s M7/rail}
-    P   SB    3     {M8/s M8/rail}
-    P   IN    1     {M7/g}
-    P   VDD   rail  {M11/s M12/s M13/s M14/s}
+    P   SA    1     {M7/s M7/rail}
+    P   SB    4     {M8/s M8/rail}
+    P   IN    2     {M7/g}
+    P   VDD   rail  {M11/s M12/s M13/s M14/s DPI/s DPI/d DPI/g DPO/s DPO/d DPO/g}
+    P   VDDO  0     {DPI/rail DPO/rail}
     N1  S1    7     {M1/s M3/s M5/d}
     N1  S2    5     {M2/s M4/s M6/d}
     N1  D3    9     {M3/d}
@@ -386,30 +393,30 @@ set core_nets {
 }
 
 set top_nets {
-    P   VBP   6     {A_M11/g A_M12/g A_M13/g A_M14/g B_M11/g B_M12/g B_M13/g B_M14/g}
-    P   VDD   rail  {S_MA1/s S_M13/s S_M14/s S_M1/s S_M5/s S_M3/s S_M7/s S_M20/s S_M21/s S_M19/s}
-    P   NA    2     {S_MA1/d}
-    P   VBA   5     {S_MA1/g}
-    P   IA    1     {S_M2/s S_M1/d}
-    P   GA    3     {S_M2/d S_M13/g S_M1/g S_M3/g}
-    P   VBPC  2     {S_M2/g S_M4/g S_M8/g S_M6/g}
-    P   OUT   0     {S_M4/d}
-    P   XAO   5     {S_M4/s S_M3/d}
-    P   X     0     {S_M13/d S_M14/d}
+    P   VBP   0     {A_M11/g A_M12/g A_M13/g A_M14/g B_M11/g B_M12/g B_M13/g B_M14/g}
+    P   VDD   rail  {S_MA1/s S_M13/s S_M14/s S_M1/s S_M5/s S_M3/s S_M7/s S_M20/s S_M21/s S_M19/s S_D1/s S_D1/d S_D1/g}
+    P   NA    3     {S_MA1/d}
+    P   VBA   6     {S_MA1/g}
+    P   IA    2     {S_M2/s S_M1/d}
+    P   GA    4     {S_M2/d S_M13/g S_M1/g S_M3/g}
+    P   VBPC  3     {S_M2/g S_M4/g S_M8/g S_M6/g}
+    P   OUT   1     {S_M4/d}
+    P   XAO   6     {S_M4/s S_M3/d}
+    P   X     1     {S_M13/d S_M14/d}
     P   GB    7     {S_M14/g S_M5/g S_M7/g S_M6/d}
-    P   IB    1     {S_M5/d S_M6/s}
-    P   XBO   3     {S_M7/d S_M8/s}
-    P   INP   4     {S_M20/d}
-    P   INN   4     {S_M21/d}
-    P   P     5     {S_M20/g S_M21/g S_M19/d S_M19/g}
-    P   NB    3     {S_M8/d}
+    P   IB    2     {S_M5/d S_M6/s}
+    P   XBO   4     {S_M7/d S_M8/s}
+    P   INP   5     {S_M20/d}
+    P   INN   5     {S_M21/d}
+    P   P     6     {S_M20/g S_M21/g S_M19/d S_M19/g}
+    P   NB    4     {S_M8/d}
     N1  VGG   10    {A_M1/g A_M2/g B_M1/g B_M2/g}
     N1  NB    3     {S_M10/d S_M9/g S_M11/g}
     N1  YB    1     {S_M10/s S_M9/d}
     N1  YO    1     {S_M11/d S_M12/s}
     N1  VBNC  2     {S_M10/g S_M12/g}
     N1  OUT   0     {S_M12/d}
-    N1  VSS   rail  {S_M9/s S_M11/s}
+    N1  VSS   rail  {S_M9/s S_M11/s S_D2/s S_D2/d S_D2/g S_D3/s S_D3/d S_D3/g}
     N1  VSSL  rail  {}
     N1  VSSR  rail  {}
     N2  VBN   2     {A_M17/g A_M18/g B_M17/g B_M18/g S_M24/g S_M25/g}
@@ -420,7 +427,7 @@ set top_nets {
     N2  NA    0     {S_M22/g S_M23/g S_MA2/d S_MA2/g S_M15/g}
     N2  X     0     {S_M15/d S_M17/d S_M17/g S_M18/g}
     N2  P     4     {S_M18/d}
-    N2  VSS   rail  {S_M24/s S_M25/s S_M22/s S_M23/s S_MA2/s S_M15/s S_M17/s S_M18/s}
+    N2  VSS   rail  {S_M24/s S_M25/s S_M22/s S_M23/s S_MA2/s S_M15/s S_M17/s S_M18/s S_D4/s S_D4/d S_D4/g}
     N2  VSSL  rail  {}
     N2  VSSR  rail  {}
     R   VSSL  rail  {}
@@ -496,15 +503,17 @@ foreach {row core sub} $rows {
 # ------------------------------------------------------------------------------
 # Body rails
 # ------------------------------------------------------------------------------
-# The pfet pair M7/M8 sits in wells of its own, tied to its sources
+# The pfet pair M7/M8 sits in wells of its own, tied to its sources. Each
+# rail is tapped in the gap beside its device: a tap over a drain stripe
+# overlaps that stripe's via, and Magic cuts no via where two overlap.
 foreach row {N1 N2 R} {
     rect metal1 $left($row) [expr {$ybase($row) - 0.8}] $right($row) [expr {$ybase($row) + 0.1}]
 }
-rect metal1 [lindex $size(A_M14) 0] [expr {$ybase(P) - 0.8}] [lindex $size(B_M14) 2] [expr {$ybase(P) + 0.1}]
+rect metal1 [lindex $size(A_DPI) 0] [expr {$ybase(P) - 0.8}] [lindex $size(B_DPI) 2] [expr {$ybase(P) + 0.1}]
 foreach c {A B} {
-    foreach d {M7 M8} {
+    foreach d {M7 M8 DPI DPO} {
         lassign $size(${c}_$d) x0 y0 x1 y1
-        rail ${c}_$d $ybase(P) $x0 $x1 [expr {$x1 - 0.6}]
+        rail ${c}_$d $ybase(P) $x0 [expr {$x1 + 0.7}] [expr {$x1 + 0.35}]
     }
 }
 
