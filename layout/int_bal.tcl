@@ -30,10 +30,10 @@ array set core_size {
     M14  {pfet  8     8   1}
     DPI  {pfet 10     2   1}
     DPO  {pfet 10     2   1}
-    R1   {res   280  10}
-    R2   {res   280  10}
-    R3   {res  1400  48}
-    R4   {res  1400  48}
+    R1   {res   280  12}
+    R2   {res   280  12}
+    R3   {res  1400  58}
+    R4   {res  1400  58}
 }
 
 array set sub_size {
@@ -303,12 +303,14 @@ proc portlabel {name layer x y} {
 # by side (M1/M5, M3/M7, M13/M14, M20/M21 and M8/M6 on top, M9/M11 and
 # M10/M12, M24/M25 and M22/M23 below). The spines hold no device: every net
 # that leaves its channel rises there on metal3.
-#   row  core                              subtractor
+# The MOS capacitors MC3/MC4 and the tail resistors R1/R2 fill the resistor
+# row between the spines, which keeps tall devices out of the nfet rows.
+#   row  core                              centre
 set rows {
     P   {M11 M12 M13 M14 DPI M8 M7 DPO}   {MA1 M2 M4 M13 M14 M1 M5 M3 M7 D1 M20 M21 M8 M6 M19}
     N1  {M1 M2 M3 M4 M5 M6 M10 M9}        {D2 M10 M9 M11 M12 D3}
-    N2  {M15 M16 M17 M18 MC3 MC4}         {M24 M25 D4 M22 M23 MA2 M15 M17 M18}
-    R   {R1 R2 R3 R4}                     {}
+    N2  {M15 M16 M17 M18}                 {M24 M25 D4 M22 M23 MA2 M15 M17 M18}
+    R   {R3 R4}                           {A:R1 A:R2 A:MC3 A:MC4 B:MC4 B:MC3 B:R2 B:R1}
 }
 
 set gap(nfet) 1.0
@@ -378,18 +380,20 @@ set core_nets {
     N1  IN    11    {M2/d}
     N1  OUT   12    {M1/d}
     N1  VSS   rail  {M5/s M6/s}
-    N2  D3    1     {M15/g MC3/g}
-    N2  D4    0     {M16/g MC4/g}
-    N2  G5    4     {M15/s M17/d}
-    N2  G6    3     {M16/s M18/d}
-    N2  VDD   5     {M15/d M16/d}
-    N2  VSS   rail  {M17/s M18/s MC3/d MC3/s MC4/d MC4/s}
-    R   SA    4     {R1/p}
-    R   SB    2     {R2/p}
-    R   TAIL  3     {R1/n R2/n}
+    N2  D3    5     {M15/g}
+    N2  D4    3     {M16/g}
+    N2  G5    2     {M15/s M17/d}
+    N2  G6    1     {M16/s M18/d}
+    N2  VDD   4     {M15/d M16/d}
+    N2  VSS   rail  {M17/s M18/s}
+    R   SA    1     {R1/p}
+    R   SB    0     {R2/p}
+    R   TAIL  2     {R1/n R2/n}
     R   N9    1     {R3/n}
     R   N10   0     {R4/n}
-    R   VSS   rail  {R3/p R4/p}
+    R   D3    4     {MC3/g}
+    R   D4    3     {MC4/g}
+    R   VSS   rail  {R3/p R4/p MC3/d MC3/s MC4/d MC4/s}
 }
 
 set top_nets {
@@ -419,13 +423,13 @@ set top_nets {
     N1  VSS   rail  {S_M9/s S_M11/s S_D2/s S_D2/d S_D2/g S_D3/s S_D3/d S_D3/g}
     N1  VSSL  rail  {}
     N1  VSSR  rail  {}
-    N2  VBN   2     {A_M17/g A_M18/g B_M17/g B_M18/g S_M24/g S_M25/g}
-    N2  GA    1     {S_M24/d}
-    N2  GB    1     {S_M25/d}
+    N2  VBN   0     {A_M17/g A_M18/g B_M17/g B_M18/g S_M24/g S_M25/g}
+    N2  GA    2     {S_M24/d}
+    N2  GB    2     {S_M25/d}
     N2  INP   3     {S_M22/d}
     N2  INN   3     {S_M23/d}
-    N2  NA    0     {S_M22/g S_M23/g S_MA2/d S_MA2/g S_M15/g}
-    N2  X     0     {S_M15/d S_M17/d S_M17/g S_M18/g}
+    N2  NA    1     {S_M22/g S_M23/g S_MA2/d S_MA2/g S_M15/g}
+    N2  X     1     {S_M15/d S_M17/d S_M17/g S_M18/g}
     N2  P     4     {S_M18/d}
     N2  VSS   rail  {S_M24/s S_M25/s S_M22/s S_M23/s S_MA2/s S_M15/s S_M17/s S_M18/s S_D4/s S_D4/d S_D4/g}
     N2  VSSL  rail  {}
@@ -451,15 +455,24 @@ set core_spine {
 # Rows
 # ------------------------------------------------------------------------------
 proc corespec {name} { global core_size; return $core_size($name) }
-proc subspec {name}  { global sub_size;  return $sub_size($name) }
+
+# Centre entries are subtractor devices, or core devices written CORE:NAME
+proc lookup {entry} {
+    global core_size sub_size
+    if {[regexp {^([AB]):(.+)$} $entry -> c name]} { return [list ${c}_$name $core_size($name)] }
+    return [list S_$entry $sub_size($entry)]
+}
 
 foreach {row core sub} $rows {
     set width($row) 0.0
-    foreach d $sub { set width($row) [expr {$width($row) + [wide [subspec $d]] + $gap([lindex [subspec $d] 0])}] }
-    set width($row) [expr {$width($row) - ($sub eq "" ? 0 : $gap([lindex [subspec [lindex $sub end]] 0]))}]
+    foreach d $sub {
+        set spec [lindex [lookup $d] 1]
+        set width($row) [expr {$width($row) + [wide $spec] + $gap([lindex $spec 0])}]
+    }
+    set width($row) [expr {$width($row) - ($sub eq "" ? 0 : $gap([lindex $spec 0]))}]
     set height($row) 0.0
     foreach d $core { set height($row) [expr {max($height($row), [tall [corespec $d]])}] }
-    foreach d $sub  { set height($row) [expr {max($height($row), [tall [subspec $d]])}] }
+    foreach d $sub  { set height($row) [expr {max($height($row), [tall [lindex [lookup $d] 1]])}] }
     set tracks($row) 0
 }
 foreach {row name t pins} [concat $core_nets $top_nets] {
@@ -494,8 +507,8 @@ foreach {row core sub} $rows {
 
     set x [expr {-$width($row) / 2}]
     foreach d $sub {
-        set spec [subspec $d]
-        put S_$d $spec $x $y
+        lassign [lookup $d] name spec
+        put $name $spec $x $y
         set x [expr {$x + [wide $spec] + $gap([lindex $spec 0])}]
     }
 }
