@@ -297,15 +297,16 @@ proc portlabel {name layer x y} {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Core A lies left of the axis x = 0 and core B is its mirror image, both
-# listed from their spine outward, so that every device of B sits where its
-# twin of A sits. The subtractor lies between the spines with its pairs side
-# by side (M1/M5, M3/M7, M13/M14, M20/M21 and M8/M6 on top, M9/M11 and
-# M10/M12, M24/M25 and M22/M23 below). The spines hold no device: every net
-# that leaves its channel rises there on metal3.
-# The MOS capacitors MC3/MC4 and the tail resistors R1/R2 fill the resistor
-# row between the spines, which keeps tall devices out of the nfet rows.
-#   row  core                              centre
+# Core B is the mirror image of core A about x = 0: both are listed from
+# their spine outward, and their tracks and riser slots are mirrored too.
+# The core pair M7/M8 sits side by side between the dummies DPI and DPO.
+# The subtractor lies between the spines with its pairs side by side
+# (M13/M14, M1/M5, M3/M7, M20/M21 with dummy D1, M9/M11 and M10/M12 between
+# dummies D2 and D3, M24/M25 and M22/M23 beside dummy D4). Dummies have
+# every terminal on their rail, so LVS drops them. The MOS capacitors
+# MC3/MC4 and the tail resistors R1/R2 fill the resistor row between the
+# spines, which keeps tall devices out of the nfet rows.
+#   row  core, from the spine outward     centre, left to right
 set rows {
     P   {M11 M12 M13 M14 DPI M8 M7 DPO}   {MA1 M2 M4 M13 M14 M1 M5 M3 M7 D1 M20 M21 M8 M6 M19}
     N1  {M1 M2 M3 M4 M5 M6 M10 M9}        {D2 M10 M9 M11 M12 D3}
@@ -354,7 +355,9 @@ proc tall {spec} { return [lindex [extent [lindex $spec 0] [lrange $spec 1 end]]
 # ------------------------------------------------------------------------------
 # row, net, track (0 is the highest; rail is the row's body rail), pins.
 # Core nets are drawn once for each core; IN and OUT become INP and IA in
-# core A, INN and IB in core B.
+# core A, INN and IB in core B. Nets on one track must not overlap in x,
+# counting the riser each one reaches; a size change that moves pins can
+# short them, and LVS shows which.
 set core_nets {
     P   PD    3     {M7/d}
     P   VC    6     {M8/d}
@@ -439,7 +442,9 @@ set top_nets {
 }
 
 # Spine slots, counted from the subtractor outward (side -1 left, 1 right).
-# Core nets take the outer slots on their own core's side.
+# Core nets take the outer slots on their own core's side. VC and VSSL/VSSR
+# climb on to the capacitor buses, where the slots chosen keep their vias
+# clear of the banks' metal2 tongues.
 set top_spine {
     IA    -1  0    INP   -1  1    GA    -1  2    NA    -1  3    OUT   -1  4
     VSSL  -1  5
@@ -469,7 +474,7 @@ foreach {row core sub} $rows {
         set spec [lindex [lookup $d] 1]
         set width($row) [expr {$width($row) + [wide $spec] + $gap([lindex $spec 0])}]
     }
-    set width($row) [expr {$width($row) - ($sub eq "" ? 0 : $gap([lindex $spec 0]))}]
+    set width($row) [expr {$width($row) - $gap([lindex $spec 0])}]
     set height($row) 0.0
     foreach d $core { set height($row) [expr {max($height($row), [tall [corespec $d]])}] }
     foreach d $sub  { set height($row) [expr {max($height($row), [tall [lindex [lookup $d] 1]])}] }
