@@ -319,6 +319,7 @@ set gap(pfet) 1.5
 set gap(res)  1.5
 set pitch     0.6
 set slots     20
+set riser     0.8
 
 # Width and height above the ring line of a generated device
 proc extent {kind size} {
@@ -485,8 +486,8 @@ foreach {row name t pins} [concat $core_nets $top_nets] {
 }
 
 set inner [expr {max($width(P), $width(N1), $width(N2)) / 2 + 1.0}]
-set outer [expr {$inner + 1.5 + $slots}]
-proc slotx {side k} { global inner; return [expr {$side * ($inner + 0.75 + $k)}] }
+set outer [expr {$inner + 1.5 + $riser * $slots}]
+proc slotx {side k} { global inner riser; return [expr {$side * ($inner + 0.75 + $riser * $k)}] }
 
 set y 0.0
 set below {}
