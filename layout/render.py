@@ -33,4 +33,5 @@ for name, layer, datatype, colour, dither in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 1200, 900)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 1200, max(200, int(1200 * box.height() / box.width()) + 80))
