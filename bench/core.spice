@@ -32,8 +32,8 @@ BTONEP CM INP I = time > 200u ? v(tonek)*0.27u*(cos(2*pi*5k*(time-200u)) + cos(2
 BTONEN INN CM I = time > 200u ? v(tonek)*0.27u*(cos(2*pi*5k*(time-200u)) + cos(2*pi*5.5k*(time-200u))) : 0
 
 * Full-scale tone for the headroom figures: 5 kHz from 100 us, its amplitude
-* (VFS, set from the 5 kHz gain; 1 us ramp) gives 2 uA peak in each core's
-* M1 (IA - IB of 4 uA peak).
+* (VFS, set from the 5 kHz gain; 1 us ramp) gives the 2 uA full-scale peak
+* at OUT, 1 uA in each core's M1.
 VFS FSA 0 dc 0
 BFSP CM INP I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
 BFSN INN CM I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
@@ -129,7 +129,7 @@ echo "pair_vos_mv = $&pair_vos_mv"
 
 * Full-scale amplitude per side from the gain at 5 kHz
 ac lin 1 5k 5k
-let fs_amp = 4e-6 / mag(i(vout))
+let fs_amp = 2e-6 / mag(i(vout))
 alter VFS dc = $&fs_amp
 alter VTONE dc = 0
 

@@ -25,8 +25,8 @@ IACP CM INP dc 0 ac 1
 IACN INN CM dc 0 ac 1
 
 * Full-scale tone for the headroom figures: 5 kHz from 100 us, its amplitude
-* (VFS, set from the 5 kHz gain; 1 us ramp) gives 2 uA peak in each core's
-* M1 (IA - IB of 4 uA peak).
+* (VFS, set from the 5 kHz gain; 1 us ramp) gives the 2 uA full-scale peak
+* at OUT, 1 uA in each core's M1.
 VFS FSA 0 dc 0
 BFSP CM INP I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
 BFSN INN CM I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
@@ -45,7 +45,7 @@ set num_threads=1
 
 * Full-scale amplitude per side from the gain at 5 kHz
 ac lin 1 5k 5k
-let fs_amp = 4e-6 / mag(i(vout))
+let fs_amp = 2e-6 / mag(i(vout))
 alter VFS dc = $&fs_amp
 
 * Device parameters are read, so this bench runs on the schematic

@@ -15,10 +15,4 @@ XB VDD VSS INN IB VBN VBNC VBP VBPC VGG VBA psti_core
 * OUT sources IA - IB, and the loop returns its correction to both inputs.
 XS VDD VSS IA IB OUT INP INN VBN VBNC VBP VBPC VBA subtractor
 
-*-------------------------------------------------------------------------------
-* Estimated wire load
-*-------------------------------------------------------------------------------
-CWIA IA VSS 2f
-CWIB IB VSS 2f
-
 .ends int_bal

@@ -184,7 +184,7 @@ C {lab_pin.sym} 1420 1540 0 0 {name=l70 lab=NA}
 C {lab_pin.sym} 1460 1570 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1460 1540 0 1 {name=l72 lab=VSS}
 T {reference diode, matches M15 M22 M23 units} 1530 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=M15 L=4 W=2 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=M15 L=4 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 20 1730 0 1 {name=l73 lab=X}
 C {lab_pin.sym} -20 1760 0 0 {name=l74 lab=NA}
 C {lab_pin.sym} 20 1790 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 1760 0 1 {name=l76 lab=VSS}
-T {6 units of MA2: IA idle = 2 (I15 + I22/2) - Ib, about 2.6 uA at typical (class A for 2 uA)} 90 1750 0 0 0.2 0.2 {}
+T {4 units of MA2: IA idle about 1.9 uA at typical, IF2 = 2 IA at or over 3 uA at every corner (class A for the 1 uA peak of each core)} 90 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M17 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

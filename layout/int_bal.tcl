@@ -56,7 +56,7 @@ array set sub_size {
     M10  {nfet  2     1   8}
     M11  {nfet  2     4   8}
     M12  {nfet  2     1   8}
-    M15  {nfet  2     4   6}
+    M15  {nfet  2     4   4}
     M17  {nfet  2     4   1}
     M18  {nfet  2     4   1}
     M22  {nfet  2     4   2}
