@@ -16,7 +16,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout benches table coefficients plots test pytest signoff pending clean
+.PHONY: all netlists layout benches table coefficients plots headroom crossings test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -77,6 +77,28 @@ plots:
 	-signoff sim $(CONFIG) step --corner tt
 	$(PYTHON) -m cayo.plots --ac build/signoff/lowpass.sim.ac/spec/ac/tt/ac_response.txt \
 	  --step build/signoff/lowpass.sim.step/spec/step/tt/step_record.txt
+
+# ------------------------------------------------------------------------------
+# Longer runs outside CI (results in doc/headroom.rst and doc/crossings.rst)
+# ------------------------------------------------------------------------------
+# Headroom reads device parameters, so it runs on the schematic. Each
+# crossing is a locked corner's process and passives at another temperature
+# or supply; signoff sim exits 1 on a missed row, which is recorded, not fatal.
+CROSSINGS  := "ss_cold --at temp=125" "ff_hot --at temp=-40" "ff_hot --at vdd=1.6" "ss_cold --at vdd=1.98"
+
+headroom: netlists layout
+	-signoff sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) \
+	  --out build/signoff/headroom_corners | tee build/headroom_corners.log
+	-for crossing in $(CROSSINGS); do \
+	  signoff sim $(CONFIG) headroom --schematic --corner $$crossing -j $(JOBS) \
+	    --out build/signoff/headroom_$$(echo $$crossing | tr -c 'a-z0-9' '_'); \
+	done | tee build/headroom_crossings.log
+
+crossings: netlists layout
+	-for crossing in $(CROSSINGS); do \
+	  signoff sim $(CONFIG) ac startup cmstep core coef --corner $$crossing -j $(JOBS) \
+	    --out build/signoff/crossing_$$(echo $$crossing | tr -c 'a-z0-9' '_'); \
+	done | tee build/crossings.log
 
 # ------------------------------------------------------------------------------
 # Tests: pytest, then every configuration whole, then the pending list

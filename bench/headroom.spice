@@ -1,185 +1,159 @@
-Cayo-Lowpass headroom bench: int_bal at a full-scale peak
-*-------------------------------------------------------------------------------
-* headroom.spice : least VDS - VDSAT of every stack of int_bal at full scale
-*-------------------------------------------------------------------------------
+headroom bench of lpf4
+* ------------------------------------------------------------------------------
+* headroom.spice : least VDS - VDSAT of every stack at full scale
+* ------------------------------------------------------------------------------
+.include design/lpf4.spice
 
-*-------------------------------------------------------------------------------
-* Supply and bias
-*-------------------------------------------------------------------------------
-VSUP SUP 0 {vdd}
-RSUP SUP VDD 1
-VGND VSS 0 0
-xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
+* ------------------------------------------------------------------------------
+* Supply, front end and ADC load
+* ------------------------------------------------------------------------------
+vsup   vsrc   0      {vdd}
+rsup   vsrc   vdd    1
+vhalf  half   0      {vdd/2}
+itone1 vcm    srcn   sin(0 1u 5k 200u)
+itone2 vcm    srcn   sin(0 1u 5.5k 200u)
+.include bench/fixture.spice
 
-* int_bal draws its supply through VMEAS, so idd_ua leaves out bias and load.
-VMEAS VDD VDDI 0
-xint VDDI VSS INP INN OUT VBN VBNC VBP VBPC VGG VBA int_bal
-
-*-------------------------------------------------------------------------------
-* Balanced input, 20 Mohm source impedance
-*-------------------------------------------------------------------------------
-VCM CM VSS 0.45
-RSP INP CM 20Meg
-RSN INN CM 20Meg
-IACP CM INP dc 0 ac 1
-IACN INN CM dc 0 ac 1
-
-* Full-scale tone for the headroom figures: 5 kHz from 100 us, its amplitude
-* (VFS, set from the 5 kHz gain; 1 us ramp) gives the 2 uA full-scale peak
-* at OUT, 1 uA in each core's M1.
-VFS FSA 0 dc 0
-BFSP CM INP I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
-BFSN INN CM I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
-
-*-------------------------------------------------------------------------------
-* Load: coefficient-mirror input replica
-*-------------------------------------------------------------------------------
-VOUT OUT LOAD 0
-XLP LOAD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
-XLN LOADS LOAD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
-XLC LOAD VBNC LOADS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
-
-
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+* The two tones of the im3 bench (1 uA peak each, 2 uA peak together) over one
+* full beat from 500 us. Device parameters are read, so the bench runs on the
+* schematic: signoff sim signoff/lowpass.toml headroom --schematic. M2 of each
+* core works in the linear region by design and the MOS capacitors MC3, MC4
+* carry no current, so none of them is counted. Each group prints its least
+* margin in mV.
+.options method=gear
 .control
 set num_threads=1
+save none
+foreach integrator xdut.xi1 xdut.xi2 xdut.xi3 xdut.xi4
+  foreach core xa xb
+    foreach device xm1 xm3 xm4 xm5 xm6 xm9 xm10 xm15 xm16 xm17 xm18
+      save @m.{$integrator}.{$core}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$integrator}.{$core}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    end
+    foreach device xm7 xm8 xm11 xm12 xm13 xm14
+      save @m.{$integrator}.{$core}.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$integrator}.{$core}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+    end
+  end
+  foreach device xm9 xm10 xm11 xm12 xm15 xm17 xm18 xm22 xm23 xm24 xm25 xma2
+    save @m.{$integrator}.xs.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$integrator}.xs.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+  foreach device xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm13 xm14 xm19 xm20 xm21 xma1
+    save @m.{$integrator}.xs.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$integrator}.xs.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  end
+end
+foreach mirror xdut.xc1 xdut.xc2 xdut.xc3
+  foreach device xm3 xm4 xm7 xm8 xm11 xm12 xm15 xm18 xm21 xm24
+    save @m.{$mirror}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$mirror}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+  foreach device xm1 xm2 xm5 xm6 xm9 xm10 xm13 xm14 xm16 xm17 xm19 xm20 xm22 xm23
+    save @m.{$mirror}.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$mirror}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  end
+end
+foreach device xm3 xm4 xm7 xm8 xm11 xm12 xm15 xm16 xm19 xm22
+  save @m.xdut.xc4.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xc4.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach device xm1 xm2 xm5 xm6 xm9 xm10 xm13 xm14 xm17 xm18 xm20 xm21
+  save @m.xdut.xc4.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xc4.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+end
+foreach device xmci xmsi xmcm xmsm xmnn xmnp
+  save @m.xdut.xin.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach device xmpi xmpic xmpm xmpmc xmpn xmpnc xmpp xmppc
+  save @m.xdut.xin.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+end
+tran 0.5u 2.5m 500u 0.5u
 
-* Full-scale amplitude per side from the gain at 5 kHz
-ac lin 1 5k 5k
-let fs_amp = 2e-6 / mag(i(vout))
-alter VFS dc = $&fs_amp
-
-* Device parameters are read, so this bench runs on the schematic
-* (signoff sim ... headroom --schematic). One period of the full-scale tone
-* from 100 us; each group prints its least VDS - VDSAT in mV.
-save all
-foreach device xa.xm1 xa.xm3 xa.xm4 xa.xm5 xa.xm6 xa.xm15 xa.xm16 xa.xm17 xa.xm18 xb.xm1 xb.xm3 xb.xm4 xb.xm5 xb.xm6 xb.xm15 xb.xm16 xb.xm17 xb.xm18
-  save @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach device xa.xm9 xa.xm10 xb.xm9 xb.xm10
-  save @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach device xa.xm7 xa.xm8 xa.xm14 xb.xm7 xb.xm8 xb.xm14
-  save @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
-end
-foreach device xa.xm11 xa.xm12 xa.xm13 xb.xm11 xb.xm12 xb.xm13
-  save @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
-end
-foreach device xs.xm24 xs.xm25 xs.xm9 xs.xm10
-  save @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach device xs.xm1 xs.xm2 xs.xm3 xs.xm4 xs.xm5 xs.xm6 xs.xm7 xs.xm8
-  save @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
-end
-foreach device xs.xm11 xs.xm12
-  save @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach device xs.xma2 xs.xm15 xs.xm17 xs.xm18 xs.xm22 xs.xm23
-  save @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach device xs.xm13 xs.xm14 xs.xma1 xs.xm19 xs.xm20 xs.xm21
-  save @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
-end
-tran 0.25u 302u 102u 0.25u
-let in_floor_mv = 1000 * (vecmin(v(inp)) - 0.3)
-let in_max_v = vecmax(v(inp))
-echo "in_floor_mv = $&in_floor_mv"
-echo "in_max_v = $&in_max_v"
-
-* margin_mv
-let margin_mv = 1e6
-foreach device xa.xm1 xa.xm3 xa.xm4 xa.xm5 xa.xm6 xa.xm15 xa.xm16 xa.xm17 xa.xm18 xb.xm1 xb.xm3 xb.xm4 xb.xm5 xb.xm6 xb.xm15 xb.xm16 xb.xm17 xb.xm18
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_mv
-    let margin_mv = margin
+* Least margin of a list of devices of one kind
+define worst(a) vecmin(a)
+set group = core
+let least_core = 1e6
+foreach integrator xdut.xi1 xdut.xi2 xdut.xi3 xdut.xi4
+  foreach core xa xb
+    foreach device xm1 xm3 xm4 xm5 xm6 xm9 xm10 xm15 xm16 xm17 xm18
+      let margin = 1000 * worst(abs(@m.{$integrator}.{$core}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$integrator}.{$core}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+      if margin < least_core
+        let least_core = margin
+        set where_core = "{$integrator}.{$core}.{$device}"
+      end
+    end
+    foreach device xm7 xm8 xm11 xm12 xm13 xm14
+      let margin = 1000 * worst(abs(@m.{$integrator}.{$core}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$integrator}.{$core}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+      if margin < least_core
+        let least_core = margin
+        set where_core = "{$integrator}.{$core}.{$device}"
+      end
+    end
   end
 end
-echo "margin_mv = $&margin_mv"
-
-* margin_pair_mv
-let margin_pair_mv = 1e6
-foreach device xa.xm9 xa.xm10 xb.xm9 xb.xm10
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_pair_mv
-    let margin_pair_mv = margin
+let least_subtractor = 1e6
+foreach integrator xdut.xi1 xdut.xi2 xdut.xi3 xdut.xi4
+  foreach device xm9 xm10 xm11 xm12 xm15 xm17 xm18 xm22 xm23 xm24 xm25 xma2
+    let margin = 1000 * worst(abs(@m.{$integrator}.xs.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$integrator}.xs.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < least_subtractor
+      let least_subtractor = margin
+      set where_subtractor = "{$integrator}.xs.{$device}"
+    end
+  end
+  foreach device xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm13 xm14 xm19 xm20 xm21 xma1
+    let margin = 1000 * worst(abs(@m.{$integrator}.xs.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$integrator}.xs.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < least_subtractor
+      let least_subtractor = margin
+      set where_subtractor = "{$integrator}.xs.{$device}"
+    end
   end
 end
-foreach device xa.xm7 xa.xm8 xa.xm14 xb.xm7 xb.xm8 xb.xm14
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_pair_mv
-    let margin_pair_mv = margin
+let least_mirrors = 1e6
+foreach mirror xdut.xc1 xdut.xc2 xdut.xc3
+  foreach device xm3 xm4 xm7 xm8 xm11 xm12 xm15 xm18 xm21 xm24
+    let margin = 1000 * worst(abs(@m.{$mirror}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$mirror}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < least_mirrors
+      let least_mirrors = margin
+      set where_mirrors = "{$mirror}.{$device}"
+    end
+  end
+  foreach device xm1 xm2 xm5 xm6 xm9 xm10 xm13 xm14 xm16 xm17 xm19 xm20 xm22 xm23
+    let margin = 1000 * worst(abs(@m.{$mirror}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$mirror}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < least_mirrors
+      let least_mirrors = margin
+      set where_mirrors = "{$mirror}.{$device}"
+    end
   end
 end
-echo "margin_pair_mv = $&margin_pair_mv"
-
-* margin_src_mv
-let margin_src_mv = 1e6
-foreach device xa.xm11 xa.xm12 xa.xm13 xb.xm11 xb.xm12 xb.xm13
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_src_mv
-    let margin_src_mv = margin
+foreach device xm3 xm4 xm7 xm8 xm11 xm12 xm15 xm16 xm19 xm22
+  let margin = 1000 * worst(abs(@m.xdut.xc4.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xc4.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+  if margin < least_mirrors
+    let least_mirrors = margin
+    set where_mirrors = "xdut.xc4.{$device}"
   end
 end
-echo "margin_src_mv = $&margin_src_mv"
-
-* margin_sub_mv
-let margin_sub_mv = 1e6
-foreach device xs.xm24 xs.xm25 xs.xm9 xs.xm10
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_sub_mv
-    let margin_sub_mv = margin
+foreach device xm1 xm2 xm5 xm6 xm9 xm10 xm13 xm14 xm17 xm18 xm20 xm21
+  let margin = 1000 * worst(abs(@m.xdut.xc4.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xc4.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+  if margin < least_mirrors
+    let least_mirrors = margin
+    set where_mirrors = "xdut.xc4.{$device}"
   end
 end
-foreach device xs.xm1 xs.xm2 xs.xm3 xs.xm4 xs.xm5 xs.xm6 xs.xm7 xs.xm8
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_sub_mv
-    let margin_sub_mv = margin
+let least_input = 1e6
+foreach device xmci xmsi xmcm xmsm xmnn xmnp
+  let margin = 1000 * worst(abs(@m.xdut.xin.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+  if margin < least_input
+    let least_input = margin
+    set where_input = "xdut.xin.{$device}"
   end
 end
-echo "margin_sub_mv = $&margin_sub_mv"
-
-* margin_out_mv
-let margin_out_mv = 1e6
-foreach device xs.xm11 xs.xm12
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_out_mv
-    let margin_out_mv = margin
+foreach device xmpi xmpic xmpm xmpmc xmpn xmpnc xmpp xmppc
+  let margin = 1000 * worst(abs(@m.xdut.xin.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xin.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+  if margin < least_input
+    let least_input = margin
+    set where_input = "xdut.xin.{$device}"
   end
 end
-echo "margin_out_mv = $&margin_out_mv"
-
-* margin_cm_mv
-let margin_cm_mv = 1e6
-foreach device xs.xma2 xs.xm15 xs.xm17 xs.xm18 xs.xm22 xs.xm23
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_cm_mv
-    let margin_cm_mv = margin
-  end
-end
-foreach device xs.xm13 xs.xm14 xs.xma1 xs.xm19 xs.xm20 xs.xm21
-  let vds = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat = abs(@m.xint.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin = 1000 * vecmin(vds - vdsat)
-  if margin < margin_cm_mv
-    let margin_cm_mv = margin
-  end
-end
-echo "margin_cm_mv = $&margin_cm_mv"
+echo "core_mv = $&least_core"
+echo "subtractor_mv = $&least_subtractor"
+echo "mirrors_mv = $&least_mirrors"
+echo "input_mv = $&least_input"
+echo "least at: core $where_core, subtractor $where_subtractor, mirrors $where_mirrors, input $where_input"
 .endc
-
 .end
