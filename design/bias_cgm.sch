@@ -9,9 +9,53 @@ V {}
 S {}
 E {}
 T {Beta multiplier core} 0 -90 0 0 0.35 0.35 {}
-T {nmos reference (the VBN/R2 bleed is removed: with the equal-gate core it made w0 rise with T)} 0 450 0 0 0.35 0.35 {}
+T {nmos reference} 0 450 0 0 0.35 0.35 {}
 T {Cascode gate bias} 0 790 0 0 0.35 0.35 {}
-T {pmos reference} 0 1130 0 0 0.35 0.35 {}
+T {pmos reference and temperature correction} 0 1130 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 1370 0 0 {name=MPT1 L=4 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1340 0 1 {name=lMPT1d lab=VDD}
+C {lab_pin.sym} 40 1370 0 0 {name=lMPT1g lab=PG}
+C {lab_pin.sym} 80 1400 0 1 {name=lMPT1s lab=td}
+C {lab_pin.sym} 80 1370 0 1 {name=lMPT1b lab=VDD}
+T {half an Iu unit, feeds the VGS stack} 100 1415 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1370 0 0 {name=MNT1 L=1 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1340 0 1 {name=lMNT1d lab=td}
+C {lab_pin.sym} 340 1370 0 0 {name=lMNT1g lab=td}
+C {lab_pin.sym} 380 1400 0 1 {name=lMNT1s lab=ta}
+C {lab_pin.sym} 380 1370 0 1 {name=lMNT1b lab=VSS}
+T {wide and short: low VGS for MNT3 VDS at ss_cold} 400 1415 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1370 0 0 {name=MNT2 L=1 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1340 0 1 {name=lMNT2d lab=ta}
+C {lab_pin.sym} 640 1370 0 0 {name=lMNT2g lab=ta}
+C {lab_pin.sym} 680 1400 0 1 {name=lMNT2s lab=VSS}
+C {lab_pin.sym} 680 1370 0 1 {name=lMNT2b lab=VSS}
+T {matches MNT1} 700 1415 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1370 0 0 {name=MNT3 L=8 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1340 0 1 {name=lMNT3d lab=VBP}
+C {lab_pin.sym} 940 1370 0 0 {name=lMNT3g lab=td}
+C {lab_pin.sym} 980 1400 0 1 {name=lMNT3s lab=tr}
+C {lab_pin.sym} 980 1370 0 1 {name=lMNT3b lab=VSS}
+T {weak follower: tr = 2 VGS - VGS3 near 0.3 V, CTAT} 1000 1415 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1370 0 0 {name=RT1 W=0.35 L=1450 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1340 0 1 {name=lRT1p lab=tr}
+C {lab_pin.sym} 1260 1400 0 1 {name=lRT1m lab=VSS}
+C {lab_pin.sym} 1240 1370 0 0 {name=lRT1b lab=VSS}
+T {about 1.35 Mohm: 0.17 uA of CTAT current at typical} 1300 1415 0 0 0.15 0.15 {}
+T {The core pair is in weak inversion, but its gm/ID falls much less than 1/T, so a PTAT tail makes w0 rise with T.
+MNT3 sinks tr/RT1, which falls with T, into the VBP diode beside the 0.8 x 2 Iu copy of MN5.
+The mix lifts the tail about 20% from -40 to 125 C instead of 48%, which holds Gm/C within 2%.} 1600 1160 0 0 0.15 0.15 {}
 T {M1 replica} 0 1470 0 0 0.35 0.35 {}
 T {Start-up and bus decoupling} 0 1810 0 0 0.35 0.35 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
@@ -181,7 +225,7 @@ C {lab_pin.sym} 1540 880 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 1580 910 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1580 880 0 1 {name=l76 lab=VSS}
 T {Iu sink} 1600 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -189,7 +233,7 @@ C {lab_pin.sym} 80 1190 0 1 {name=l77 lab=nc5}
 C {lab_pin.sym} 40 1220 0 0 {name=l78 lab=VBN}
 C {lab_pin.sym} 80 1250 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 80 1220 0 1 {name=l80 lab=VSS}
-T {Iu copy} 100 1265 0 0 0.15 0.15 {}
+T {0.8 of the 2 Iu copy, PTAT share of VBP} 100 1265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1220 0 0 {name=MNC5 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
