@@ -55,7 +55,7 @@ BAG5  AG5  VSS V = v(xint.xa.g5)
 BAG6  AG6  VSS V = v(xint.xa.g6)
 BAO   AO   VSS V = v(xint.ia)
 VAM1  AO   AOM  0
-XRAM1   AOM   VGG   AS1   VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAM1   AOM   VGG   AS1   VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRAM3   AD3   AVC   AS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAM4   AD4   AVC   AS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAM5   AS1   AG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,7 +74,7 @@ BBG5  BG5  VSS V = v(xint.xb.g5)
 BBG6  BG6  VSS V = v(xint.xb.g6)
 BBO   BO   VSS V = v(xint.ib)
 VBM1  BO   BOM  0
-XRBM1   BOM   VGG   BS1   VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBM1   BOM   VGG   BS1   VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRBM3   BD3   BVC   BS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBM4   BD4   BVC   BS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBM5   BS1   BG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

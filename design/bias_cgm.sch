@@ -48,7 +48,7 @@ C {lab_pin.sym} 940 1370 0 0 {name=lMNT3g lab=td}
 C {lab_pin.sym} 980 1400 0 1 {name=lMNT3s lab=tr}
 C {lab_pin.sym} 980 1370 0 1 {name=lMNT3b lab=VSS}
 T {weak follower: tr = 2 VGS - VGS3 near 0.3 V, CTAT} 1000 1415 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1370 0 0 {name=RT1 W=0.35 L=1450 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1370 0 0 {name=RT1 W=0.35 L=1225 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1340 0 1 {name=lRT1p lab=tr}
 C {lab_pin.sym} 1260 1400 0 1 {name=lRT1m lab=VSS}
 C {lab_pin.sym} 1240 1370 0 0 {name=lRT1b lab=VSS}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1540 880 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 1580 910 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1580 880 0 1 {name=l76 lab=VSS}
 T {Iu sink} 1600 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 40 1560 0 0 {name=l94 lab=VBA}
 C {lab_pin.sym} 80 1590 0 1 {name=l95 lab=VGG}
 C {lab_pin.sym} 80 1560 0 1 {name=l96 lab=VDD}
 T {2 VBA units, no cascode: VGG sits near VDD - 0.25 V at 1.6 V} 100 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1560 0 0 {name=MN6 L=6 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 660 1560 0 0 {name=MN6 L=18 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

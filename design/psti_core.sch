@@ -18,7 +18,7 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=VBPC}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VGG}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VBA}
 T {---- output and input devices (M2 = 2 units of M1, one gate VGG) ----} -40 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=6 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=18 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VGG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {unit W=1 L=6: long for low gms1 (noise); matches replica MN6 in bias_cgm} 90 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M2 L=6 W=1 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M2 L=18 W=3 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -211,37 +211,37 @@ C {lab_pin.sym} 460 1980 0 0 {name=l84 lab=PD}
 C {lab_pin.sym} 500 2010 0 1 {name=l85 lab=N10}
 C {lab_pin.sym} 500 1980 0 1 {name=l86 lab=VSS}
 T {matches M9} 570 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1980 0 0 {name=R3 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1980 0 0 {name=R3 W=0.35 L=3000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1950 0 1 {name=l87 lab=N9}
 C {lab_pin.sym} 960 2010 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 940 1980 0 0 {name=l89 lab=VSS}
 T {1.4 Mohm load degeneration, cuts load noise (more lifts PD: M7 VDS hot); matches R4} 1050 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 1980 0 0 {name=R4 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 1980 0 0 {name=R4 W=0.35 L=3000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 1950 0 1 {name=l90 lab=N10}
 C {lab_pin.sym} 1440 2010 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1420 1980 0 0 {name=l92 lab=VSS}
 T {matches R3} 1530 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C1a model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C1a model=cap_mim_m3_1 W=27.38 L=27.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 1 {name=l93 lab=VC}
 C {lab_pin.sym} 0 2230 0 1 {name=l94 lab=VSS}
-T {integrating capacitor, 6 units of 27.7 x 27.7 um (9.7 pF), sets w0 with Gm; size centres the typical cutoff} 90 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2200 0 0 {name=C1b model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+T {integrating capacitor, 6 units of 27.38 x 27.38 um (9.5 pF), sets w0 with Gm; size centres the typical cutoff} 90 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2200 0 0 {name=C1b model=cap_mim_m3_1 W=27.38 L=27.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 2170 0 1 {name=l95 lab=VC}
 C {lab_pin.sym} 480 2230 0 1 {name=l96 lab=VSS}
 T {unit of C1a} 570 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2200 0 0 {name=C1c model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2200 0 0 {name=C1c model=cap_mim_m3_1 W=27.38 L=27.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 2170 0 1 {name=l97 lab=VC}
 C {lab_pin.sym} 960 2230 0 1 {name=l98 lab=VSS}
 T {unit of C1a} 1050 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2200 0 0 {name=C1d model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2200 0 0 {name=C1d model=cap_mim_m3_1 W=27.38 L=27.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2170 0 1 {name=l99 lab=VC}
 C {lab_pin.sym} 1440 2230 0 1 {name=l100 lab=VSS}
 T {unit of C1a} 1530 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2420 0 0 {name=C1e model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2420 0 0 {name=C1e model=cap_mim_m3_1 W=27.38 L=27.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2390 0 1 {name=l101 lab=VC}
 C {lab_pin.sym} 0 2450 0 1 {name=l102 lab=VSS}
 T {unit of C1a} 90 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2420 0 0 {name=C1f model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2420 0 0 {name=C1f model=cap_mim_m3_1 W=27.38 L=27.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 2390 0 1 {name=l103 lab=VC}
 C {lab_pin.sym} 480 2450 0 1 {name=l104 lab=VSS}
 T {unit of C1a} 570 2410 0 0 0.2 0.2 {}
