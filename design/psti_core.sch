@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VGG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {unit W=1 L=6: long for low gms1 (noise); matches replica MN6 in bias_cgm} 90 -10 0 0 0.2 0.2 {}
+T {unit W=3 L=18: long for low gms1, 54 um2 against flicker noise; matches replica MN6 in bias_cgm} 90 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M2 L=18 W=3 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,7 +215,7 @@ C {sky130_fd_pr/res_high_po.sym} 960 1980 0 0 {name=R3 W=0.35 L=3000 model=res_h
 C {lab_pin.sym} 960 1950 0 1 {name=l87 lab=N9}
 C {lab_pin.sym} 960 2010 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 940 1980 0 0 {name=l89 lab=VSS}
-T {1.4 Mohm load degeneration, cuts load noise (more lifts PD: M7 VDS hot); matches R4} 1050 1970 0 0 0.2 0.2 {}
+T {2.8 Mohm load degeneration, cuts load noise (more lifts PD: M7 VDS hot); matches R4} 1050 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 1980 0 0 {name=R4 W=0.35 L=3000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 1950 0 1 {name=l90 lab=N10}
 C {lab_pin.sym} 1440 2010 0 1 {name=l91 lab=VSS}
