@@ -16,9 +16,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 60 1370 0 0 {name=MPT1 L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1340 0 1 {name=lMPT1d lab=VDD}
+C {lab_pin.sym} 80 1340 0 1 {name=lMPT1s lab=VDD}
 C {lab_pin.sym} 40 1370 0 0 {name=lMPT1g lab=PG}
-C {lab_pin.sym} 80 1400 0 1 {name=lMPT1s lab=td}
+C {lab_pin.sym} 80 1400 0 1 {name=lMPT1d lab=td}
 C {lab_pin.sym} 80 1370 0 1 {name=lMPT1b lab=VDD}
 T {half an Iu unit, feeds the VGS stack} 100 1415 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1370 0 0 {name=MNT1 L=1 W=20 nf=1 mult=1
