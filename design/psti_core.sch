@@ -18,7 +18,7 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=VBPC}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VGG}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VBA}
 T {---- output and input devices (M2 = 2 units of M1, one gate VGG) ----} -40 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=6 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=18 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -26,8 +26,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VGG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {unit W=1 L=6: long for low gms1 (noise); matches replica MN6 in bias_cgm} 90 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M2 L=6 W=1 nf=1 mult=2
+T {unit W=3 L=18: long for low gms1, 54 um2 against flicker noise; matches replica MN6 in bias_cgm} 90 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M2 L=18 W=3 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 940 1320 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 1350 0 1 {name=l59 lab=S2}
 C {lab_pin.sym} 980 1320 0 1 {name=l60 lab=VDD}
 T {IB2 2 Iu, class A for 2 uA input with IB1} 1050 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=M14 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=M14 L=8 W=8.73 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1460 1290 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1420 1320 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 1460 1350 0 1 {name=l63 lab=TAIL}
 C {lab_pin.sym} 1460 1320 0 1 {name=l64 lab=VDD}
-T {tail 1 x 0.2 Iu: sets Gm with R1 R2 (w0); degeneration gm R near 2 for IM3} 1530 1310 0 0 0.2 0.2 {}
+T {tail W=8.73 against the W=8 units: centres the typical cutoff at 18.7 kHz with R1 R2 and C1} 1530 1310 0 0 0.2 0.2 {}
 T {---- sense pair and integrating capacitor ----} -40 1650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M7 L=2 W=10 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,12 +211,12 @@ C {lab_pin.sym} 460 1980 0 0 {name=l84 lab=PD}
 C {lab_pin.sym} 500 2010 0 1 {name=l85 lab=N10}
 C {lab_pin.sym} 500 1980 0 1 {name=l86 lab=VSS}
 T {matches M9} 570 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1980 0 0 {name=R3 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1980 0 0 {name=R3 W=0.35 L=3000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1950 0 1 {name=l87 lab=N9}
 C {lab_pin.sym} 960 2010 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 940 1980 0 0 {name=l89 lab=VSS}
-T {1.4 Mohm load degeneration, cuts load noise (more lifts PD: M7 VDS hot); matches R4} 1050 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 1980 0 0 {name=R4 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
+T {2.8 Mohm load degeneration, cuts load noise (more lifts PD: M7 VDS hot); matches R4} 1050 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 1980 0 0 {name=R4 W=0.35 L=3000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 1950 0 1 {name=l90 lab=N10}
 C {lab_pin.sym} 1440 2010 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1420 1980 0 0 {name=l92 lab=VSS}
@@ -224,7 +224,7 @@ T {matches R3} 1530 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C1a model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 1 {name=l93 lab=VC}
 C {lab_pin.sym} 0 2230 0 1 {name=l94 lab=VSS}
-T {integrating capacitor, 6 units of 28 x 28 um (9.9 pF), sets w0 with Gm} 90 2190 0 0 0.2 0.2 {}
+T {integrating capacitor, 6 units of 28 x 28 um (9.9 pF, near the 10 pF ceiling): the largest C with the tail to match gives the least pair noise} 90 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2200 0 0 {name=C1b model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 2170 0 1 {name=l95 lab=VC}
 C {lab_pin.sym} 480 2230 0 1 {name=l96 lab=VSS}
