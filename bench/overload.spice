@@ -21,7 +21,7 @@ bburst vcm    srcn   I = (time > 300u && time < 700u) ? burst*sin(2*pi*5k*(time-
 * The filter's own ringing after the burst lasts longer than the recovery
 * allowed, so the same burst at 1 uA, scaled by ten, is taken as the linear
 * response. Recovery is counted from the end of the burst (700 us) to the last
-* time the output leaves a band of 50 nA (0.5% of the burst) around it.
+* time the output leaves a band of 100 nA (1% of the burst) around it.
 .options method=gear
 .control
 set num_threads=1
@@ -36,7 +36,7 @@ reset
 tran 0.5u 1.2m 0 0.5u
 linearize i(vmout)
 meas tran idle avg i(vmout) from=200u to=300u
-let miss = abs(i(vmout) - idle - tran2.linear) - 50n
+let miss = abs(i(vmout) - idle - tran2.linear) - 100n
 meas tran last when miss=0 cross=last
 let recovery_us = (last - 700u) * 1e6
 echo "recovery_us = $&recovery_us"

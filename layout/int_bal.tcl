@@ -8,8 +8,8 @@
 # MOS: kind, w per finger, l, fingers (the schematic's mult). Resistor: kind,
 # schematic length, segments of the snake. One table per subcircuit.
 array set core_size {
-    M1   {nfet  1     6   1}
-    M2   {nfet  1     6   2}
+    M1   {nfet  3    18   1}
+    M2   {nfet  3    18   2}
     M3   {nfet  4     1   4}
     M4   {nfet  4     1   4}
     M5   {nfet  2     2   2}
@@ -27,13 +27,13 @@ array set core_size {
     M11  {pfet  8     8   1}
     M12  {pfet  8     8   1}
     M13  {pfet  8     2   2}
-    M14  {pfet  8     8   1}
+    M14  {pfet  8.73  8   1}
     DPI  {pfet 10     2   1}
     DPO  {pfet 10     2   1}
     R1   {res   280  12}
     R2   {res   280  12}
-    R3   {res  1400  58}
-    R4   {res  1400  58}
+    R3   {res  3000  62}
+    R4   {res  3000  62}
 }
 
 array set sub_size {
