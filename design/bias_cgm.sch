@@ -266,10 +266,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1530 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 40 1560 0 0 {name=l94 lab=VBA}
+C {lab_pin.sym} 40 1560 0 0 {name=l94 lab=VBP}
 C {lab_pin.sym} 80 1590 0 1 {name=l95 lab=VGG}
 C {lab_pin.sym} 80 1560 0 1 {name=l96 lab=VDD}
-T {2 VBA units, no cascode: VGG sits near VDD - 0.25 V at 1.6 V} 100 1605 0 0 0.15 0.15 {}
+T {2 Iu units on VBP, no cascode: the source level follows the constant-gm current, lowest at ss_cold where the sense pair has least room} 100 1605 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1560 0 0 {name=MN6 L=18 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
