@@ -221,27 +221,27 @@ C {lab_pin.sym} 1440 1950 0 1 {name=l90 lab=N10}
 C {lab_pin.sym} 1440 2010 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1420 1980 0 0 {name=l92 lab=VSS}
 T {matches R3} 1530 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C1a model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C1a model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 1 {name=l93 lab=VC}
 C {lab_pin.sym} 0 2230 0 1 {name=l94 lab=VSS}
-T {integrating capacitor, 6 units of 28 x 28 um (9.9 pF, near the 10 pF ceiling): the largest C with the tail to match gives the least pair noise} 90 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2200 0 0 {name=C1b model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {integrating capacitor, 6 units of 27.2 x 27.2 um (about 9.2 pF, under the 10 pF ceiling); the unit size centres the typical cutoff} 90 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2200 0 0 {name=C1b model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 2170 0 1 {name=l95 lab=VC}
 C {lab_pin.sym} 480 2230 0 1 {name=l96 lab=VSS}
 T {unit of C1a} 570 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2200 0 0 {name=C1c model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2200 0 0 {name=C1c model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 2170 0 1 {name=l97 lab=VC}
 C {lab_pin.sym} 960 2230 0 1 {name=l98 lab=VSS}
 T {unit of C1a} 1050 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2200 0 0 {name=C1d model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2200 0 0 {name=C1d model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2170 0 1 {name=l99 lab=VC}
 C {lab_pin.sym} 1440 2230 0 1 {name=l100 lab=VSS}
 T {unit of C1a} 1530 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2420 0 0 {name=C1e model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2420 0 0 {name=C1e model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2390 0 1 {name=l101 lab=VC}
 C {lab_pin.sym} 0 2450 0 1 {name=l102 lab=VSS}
 T {unit of C1a} 90 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2420 0 0 {name=C1f model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2420 0 0 {name=C1f model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 2390 0 1 {name=l103 lab=VC}
 C {lab_pin.sym} 480 2450 0 1 {name=l104 lab=VSS}
 T {unit of C1a} 570 2410 0 0 0.2 0.2 {}

@@ -70,7 +70,7 @@ array set sub_size {
 }
 
 # MIM units of one core: w, l, count
-set cap_unit {28 28 6}
+set cap_unit {27.2 27.2 6}
 
 # ------------------------------------------------------------------------------
 # Set-up
