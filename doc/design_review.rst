@@ -44,8 +44,9 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Offset budget rebuilt by node with the DC gains, 7 nA sigma per
        source. Low gms2 (vDS2 of 100 to 150 mV at full scale), pair devices
        near 200 um2, long mirror devices.
-     - offset bench, row ``offset`` (missed, listed in ``signoff/pending``);
-       core bench prints ``gms2_us``; the pair offset figure is not built yet
+     - offset bench, row ``offset`` (missed, listed in ``signoff/pending``
+       with ``doc/attempts/offset.rst``); core bench ``gms2_us`` and
+       ``pair_vos_mv``
    * - R2
      - The 1 Mohm source resistance returned to a rail draws 0.55 to 0.6 uA
        at no input, which reaches the output as offset.
@@ -59,8 +60,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Serious
      - A common-mode loop in every int_bal, within a quarter of the signal
        peak at 3 sigma and settled within 100 us.
-     - cmstep bench, row ``cm_stability``; tran and im3 records start after
-       it has settled
+     - cmstep bench, rows ``cm_stability``, ``cm_shift`` and
+       ``cm_settle``; tran and im3 records start after it has settled
    * - R4
      - Fed with the wrong sign, section A has right-half-plane poles while
        the .ac magnitude is unchanged, so every .ac row passes.
@@ -77,17 +78,17 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Temperature correction in bias_cgm, typical cutoff centred at
        19.1 kHz, crossings run outside CI. The stretch cutoff (17 to 23 kHz)
        is out of reach by analysis.
-     - ac bench, rows ``cutoff`` and ``cutoff_stretch``; crossings not run
-       yet (listed in ``signoff/pending``)
+     - ac bench, rows ``cutoff``, ``cutoff_crossings`` and
+       ``cutoff_stretch``; the crossings of every block in
+       ``doc/crossings.rst`` (``make crossings``)
    * - R6
      - At ss, -40 C and 1.6 V the core's pfet pair has no room for a
        cascoded tail, and an overload lifts its source out of range.
      - Serious
      - pfet pairs in their own well tied to their source, an uncascoded tail,
        and an overload case at ss_cold in the core bench.
-     - every row at ss_cold (cutoff and im3 miss there and are listed in
-       ``signoff/pending``); the overload case of the core bench is not
-       built yet (listed)
+     - every row at ss_cold; the overload bench, row
+       ``overload_recovery`` at ss_cold; headroom bench
    * - R7
      - Class-A copies at 1.5 times each branch's peak need 48 to 58 uA in
        the mirrors, 146 to 159 uA in all against 150 uA.
@@ -114,7 +115,7 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - The common-mode loop settles within 100 us; idle current and the
        records are read after it.
      - startup bench (idle current read from 250 us), rows
-       ``supply_current`` and ``cm_stability``
+       ``supply_current`` and ``cm_settle``
    * - R11
      - The offset row has no corners key.
      - Minor
