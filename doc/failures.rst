@@ -144,9 +144,9 @@ netlists. The other runs were scratch ngspice decks of one block at typical
    * - 24
      - Output offset 367 nA at 3 sigma over 30 samples, before the changes
        of No. 23; -186 to +229 nA (sigma 69 nA) after them.
-     - Not broken down by source yet. The mirrors' own bench gave 30 to
-       80 nA sigma per output (units of 0.127 uA and 4 um2).
-     - Open (``signoff/pending``).
+     - Broken down by source later (``doc/attempts/offset.rst``): the
+       mirrors, the cores and in_stage each give 33 to 41 nA of sigma.
+     - Open (``signoff/pending``, three attempts recorded).
    * - 25
      - The first circuit's mirrors gave 71.6 nA of output offset sigma (30
        seeds, mismatch in the mirrors alone, scratch copy of the offset
@@ -230,3 +230,57 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        the regulated subtractor inputs.
      - The regulated inputs hold IA and IB nearly constant.
      - The bench reads the two core output currents through M1 replicas.
+   * - 39
+     - After the flat class-A reference was merged, the supply at tt was 167
+       uA (``signoff run signoff/lowpass.toml``).
+     - The class-A branches had been sized while VBA was still a copy of the
+       lowered constant-gm current; at its flat 1.015 uA every class-A branch
+       drew about 15% more.
+     - M1's class-A current lowered from 2.4 to 1.9 uA (M15 of the subtractor
+       from 6 to 4 units), still IF2 of 3.5 uA or more: 148.8 uA.
+   * - 40
+     - The core bench took 4 uA peak at OUT (2 uA in each core) as full
+       scale, so its margins read M1 clipping at ss_cold.
+     - The internal full scale is 2 uA peak per branch, which is 1 uA in each
+       core's M1.
+     - Full scale set to 2 uA peak at OUT in the core and headroom benches.
+   * - 41
+     - With the flat class-A reference the cutoff at ss_cold fell to 12.9 kHz
+       and IM3 to -39.6 dBc (``signoff run``, extracted int_bal).
+     - The VGG replica then carried a flat current, so the core's source
+       level no longer fell at ss_cold, and the tail M14 of I4's sense pair
+       left saturation (-31 mV, headroom bench).
+     - The replica is fed from VBP again: 13.9 kHz and -53.9 dBc at ss_cold
+       (the cutoff is still listed, ``doc/attempts/cutoff.rst``).
+   * - 42
+     - Step overshoot 16.5% at ff_hot on the extracted int_bal (``signoff
+       run``).
+     - Section B's Q rose with the extracted parasitics and the mirror input
+       poles at ff_hot.
+     - d3 raised to 16/17 and d4 lowered to 23/24, MIM units of 27.2 um to
+       recentre the cutoff: 14.5% at ff_hot, 11.8% at tt.
+   * - 43
+     - The overload recovery read 170 us at ss_cold even for a linear
+       response.
+     - The filter's own ringing after a 10 uA burst decays with the section B
+       poles for longer than 100 us.
+     - The same burst at 1 uA, scaled by ten, is taken as the linear
+       response, and recovery is counted to 1% of the burst around it (still
+       listed).
+   * - 44
+     - LVS of the drawn int_bal refused the schematic (``signoff run
+       signoff/integrator.toml``).
+     - The estimated wire loads CWIA and CWIB are ideal capacitors, which no
+       layout can draw.
+     - Removed from int_bal.spice; extraction brings the real wire
+       capacitance.
+   * - 45
+     - The first dummy body rails of the layout lost their connection (LVS).
+     - Magic cut no via where two via rectangles overlapped.
+     - The rails are tapped in the gap beside each device.
+   * - 46
+     - Extracted snake resistors came out 3% long against the schematic.
+     - The length rule taken from one four-segment test did not hold at ten
+       segments; extraction reads nx (l + 0.13) - 4.29 um.
+     - The script sets each segment from the schematic length with that rule
+       (280 and 3000 um within 0.01%).
