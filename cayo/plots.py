@@ -24,7 +24,7 @@ def main(argv=None):
     parser.add_argument("--ac", required=True, help="ac_response.txt of the ac bench")
     parser.add_argument("--step", required=True, help="step_record.txt of the step bench")
     parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--fc", type=float, default=19.1e3)
+    parser.add_argument("--fc", type=float, default=18.7e3)
     arguments = parser.parse_args(argv)
 
     import matplotlib
@@ -43,7 +43,7 @@ def main(argv=None):
     # magnitude against the Butterworth prototype
     ideal = np.abs(coefficients.butterworth(arguments.fc, frequency))
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    axes.semilogx(frequency, 20 * np.log10(magnitude), label="lpf4, schematic, tt")
+    axes.semilogx(frequency, 20 * np.log10(magnitude), label="lpf4, extracted int_bal, tt")
     axes.semilogx(frequency, 20 * np.log10(ideal), "--", label=f"Butterworth, {arguments.fc / 1e3:.1f} kHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("IOUT / IIN (dB)")
