@@ -35,63 +35,74 @@ The filter is two two-integrator loops in cascade.
 
 ## 2. Results
 
-The figures below come from the schematic netlists (xschem leaf cells and
-the hand-written int_bal and lpf4 levels), not from a layout and not from a
-model. They were made by `signoff run signoff/lowpass.toml` at the three
-locked corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and C;
-ff_hot: ff, 1.98 V, 125 C, low R and C), the 30 fixed-seed mismatch samples
-at tt, and tt at 27 C and 125 C for noise. The table was written by
-`python3 -m cayo.results build/signoff --whole` from that run. The offset
-cell gives mean - 3 sigma / mean + 3 sigma. A negative start-up time means
-that the bias current was already within 1% before the supply ramp ended.
+The figures below come from `signoff run signoff/lowpass.toml` on this
+commit: int_bal is the capacitance-only extraction of its Magic layout in all
+four integrator positions, and bias_cgm, in_stage and coef1 to coef4 are
+schematics (xschem netlists). Nothing here comes from a model. The corners
+are the locked ones (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and
+C; ff_hot: ff, 1.98 V, 125 C, low R and C), with the 30 fixed-seed mismatch
+samples at tt and tt at 27 C and 125 C for noise. The table was written by
+`python3 -m cayo.results build/signoff --whole` from that run; the offset
+cell gives mean - 3 sigma / mean + 3 sigma.
 
-| Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt temp=27 | tt temp=125 |
+| Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt 27 C | tt 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_1k | dB | -1 to 1 | binding | -0.1583 | -0.2194 | -0.1466 |  |  |  |
-| cutoff | kHz | 14 to 26 | binding | 19.28 | 13.79 | 25.13 |  |  |  |
-| im3 | dBc | <= -40 | binding | -49.91 | -37.81 | -20.9 |  |  |  |
-| offset | nA | -100 to 100 | binding |  |  |  | -185.6 / 228.5 |  |  |
-| noise | nA | <= 2.5 | binding |  |  |  |  | 2.38 | 1.776 |
-| startup | us | <= 50 | binding | 2.117 | 9.322 | -0.9287 |  |  |  |
-| supply_current | uA | <= 150 | binding | 143.7 |  |  |  |  |  |
-| function_typ | dB | -1 to 1 | binding | -0.1538 |  |  |  |  |  |
-| function_corners | dB | >= 40 | binding | 57.45 | 69.11 | 50.76 |  |  |  |
-| stability | % | <= 16 | binding | 11.55 | 10.91 | 11.58 |  |  |  |
-| cm_stability | % | <= 20 | binding | 0 | 0 | 0 |  |  |  |
-| model_cutoff | % | <= 5 | binding | not measured |  |  |  |  |  |
-| im3_stretch | dBc | <= -46 | stretch | -49.91 | -37.81 | -20.9 |  |  |  |
-| cutoff_stretch | kHz | 17 to 23 | stretch | 19.28 | 13.79 | 25.13 |  |  |  |
+| gain_1k | dB | -1 to 1 | binding | 0.4278 | 0.5072 | 0.3486 |  |  |  |
+| cutoff | kHz | 14 to 26 | binding | 18.44 | 13.90 | 26.53 |  |  |  |
+| im3 | dBc | <= -40 | binding | -56.69 | -54.35 | -61.35 |  |  |  |
+| offset | nA | -100 to 100 | binding |  |  |  | -191.3 / 201.0 |  |  |
+| noise | nA | <= 2.5 | binding |  |  |  |  | 2.068 | 1.911 |
+| startup | us | <= 50 | binding | 20.58 | 19.13 | 30.25 |  |  |  |
+| supply_current | uA | <= 150 | binding | 148.8 |  |  |  |  |  |
+| function_typ | dB | -1 to 1 | binding | 0.4516 |  |  |  |  |  |
+| function_corners | dB | >= 40 | binding | 58.37 | 67.54 | 47.77 |  |  |  |
+| stability | % | <= 16 | binding | 11.85 | 10.51 | 14.53 |  |  |  |
+| cm_stability | % | <= 20 | binding | 0.0002 | 0.0002 | 0 |  |  |  |
+| model_cutoff | % | <= 5 | binding | not built |  |  |  |  |  |
+| im3_stretch | dBc | <= -46 | stretch | -56.69 | -54.35 | -61.35 |  |  |  |
+| cutoff_stretch | kHz | 17 to 23 | stretch | 18.44 | 13.90 | 26.53 |  |  |  |
 
-The run's verdict is SIGNOFF OPEN: every figure that misses its limit is
-listed in `signoff/pending`, with the parts not built yet (the model, the
-int_bal layout and the planted faults). The slow and fast corners are not
-closed yet. The stretch cutoff window (17 to 23 kHz) is out of reach untrimmed
-by analysis, because the process spread of 1/(R C) alone is a ratio of 1.67
-against the window's 1.35.
+The project's own rows of the same run are listed below with their worst
+value over the corners (and the temperature and supply sweeps where a row
+has them).
 
-The design figures of one balanced integrator below come from
-`signoff sim signoff/lowpass.toml core --corner tt` (schematic, int_bal alone
-with a kit-device replica of a mirror input as its load).
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| cutoff_crossings (cutoff at -40 and 125 C, 1.6 and 1.98 V) | 14 to 26 kHz | 26.53 kHz (13.90 at the other end) | ff_hot, 125 C, 1.98 V |
+| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 118.1 nA | ff_hot |
+| cm_settle | <= 100 us | 51.1 us | ss_cold |
+| core_margin (M1 and the followers at full scale) | >= 50 mV | 205.9 mV | ff_hot |
+| core_if2 (forward current of M2) | >= 3 uA | 3.47 uA | ff_hot |
+| core_im3 (one int_bal, stretch) | <= -62 dBc | -49.7 dBc | ff_hot |
+| overload_recovery (10 uA peak burst) | <= 100 us | 119.9 us | ss_cold |
+| class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 1.071 | ss_cold, -40 C, 1.98 V |
+| startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 208.1 nA | ff_hot |
+| startup_branch (start-up branches once started) | <= 50 nA | 20.2 nA | ss_cold |
 
-| Figure        | Value  | Unit   | Meaning                                            |
-|---------------|--------|--------|----------------------------------------------------|
-| w0_krad       | 116.8  | krad/s | integration constant under balanced drive          |
-| w1_ratio      | -0.021 |        | damping fitted at 2 and 20 kHz, over w0            |
-| gms2_us       | 17.23  | uS     | source transconductance of the input device M2     |
-| idd_ua        | 16.15  | uA     | supply current of one int_bal                      |
-| im3_dbc       | -49.30 | dBc    | two tones of 0.27 uA per side at 5 and 5.5 kHz     |
+The verdict is SIGNOFF OPEN once the rows above that miss are listed in
+`signoff/pending` with their figures: the cutoff at ss_cold and ff_hot
+(`doc/attempts/cutoff.rst`), the offset (`doc/attempts/offset.rst`), the
+overload recovery, and the parts not built yet (the model and its row, two
+circuit faults, the datasheet). The headroom of every stack at the corners
+and crossings is in `doc/headroom.rst`, and each block's shortest bench at
+the crossings in `doc/crossings.rst`; both are runs outside CI (`make
+headroom`, `make crossings`).
 
-The mirror ratios against those computed from this fit are in
-`doc/coefficients.rst`. The filter's own cutoff and step response set w0
-and d3, because the integrators in the filter run faster than the lone core
-bench shows: the damped-integrator response built from this fit and the
-built ratios (`cayo/coefficients.py`) gives a cutoff of 17.3 kHz, against
-19.3 kHz on the transistors (`doc/failures.rst`, No. 20).
+int_bal is drawn by `layout/int_bal.tcl` (Magic, the kit's device
+generators, wires on explicit coordinates). `signoff run
+signoff/integrator.toml` finds no DRC error (KLayout deck and Magic rules),
+matches it to the schematic in netgen, and catches the planted layout fault
+(the sense pair's gates crossed). The cell is 420 by 131 um (signoff figure int_bal.area_um2 = 55,482 um2, against the plan's 30,000).
+The two cores are mirror images about the middle, each sense pair and the
+subtractor's mirror pairs sit side by side with dummies, and the two banks of
+six MIM units lie side by side above the devices.
+
+![Layout of int_bal](doc/plots/int_bal_layout.png)
 
 The response at typical is plotted below against the Butterworth prototype
-at 19.1 kHz, and the response to a 0.2 uA input step (11.6% overshoot against
-10.8% for the prototype). Both come from the schematic netlists, made by
-`make plots`, which runs `signoff sim signoff/lowpass.toml ac --corner tt` and
+at 18.7 kHz, and the response to a 0.2 uA input step. Both come from the
+extracted int_bal with the other cells as schematics, made by `make plots`,
+which runs `signoff sim signoff/lowpass.toml ac --corner tt` and
 `signoff sim signoff/lowpass.toml step --corner tt`.
 
 ![Magnitude response at tt](doc/plots/ac_tt.png)
@@ -110,8 +121,10 @@ then `signoff run` whole on each configuration in `signoff/`, then prints
 `make plots` redraws the plots (it needs matplotlib, from
 `requirements-plots.txt`).
 
-The project needs these tools on PATH: `xschem`, `ngspice`, `make`, Python 3
-with NumPy and pytest, and `signoff`, the project's sign-off command. The kit
+The project needs these tools on PATH: `xschem`, `ngspice`, `magic`, `make`,
+Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
+command. `make` also builds the layout of int_bal (`make layout`, Magic into
+`build/layout/`), since every bench simulates its extracted netlist. The kit
 is sky130A under `$PDK_ROOT` (default `/opt/pdk`). The last line of `signoff
 run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
@@ -123,8 +136,9 @@ The folders are listed below.
 | Folder    | Contents                                                        |
 |-----------|-----------------------------------------------------------------|
 | design/   | xschem leaf cells (.sch, .sym), int_bal.spice, lpf4.spice       |
+| layout/   | int_bal.tcl (Magic layout script), render.py (layout picture)   |
 | bench/    | ngspice decks, one for each bench                               |
 | cayo/     | spectrum.py (FFT measurement), coefficients.py, results.py      |
-| signoff/  | lowpass.toml, the locked lowpass.limits.toml, pending           |
-| tests/    | pytest tests and their inputs (cases/)                          |
-| doc/      | design_review.rst, failures.rst, coefficients.rst, plots/       |
+| signoff/  | lowpass.toml, integrator.toml, the locked limits, pending       |
+| tests/    | pytest tests, their inputs (cases/), planted faults (faults/)   |
+| doc/      | design_review, failures, headroom, crossings, attempts/, plots/ |
