@@ -92,7 +92,7 @@ int_bal is drawn by `layout/int_bal.tcl` (Magic, the kit's device
 generators, wires on explicit coordinates). `signoff run
 signoff/integrator.toml` finds no DRC error (KLayout deck and Magic rules),
 matches it to the schematic in netgen, and catches the planted layout fault
-(the sense pair's gates crossed). The cell is 420 by 131 um (signoff figure int_bal.area_um2 = 55,482 um2, against the plan's 30,000).
+(the sense pair's gates crossed). The cell is 420 by 131 um (signoff figure int_bal.area_um2 = 55,146 um2, against the plan's 30,000).
 The two cores are mirror images about the middle, each sense pair and the
 subtractor's mirror pairs sit side by side with dummies, and the two banks of
 six MIM units lie side by side above the devices.
