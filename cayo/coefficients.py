@@ -149,7 +149,7 @@ def write_table(path, w0, w1, fc, netlists):
         "=============",
         "",
         f"The ratios are computed for w0 = {w0 / 1e3:.2f} krad/s and w1 = {w1 / 1e3:.3f} krad/s,",
-        "fitted on the schematic by the core bench at typical",
+        "fitted by the core bench at typical on the extracted int_bal",
         "(``signoff sim signoff/lowpass.toml core --corner tt``), and a cutoff of",
         f"{fc / 1e3:.1f} kHz. The built ratios are read from the mirror netlists",
         "(magnitude of the FBP output over the input).",
