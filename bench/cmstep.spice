@@ -27,17 +27,17 @@ ISTEPN CM INN pwl(0 0 200u 0 201u 130n)
 * Core output probes
 *-------------------------------------------------------------------------------
 * Device currents cannot be read from an extracted netlist, so a replica of
-* each core's M1 (same size, same gate, source and drain voltages, copied from
-* the probed nets) carries the same current into its own ammeter. The copies
-* load nothing inside int_bal.
+* each core's M1 (same gate, source and drain voltages, copied from the probed
+* nets) carries the same current into its own ammeter. The copies load nothing
+* inside int_bal. Its size must follow M1 in psti_core (and the core bench).
 BSA RSA 0 V = v(xint.xa.s1)
 BDA RDA 0 V = v(xint.ia)
 BSB RSB 0 V = v(xint.xb.s1)
 BDB RDB 0 V = v(xint.ib)
 VRA RDA RDAM 0
 VRB RDB RDBM 0
-XRA RDAM VGG RSA VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XRB RDBM VGG RSB VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XRA RDAM VGG RSA VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+XRB RDBM VGG RSB VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
 
 *-------------------------------------------------------------------------------
 * Load: coefficient-mirror input replica

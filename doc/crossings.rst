@@ -37,7 +37,9 @@ extracted netlist of its layout; the other cells are schematics.
 
 The figures below come from ``make crossings`` on the netlists of this
 commit. The filter (ac), the bias and input stage (startup), the balanced
-integrator (cmstep, core) and the mirrors (coef) each have one column group.
+integrator (cmstep, core) and the mirrors (coef) each have one row group. The
+cmstep rows were run again on their own (same commands, cmstep alone) after
+the bench's M1 replica was brought to M1's present size.
 
 .. list-table::
    :header-rows: 1
@@ -74,15 +76,15 @@ integrator (cmstep, core) and the mirrors (coef) each have one column group.
      - 207
      - 212
    * - common-mode shift of each core (nA), 500 or less
-     - 111
-     - 112
-     - 122
-     - 102
+     - 129
+     - 126
+     - 129
+     - 127
    * - common-mode settling (us), 100 or less
-     - 47.9
-     - 29.6
-     - 30.2
-     - 46.0
+     - 50.6
+     - 30.8
+     - 30.9
+     - 49.9
    * - core w0 (krad/s)
      - 93.6
      - 144.5

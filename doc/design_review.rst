@@ -195,8 +195,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Class-A branches take VBA, a bias meant to stay within 0.95 to 1.1
        of typical at every corner and crossing; the constant-gm current
        serves only the pair tails.
-     - startup bench ``class_a_ratio`` at every corner; row
-       ``supply_current``
+     - startup bench, row ``class_a_bias`` at every corner and crossing;
+       row ``supply_current``
    * - R21
      - The copies gave 64 of the 69 nA of offset sigma; buying it back
        with area needed about 8.8 times the first circuit's mirror gate.
@@ -226,8 +226,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - The startup bench settles against the working operating point's
        current at the same corner, fails a final value more than 1% off,
        and checks that a small input step reaches IOUT after the ramp.
-     - startup bench, rows ``startup`` and the project rows of its
-       working-point and step figures
+     - startup bench, rows ``startup``, ``startup_step`` and
+       ``startup_branch``
    * - P2
      - A common-mode loop of gain 1 or less passes ``cm_stability`` (no
        overshoot) while the cores shift by microamps.

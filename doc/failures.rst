@@ -284,3 +284,12 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        segments; extraction reads nx (l + 0.13) - 4.29 um.
      - The script sets each segment from the schematic length with that rule
        (280 and 3000 um within 0.01%).
+   * - 47
+     - cmstep read 118 nA of common-mode shift at worst with an M1 replica of
+       W=1 L=6 after M1 had become W=3 L=18 (found when the change was read
+       again).
+     - The replica's size is written in the bench and was not changed with
+       psti_core.
+     - Replica brought to W=3 L=18 (idle current 1.85 uA, as the core bench
+       reads): 132.6 nA and 55.4 us at worst; the comment says the size must
+       follow M1.

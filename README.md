@@ -43,7 +43,10 @@ are the locked ones (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and
 C; ff_hot: ff, 1.98 V, 125 C, low R and C), with the 30 fixed-seed mismatch
 samples at tt and tt at 27 C and 125 C for noise. The table was written by
 `python3 -m cayo.results build/signoff --whole` from that run; the offset
-cell gives mean - 3 sigma / mean + 3 sigma.
+cell gives mean - 3 sigma / mean + 3 sigma. The cmstep figures (cm_stability
+here, cm_shift and cm_settle below) come from
+`signoff sim signoff/lowpass.toml cmstep --corner tt,ss_cold,ff_hot`, run
+after its M1 replica was brought to M1's present size.
 
 | Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt 27 C | tt 125 C |
 |---|---|---|---|---|---|---|---|---|---|
@@ -57,7 +60,7 @@ cell gives mean - 3 sigma / mean + 3 sigma.
 | function_typ | dB | -1 to 1 | binding | 0.4516 |  |  |  |  |  |
 | function_corners | dB | >= 40 | binding | 58.37 | 67.54 | 47.77 |  |  |  |
 | stability | % | <= 16 | binding | 11.85 | 10.51 | 14.53 |  |  |  |
-| cm_stability | % | <= 20 | binding | 0.0002 | 0.0002 | 0 |  |  |  |
+| cm_stability | % | <= 20 | binding | 0.0001 | 0.00002 | 0.0001 |  |  |  |
 | model_cutoff | % | <= 5 | binding | not built |  |  |  |  |  |
 | im3_stretch | dBc | <= -46 | stretch | -56.69 | -54.35 | -61.35 |  |  |  |
 | cutoff_stretch | kHz | 17 to 23 | stretch | 18.44 | 13.90 | 26.53 |  |  |  |
@@ -69,8 +72,8 @@ has them).
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | cutoff_crossings (cutoff at -40 and 125 C, 1.6 and 1.98 V) | 14 to 26 kHz | 26.53 kHz (13.90 at the other end) | ff_hot, 125 C, 1.98 V |
-| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 118.1 nA | ff_hot |
-| cm_settle | <= 100 us | 51.1 us | ss_cold |
+| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 132.6 nA | ss_cold |
+| cm_settle | <= 100 us | 55.4 us | ss_cold |
 | core_margin (M1 and the followers at full scale) | >= 50 mV | 205.9 mV | ff_hot |
 | core_if2 (forward current of M2) | >= 3 uA | 3.47 uA | ff_hot |
 | core_im3 (one int_bal, stretch) | <= -62 dBc | -49.7 dBc | ff_hot |
