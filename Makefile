@@ -65,10 +65,11 @@ table:
 	$(PYTHON) -m cayo.results build/signoff
 
 # The core bench fits w0 and w1 at typical; the table compares the built
-# mirror ratios with the ratios computed from that fit for 18.7 kHz.
+# mirror ratios with the ratios computed from that fit for 18.44 kHz, the
+# typical cutoff that centres the window over the corners.
 coefficients: netlists layout
 	signoff sim $(CONFIG) core --corner tt | tee build/sim_core.log
-	$(PYTHON) -m cayo.coefficients --fc 18.7e3 --table doc/coefficients.rst \
+	$(PYTHON) -m cayo.coefficients --fc 18.44e3 --table doc/coefficients.rst \
 	  $$(sed -n 's/.*w0_krad=\([-0-9.e]*\), w1_ratio=\([-0-9.e]*\).*/--w0 \1e3 --w1-ratio \2/p' build/sim_core.log)
 
 # Plots of the typical ac and step records for the documents (matplotlib).

@@ -29,7 +29,8 @@ ISTEPN CM INN pwl(0 0 200u 0 201u 130n)
 * Device currents cannot be read from an extracted netlist, so a replica of
 * each core's M1 (same gate, source and drain voltages, copied from the probed
 * nets) carries the same current into its own ammeter. The copies load nothing
-* inside int_bal. Its size must follow M1 in psti_core (and the core bench).
+* inside int_bal. Its size must follow M1 in psti_core
+* (tests/test_replicas.py compares them).
 BSA RSA 0 V = v(xint.xa.s1)
 BDA RDA 0 V = v(xint.ia)
 BSB RSB 0 V = v(xint.xb.s1)

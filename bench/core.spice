@@ -44,7 +44,8 @@ BFSN INN CM I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-10
 * Device parameters cannot be read from an extracted netlist, so every device
 * of the margin group has a replica here, with psti_core's W and L, whose
 * terminal voltages are copied from the probed nets. The copies load nothing
-* inside int_bal. Sizes must follow psti_core.
+* inside int_bal. Sizes must follow psti_core
+* (tests/test_replicas.py compares them).
 * core A
 BAS1  AS1  VSS V = v(xint.xa.s1)
 BAS2  AS2  VSS V = v(xint.xa.s2)

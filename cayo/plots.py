@@ -24,7 +24,7 @@ def main(argv=None):
     parser.add_argument("--ac", required=True, help="ac_response.txt of the ac bench")
     parser.add_argument("--step", required=True, help="step_record.txt of the step bench")
     parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--fc", type=float, default=18.7e3)
+    parser.add_argument("--fc", type=float, default=18.44e3)
     arguments = parser.parse_args(argv)
 
     import matplotlib

@@ -48,14 +48,14 @@ C {lab_pin.sym} 940 1370 0 0 {name=lMNT3g lab=td}
 C {lab_pin.sym} 980 1400 0 1 {name=lMNT3s lab=tr}
 C {lab_pin.sym} 980 1370 0 1 {name=lMNT3b lab=VSS}
 T {weak follower: tr = 2 VGS - VGS3 near 0.3 V, CTAT} 1000 1415 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1370 0 0 {name=RT1 W=0.35 L=1225 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1370 0 0 {name=RT1 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1340 0 1 {name=lRT1p lab=tr}
 C {lab_pin.sym} 1260 1400 0 1 {name=lRT1m lab=VSS}
 C {lab_pin.sym} 1240 1370 0 0 {name=lRT1b lab=VSS}
-T {about 1.1 Mohm: 0.2 uA of CTAT current at typical} 1300 1415 0 0 0.15 0.15 {}
+T {about 0.9 Mohm: sets the CTAT share (flat core w0 over temperature)} 1300 1415 0 0 0.15 0.15 {}
 T {The core pair is in weak inversion, but its gm/ID falls much less than 1/T, so a PTAT tail makes w0 rise with T.
-MNT3 sinks tr/RT1, which falls with T, into the VBP diode beside the 0.73 x 2 Iu copy of MN5.
-The mix lifts the tail about 14% from -40 to 125 C instead of 48%, which holds Gm/C within 2%.} 1600 1160 0 0 0.15 0.15 {}
+MNT3 sinks tr/RT1, which falls with T, into the VBP diode beside the 0.65 x 2 Iu copy of MN5.
+The mix lifts the tail about 11% from -40 to 125 C, which holds core w0 within 2.6% over temperature at tt.} 1600 1160 0 0 0.15 0.15 {}
 T {M1 replica} 0 1470 0 0 0.35 0.35 {}
 T {Start-up and bus decoupling} 0 1810 0 0 0.35 0.35 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1540 880 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 1580 910 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1580 880 0 1 {name=l76 lab=VSS}
 T {Iu sink} 1600 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.45 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 80 1190 0 1 {name=l77 lab=nc5}
 C {lab_pin.sym} 40 1220 0 0 {name=l78 lab=VBN}
 C {lab_pin.sym} 80 1250 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 80 1220 0 1 {name=l80 lab=VSS}
-T {0.73 of the 2 Iu copy, PTAT share of VBP} 100 1265 0 0 0.15 0.15 {}
+T {0.65 of the 2 Iu copy, PTAT share of VBP} 100 1265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1220 0 0 {name=MNC5 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -191,9 +191,9 @@ C {lab_pin.sym} 1580 150 0 0 {name=l70 lab=nref}
 C {lab_pin.sym} 1620 180 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 150 0 1 {name=l72 lab=VSS}
 T {17 units, cancels the bias, no cascode} 1660 135 0 0 0.18 0.18 {}
-T {FBP  +16/17} 2000 -440 0 0 0.3 0.3 {}
+T {FBP  +13/17} 2000 -440 0 0 0.3 0.3 {}
 L 4 2000 -405 2320 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M19 L=8 W=2 nf=1 mult=16
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M19 L=8 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -201,8 +201,8 @@ C {lab_pin.sym} 2020 -360 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1980 -330 0 0 {name=l74 lab=pgate}
 C {lab_pin.sym} 2020 -300 0 1 {name=l75 lab=fbp_p}
 C {lab_pin.sym} 2020 -330 0 1 {name=l76 lab=VDD}
-T {16 units, +16/17 of x (d3 one unit over the fit: section B's Q at ff_hot)} 2060 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M20 L=2 W=2 nf=1 mult=16
+T {13 units, +13/17 of x (d3 0.765; the core fit with RZ gives 0.737)} 2060 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M20 L=2 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 1980 -210 0 0 {name=l78 lab=VBPC}
 C {lab_pin.sym} 2020 -180 0 1 {name=l79 lab=FBP}
 C {lab_pin.sym} 2020 -210 0 1 {name=l80 lab=VDD}
 T {VBPC cascode} 2060 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M21 L=20 W=2 nf=1 mult=16
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M21 L=20 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -219,10 +219,10 @@ C {lab_pin.sym} 2020 120 0 1 {name=l81 lab=FBP}
 C {lab_pin.sym} 1980 150 0 0 {name=l82 lab=nref}
 C {lab_pin.sym} 2020 180 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 2020 150 0 1 {name=l84 lab=VSS}
-T {16 units, cancels the bias, no cascode} 2060 135 0 0 0.18 0.18 {}
-T {FBN  -16/17} 2400 -440 0 0 0.3 0.3 {}
+T {13 units, cancels the bias, no cascode} 2060 135 0 0 0.18 0.18 {}
+T {FBN  -13/17} 2400 -440 0 0 0.3 0.3 {}
 L 4 2400 -405 2720 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -330 0 0 {name=M22 L=11.4 W=8 nf=1 mult=16
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -330 0 0 {name=M22 L=11.4 W=8 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -230,8 +230,8 @@ C {lab_pin.sym} 2420 -360 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 2380 -330 0 0 {name=l86 lab=VBA}
 C {lab_pin.sym} 2420 -300 0 1 {name=l87 lab=fbn_p}
 C {lab_pin.sym} 2420 -330 0 1 {name=l88 lab=VDD}
-T {16 units, cancels the bias} 2460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M23 L=4 W=4 nf=1 mult=16
+T {13 units, cancels the bias} 2460 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M23 L=4 W=4 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 2380 -210 0 0 {name=l90 lab=VBPC}
 C {lab_pin.sym} 2420 -180 0 1 {name=l91 lab=FBN}
 C {lab_pin.sym} 2420 -210 0 1 {name=l92 lab=VDD}
 T {VBPC cascode} 2460 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M24 L=11 W=0.7 nf=1 mult=16
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M24 L=11 W=0.7 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 2420 120 0 1 {name=l93 lab=FBN}
 C {lab_pin.sym} 2380 150 0 0 {name=l94 lab=IN}
 C {lab_pin.sym} 2420 180 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2420 150 0 1 {name=l96 lab=VSS}
-T {-15/17 of x, no cascode for compliance} 2460 135 0 0 0.18 0.18 {}
+T {-13/17 of x, no cascode for compliance} 2460 135 0 0 0.18 0.18 {}
 T {Ratios are unit counts (mult) over the input's units. Retune a coefficient by
 editing the mult of every device in its output column.
 VBN and VBP are not used. The class-A bias comes from VBA, whose unit is

@@ -170,9 +170,9 @@ C {lab_pin.sym} 1180 150 0 0 {name=l62 lab=IN}
 C {lab_pin.sym} 1220 180 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 150 0 1 {name=l64 lab=VSS}
 T {-24/24 of x} 1260 135 0 0 0.18 0.18 {}
-T {FBP  -23/24} 1600 -440 0 0 0.3 0.3 {}
+T {FBP  -24/24} 1600 -440 0 0 0.3 0.3 {}
 L 4 1600 -405 1920 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M17 L=12 W=8 nf=1 mult=23
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M17 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -180,8 +180,8 @@ C {lab_pin.sym} 1620 -360 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 -330 0 0 {name=l66 lab=VBA}
 C {lab_pin.sym} 1620 -300 0 1 {name=l67 lab=fbp_p}
 C {lab_pin.sym} 1620 -330 0 1 {name=l68 lab=VDD}
-T {23 units, cancels the bias} 1660 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M18 L=4 W=4 nf=1 mult=23
+T {24 units, cancels the bias} 1660 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M18 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1580 -210 0 0 {name=l70 lab=VBPC}
 C {lab_pin.sym} 1620 -180 0 1 {name=l71 lab=FBP}
 C {lab_pin.sym} 1620 -210 0 1 {name=l72 lab=VDD}
 T {VBPC cascode} 1660 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M19 L=11 W=0.7 nf=1 mult=23
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M19 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -198,10 +198,10 @@ C {lab_pin.sym} 1620 120 0 1 {name=l73 lab=FBP}
 C {lab_pin.sym} 1580 150 0 0 {name=l74 lab=IN}
 C {lab_pin.sym} 1620 180 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1620 150 0 1 {name=l76 lab=VSS}
-T {-23/24 of x, no cascode for compliance (d4 one unit under the fit: section B's Q)} 1660 135 0 0 0.18 0.18 {}
-T {FBN  +23/24} 2000 -440 0 0 0.3 0.3 {}
+T {-24/24 of x, no cascode for compliance (d4 1; the core fit with RZ gives 0.974)} 1660 135 0 0 0.18 0.18 {}
+T {FBN  +24/24} 2000 -440 0 0 0.3 0.3 {}
 L 4 2000 -405 2320 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M20 L=8 W=2 nf=1 mult=23
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M20 L=8 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -209,8 +209,8 @@ C {lab_pin.sym} 2020 -360 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1980 -330 0 0 {name=l78 lab=pgate}
 C {lab_pin.sym} 2020 -300 0 1 {name=l79 lab=fbn_p}
 C {lab_pin.sym} 2020 -330 0 1 {name=l80 lab=VDD}
-T {23 units, +23/24 of x} 2060 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M21 L=2 W=2 nf=1 mult=23
+T {24 units, +24/24 of x} 2060 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M21 L=2 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1980 -210 0 0 {name=l82 lab=VBPC}
 C {lab_pin.sym} 2020 -180 0 1 {name=l83 lab=FBN}
 C {lab_pin.sym} 2020 -210 0 1 {name=l84 lab=VDD}
 T {VBPC cascode} 2060 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M22 L=20 W=2 nf=1 mult=23
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M22 L=20 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 2020 120 0 1 {name=l85 lab=FBN}
 C {lab_pin.sym} 1980 150 0 0 {name=l86 lab=nref}
 C {lab_pin.sym} 2020 180 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 2020 150 0 1 {name=l88 lab=VSS}
-T {23 units, cancels the bias, no cascode} 2060 135 0 0 0.18 0.18 {}
+T {24 units, cancels the bias, no cascode} 2060 135 0 0 0.18 0.18 {}
 T {Ratios are unit counts (mult) over the input's units. Retune a coefficient by
 editing the mult of every device in its output column.
 VBN and VBP are not used. The class-A bias comes from VBA, whose unit is

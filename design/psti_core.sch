@@ -155,7 +155,7 @@ C {lab_pin.sym} 940 1320 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 1350 0 1 {name=l59 lab=S2}
 C {lab_pin.sym} 980 1320 0 1 {name=l60 lab=VDD}
 T {IB2 2 Iu, class A for 2 uA input with IB1} 1050 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=M14 L=8 W=8.73 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=M14 L=8 W=8.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1460 1290 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1420 1320 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 1460 1350 0 1 {name=l63 lab=TAIL}
 C {lab_pin.sym} 1460 1320 0 1 {name=l64 lab=VDD}
-T {tail W=8.73 against the W=8 units: centres the typical cutoff at 18.7 kHz with R1 R2 and C1} 1530 1310 0 0 0.2 0.2 {}
+T {tail W=8.7 against the W=8 units: centres the cutoff window over corners (18.4 kHz at tt) with R1 R2 and C1} 1530 1310 0 0 0.2 0.2 {}
 T {---- sense pair and integrating capacitor ----} -40 1650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M7 L=2 W=10 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,26 +222,31 @@ C {lab_pin.sym} 1440 2010 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1420 1980 0 0 {name=l92 lab=VSS}
 T {matches R3} 1530 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C1a model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=l93 lab=VC}
+C {lab_pin.sym} 0 2170 0 1 {name=l93 lab=VZ}
 C {lab_pin.sym} 0 2230 0 1 {name=l94 lab=VSS}
 T {integrating capacitor, 6 units of 27.2 x 27.2 um (about 9.2 pF, under the 10 pF ceiling); the unit size centres the typical cutoff} 90 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2200 0 0 {name=C1b model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 480 2170 0 1 {name=l95 lab=VC}
+C {lab_pin.sym} 480 2170 0 1 {name=l95 lab=VZ}
 C {lab_pin.sym} 480 2230 0 1 {name=l96 lab=VSS}
 T {unit of C1a} 570 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2200 0 0 {name=C1c model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 2170 0 1 {name=l97 lab=VC}
+C {lab_pin.sym} 960 2170 0 1 {name=l97 lab=VZ}
 C {lab_pin.sym} 960 2230 0 1 {name=l98 lab=VSS}
 T {unit of C1a} 1050 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2200 0 0 {name=C1d model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2170 0 1 {name=l99 lab=VC}
+C {lab_pin.sym} 1440 2170 0 1 {name=l99 lab=VZ}
 C {lab_pin.sym} 1440 2230 0 1 {name=l100 lab=VSS}
 T {unit of C1a} 1530 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2420 0 0 {name=C1e model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2390 0 1 {name=l101 lab=VC}
+C {lab_pin.sym} 0 2390 0 1 {name=l101 lab=VZ}
 C {lab_pin.sym} 0 2450 0 1 {name=l102 lab=VSS}
 T {unit of C1a} 90 2410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2420 0 0 {name=C1f model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 480 2390 0 1 {name=l103 lab=VC}
+C {lab_pin.sym} 480 2390 0 1 {name=l103 lab=VZ}
 C {lab_pin.sym} 480 2450 0 1 {name=l104 lab=VSS}
 T {unit of C1a} 570 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 2420 0 0 {name=RZ W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 2390 0 1 {name=l105 lab=VC}
+C {lab_pin.sym} 960 2450 0 1 {name=l106 lab=VZ}
+C {lab_pin.sym} 940 2420 0 0 {name=l107 lab=VSS}
+T {phase-lead zero: RZ C1 cancels the load mirror's pole (R3 with the M9 M10 gates) so the integrator keeps -90 deg through the cutoff at every corner} 1050 2410 0 0 0.2 0.2 {}

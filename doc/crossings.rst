@@ -37,9 +37,7 @@ extracted netlist of its layout; the other cells are schematics.
 
 The figures below come from ``make crossings`` on the netlists of this
 commit. The filter (ac), the bias and input stage (startup), the balanced
-integrator (cmstep, core) and the mirrors (coef) each have one row group. The
-cmstep rows were run again on their own (same commands, cmstep alone) after
-the bench's M1 replica was brought to M1's present size.
+integrator (cmstep, core) and the mirrors (coef) each have one row group.
 
 .. list-table::
    :header-rows: 1
@@ -51,71 +49,72 @@ the bench's M1 replica was brought to M1's present size.
      - ff, 1.6 V
      - ss, 1.98 V
    * - cutoff (kHz), 14 to 26
-     - 15.14
-     - 24.01
-     - 25.89
-     - 14.46
+     - 14.45
+     - 24.99
+     - 24.71
+     - 15.08
    * - gain at 1 kHz (dB)
-     - 0.27
-     - 0.51
-     - 0.31
-     - 0.51
+     - -0.08
+     - 0.16
+     - -0.04
+     - 0.17
    * - start-up settling (us), 50 or less
-     - 36.1
-     - 4.5
-     - 34.9
-     - 8.1
+     - 35.6
+     - 4.0
+     - 34.8
+     - 7.6
    * - class-A unit over 1 uA, 0.95 to 1.1
      - 1.046
      - 1.063
      - 1.008
      - 1.071
    * - step at IOUT after start-up (nA), 178 or more
-     - 206
-     - 212
-     - 207
-     - 212
+     - 198
+     - 204
+     - 199
+     - 204
    * - common-mode shift of each core (nA), 500 or less
      - 129
-     - 126
+     - 127
      - 129
      - 127
    * - common-mode settling (us), 100 or less
-     - 50.6
-     - 30.8
-     - 30.9
-     - 49.9
+     - 54.1
+     - 30.7
+     - 33.0
+     - 49.8
    * - core w0 (krad/s)
-     - 93.6
-     - 144.5
-     - 150.5
-     - 91.3
+     - 89.2
+     - 148.6
+     - 144.1
+     - 94.0
    * - core margin of M1 and followers (mV), 50 or more
-     - 301
-     - 354
-     - 296
-     - 302
+     - 282
+     - 384
+     - 307
+     - 329
    * - IF2 of M2 (uA), 3 or more
      - 3.75
-     - 3.99
+     - 4.00
      - 3.35
-     - 4.30
+     - 4.31
    * - IM3 of one int_bal (dBc), budget -62
      - -55.1
-     - -53.9
-     - -48.7
-     - -59.6
+     - -52.4
+     - -48.1
+     - -58.6
    * - worst mirror compliance at IN (V)
-     - 0.279
-     - 0.189
-     - 0.261
-     - 0.201
+     - 0.274
+     - 0.186
+     - 0.256
+     - 0.197
 
 Every row of the specification and of the project that these benches feed
-holds at the four crossings. The IM3 of one int_bal misses its -62 dBc
-budget, as it does at the locked corners, while the filter's IM3 stays well
-inside the specification. The cutoff row also runs in CI at every combination
-of -40 and 125 C with 1.6 and 1.98 V at each corner (row
-``cutoff_crossings``); there it misses only where the locked corners
-themselves miss (``signoff/pending``). The headroom of every stack at the
-crossings is in ``doc/headroom.rst``.
+holds at the four crossings, except the supply current: its row is set at
+1.8 V and 27 C (typical only), and ``signoff sim`` reads it here at 149 to
+158 uA (over 150 at -40 C on 1.98 V, ss and ff). The IM3 of one
+int_bal misses its -62 dBc budget, as it does at the locked corners, while
+the filter's IM3 stays well inside the specification. The cutoff row also
+runs in CI at every combination of -40 and 125 C with 1.6 and 1.98 V at each
+corner (row ``cutoff_crossings``), where it holds from 14.45 to 25.19 kHz.
+The headroom of every stack at the crossings is in ``doc/headroom.rst``.

@@ -128,7 +128,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
        gms1/gms2 followed mobility.
      - Serious
      - Equal gates on VGG for M1 and M2, and a correction of the
-       constant-gm current for what is left of w0's drift.
+       constant-gm current for what is left of w0's drift (re-tuned after
+       the class-A bias moved to VBA: failure 49).
      - core bench ``w0_krad`` at -40, 27 and 125 C at every corner; rows
        ``cutoff`` and ``cutoff_crossings``
    * - R13
@@ -153,7 +154,10 @@ file; rows that are not met yet stand in ``signoff/pending``.
        4 um2 in weak inversion.
      - Serious
      - Sigma broken down by source; larger mirror units and class-A bias
-       from VBA; further work on in_stage and the cores.
+       from VBA. in_stage, the mirrors and the cores each need about four
+       times their gate area; in_stage's larger units did not track the VBA
+       reference, and the others are not resized yet
+       (doc/attempts/offset.rst, sections 2 and 4).
      - row ``offset`` (listed in ``signoff/pending`` with its attempts in
        ``doc/attempts/offset.rst``)
    * - R16
@@ -215,8 +219,12 @@ file; rows that are not met yet stand in ``signoff/pending``.
    * - R23
      - 19.1 kHz at typical becomes 26.2 kHz at low R and C, -40 C.
      - Serious
-     - Typical cutoff at 18.7 kHz, the centre of the window under the
-       kit's spread.
+     - Typical cutoff centred in the window under the kit's spread (18.44
+       kHz at tt on the extracted int_bal), and no spread of the design's
+       own beyond it: RZ in series with each C1 cancels the integrators'
+       excess phase, so section B's Q no longer rises with the corner, and
+       the CTAT share holds w0 over temperature (doc/attempts/cutoff.rst,
+       attempt 6).
      - rows ``cutoff`` and ``cutoff_crossings``
    * - P1
      - A bias stuck in its zero state passes the start-up row (settling

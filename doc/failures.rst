@@ -293,3 +293,43 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - Replica brought to W=3 L=18 (idle current 1.85 uA, as the core bench
        reads): 132.6 nA and 55.4 us at worst; the comment says the size must
        follow M1.
+   * - 48
+     - Cutoff 13.90 kHz at ss_cold and 26.53 kHz at ff_hot on the extracted
+       int_bal (spread 1.91 against the window's 1.857), while the core
+       bench's w0 spread only 1.75 (``signoff sim signoff/lowpass.toml ac
+       core --corner ss_cold,tt,ff_hot``).
+     - Each integrator lagged -90 degrees by about w/p, p near 1.7 Mrad/s at
+       every corner: the pole of the sense pair's mirror load (M9 at 80 nA
+       over R3 of 3.3 Mohm). The lag at the cutoff grows with the cutoff, so
+       section B's Q rose from ss_cold to ff_hot (0.04 to 0.50 dB of
+       peaking). d3 and d4 had been moved off their values to hold the step
+       at ff_hot, which hid the cause.
+     - RZ (65 um res_high_po) in series with C1 in each core cancels the
+       lag; d3 and d4 back to 13/17 and 24/24. Cutoff 14.51 / 18.44 / 25.19
+       kHz, 14.45 to 25.19 over the crossings and supplies.
+   * - 49
+     - Core w0 rose 6.5% from -40 to 125 C at tt once the class-A current
+       came from the flat VBA (``signoff sim signoff/lowpass.toml core
+       --corner tt --at temp=-40,27,125``).
+     - The CTAT share had been tuned while M1's class-A current followed
+       the constant-gm current; w0 depends on it by a slope of about -0.1,
+       and on the tail current by about 0.5 (1/gm of the weak-inversion
+       pair is half of 1/Gm).
+     - RT1 800 um (was 1225) and MN5 W=1.3 (was 1.45): core w0 within 2.6%
+       over temperature at tt; the filter's cutoff moves by -0.4%, +1.1% and
+       +3.0% from -40 to 125 C at ss, tt and ff (1.6 V, extracted int_bal).
+   * - 50
+     - The tail M14 of I4 kept 27 mV over VDSAT at ss_cold after the CTAT
+       re-tune (``make headroom``); a sense pair of W=10 L=1 times 20 to
+       lower its VSG took M8 to -21.5 mV at ff_hot and raised w0 by 17%.
+     - The pair's VSG sets both ends of its window: low for the tail at
+       ss_cold, high for M8's VDS at ff_hot.
+     - Pair kept at W=10 L=2 times 10; the tail's 27 mV is listed under the
+       headroom target in ``signoff/pending``.
+   * - 51
+     - in_stage's class-A unit read 0.82 to 0.96 of 1 uA over the corners
+       and crossings (row ``class_a_bias``) with its pfet units at W=16 L=4.
+     - The unit no longer matched the VBA reference (W=8 L=2 in bias_cgm);
+       the two lengths move apart over the corners (not analysed further).
+     - Units kept at W=8 L=2 (doc/attempts/offset.rst, attempt 4); a series
+       stack of L=2 units tracked (1.046 to 1.104) but halved less.

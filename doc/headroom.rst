@@ -44,59 +44,62 @@ the least margin.
      - in_stage (mV)
      - Least (core / mirrors)
    * - tt
-     - 178.8
-     - 89.1
-     - 18.2
+     - 180.9
+     - 90.1
+     - 20.4
      - 54.2
      - I4 core A M8 / coef4 M5
    * - ss_cold
-     - 48.6
-     - 57.4
-     - -17.0
+     - 27.2
+     - 58.1
+     - -15.1
      - 34.6
      - I4 core A M14 / coef4 M20
    * - ff_hot
-     - 35.9
-     - 105.6
-     - 53.8
+     - 45.2
+     - 108.7
+     - 62.1
      - 87.9
      - I4 core B M8 / coef4 M3
    * - ss_cold at 125 C (high R and C, hot)
-     - 45.8
-     - 120.4
-     - 43.9
+     - 55.0
+     - 121.7
+     - 46.3
      - 73.9
-     - I4 core B M7 / coef4 M5
+     - I4 core A M8 / coef4 M5
    * - ff_hot at -40 C (low R and C, cold)
-     - 296.1
-     - 70.1
-     - 5.4
+     - 292.1
+     - 70.8
+     - 7.1
      - 42.2
      - I4 core A M8 / coef4 M5
    * - ff_hot at 1.6 V
-     - 53.0
-     - 101.4
-     - 50.2
+     - 56.1
+     - 105.3
+     - 58.5
      - 88.0
      - I4 core B M8 / coef4 M3
    * - ss_cold at 1.98 V
-     - 289.7
-     - 57.5
-     - -12.3
-     - 34.6
+     - 286.4
+     - 58.2
+     - -10.4
+     - 34.7
      - I4 core A M8 / coef4 M5
 
 3. Open
 =======
 
-The 50 mV rule is not met everywhere. The core's sense pair and tail (M7,
-M8, M14 of the fourth integrator, which carries the largest swing) keep 36 to
-49 mV at ss_cold, ff_hot and ss_cold at 125 C: the integrator input has a
-narrow window between the mirror sinks and the pfet pair, and the source
-level that suits ss_cold squeezes the pair at ff_hot. The pmos copies of
-coef4 (M5 on the pmos diode path, M20 on FBN) fall short at ss_cold and at
-ss_cold, 1.98 V, where the cascode bias VBPC leaves them too little VDS, and
-in_stage's replica sink MSM keeps 35 to 54 mV at the slow corners. These are
-listed in ``signoff/pending``. The project row ``core_margin`` (core bench,
-M1 and the followers of one int_bal at its full scale) is met at every
+The 50 mV rule is not met everywhere. The tail M14 of the fourth
+integrator's cores keeps 27 mV at ss_cold (49 mV before the CTAT share was
+re-tuned for a flat w0; the cause was not separated further), and the
+sense pair M8 keeps 45 mV at ff_hot: the integrator input has a narrow
+window between the mirror sinks and the pfet pair, and the source level
+that suits ss_cold squeezes the pair at ff_hot. A pair of W=10 L=1 times 20
+(same gate area, four times W/L) gave the tail 71 mV at ss_cold but took
+M8 out of saturation at ff_hot (-21.5 mV), and was not kept. The pmos
+copies of coef4 (M5 on the pmos diode path, M20 on FBN) fall short at
+ss_cold and at ss_cold, 1.98 V, where the cascode bias VBPC leaves them too
+little VDS, and in_stage's replica sink MSM keeps 35 to 54 mV at the slow
+corners. These are listed in ``signoff/pending``. The project row
+``core_margin`` (core bench, M1 and the followers of one int_bal at its full scale) is met at every
 corner.

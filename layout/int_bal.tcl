@@ -27,13 +27,14 @@ array set core_size {
     M11  {pfet  8     8   1}
     M12  {pfet  8     8   1}
     M13  {pfet  8     2   2}
-    M14  {pfet  8.73  8   1}
+    M14  {pfet  8.7   8   1}
     DPI  {pfet 10     2   1}
     DPO  {pfet 10     2   1}
     R1   {res   280  12}
     R2   {res   280  12}
     R3   {res  3000  62}
     R4   {res  3000  62}
+    RZ   {res    65   2}
 }
 
 array set sub_size {
@@ -311,14 +312,14 @@ set rows {
     P   {M11 M12 M13 M14 DPI M8 M7 DPO}   {MA1 M2 M4 M13 M14 M1 M5 M3 M7 D1 M20 M21 M8 M6 M19}
     N1  {M1 M2 M3 M4 M5 M6 M10 M9}        {D2 M10 M9 M11 M12 D3}
     N2  {M15 M16 M17 M18}                 {M24 M25 D4 M22 M23 MA2 M15 M17 M18}
-    R   {R3 R4}                           {A:R1 A:R2 A:MC3 A:MC4 B:MC4 B:MC3 B:R2 B:R1}
+    R   {R3 R4 RZ}                        {A:R1 A:R2 A:MC3 A:MC4 B:MC4 B:MC3 B:R2 B:R1}
 }
 
 set gap(nfet) 1.0
 set gap(pfet) 1.5
 set gap(res)  1.5
 set pitch     0.6
-set slots     20
+set slots     21
 set riser     0.8
 
 # Width and height above the ring line of a generated device
@@ -397,6 +398,8 @@ set core_nets {
     R   N10   0     {R4/n}
     R   D3    4     {MC3/g}
     R   D4    3     {MC4/g}
+    R   VC    5     {RZ/n}
+    R   VZ    6     {RZ/p}
     R   VSS   rail  {R3/p R4/p MC3/d MC3/s MC4/d MC4/s}
 }
 
@@ -443,7 +446,7 @@ set top_nets {
 }
 
 # Spine slots, counted from the subtractor outward (side -1 left, 1 right).
-# Core nets take the outer slots on their own core's side. VC and VSSL/VSSR
+# Core nets take the outer slots on their own core's side. VZ and VSSL/VSSR
 # climb on to the capacitor buses, where the slots chosen keep their vias
 # clear of the banks' metal2 tongues.
 set top_spine {
@@ -454,7 +457,7 @@ set top_spine {
 }
 set core_spine {
     VC 7  PD 8  S2 9  D3 10  D4 11  TAIL 12  SA 13  SB 14  G5 15  G6 16
-    N9 17  N10 18  VDD 19
+    N9 17  N10 18  VDD 19  VZ 20
 }
 
 # ------------------------------------------------------------------------------
@@ -580,8 +583,8 @@ foreach c {A B} {
 }
 foreach {row name t pins} $top_nets { route $row $name $t $pins }
 
-lappend risery(A_VC) [lindex $pin(A_C1,t) 1]
-lappend risery(B_VC) [lindex $pin(B_C1,t) 1]
+lappend risery(A_VZ) [lindex $pin(A_C1,t) 1]
+lappend risery(B_VZ) [lindex $pin(B_C1,t) 1]
 lappend risery(VSSL) [lindex $pin(A_C1,m) 1]
 lappend risery(VSSR) [lindex $pin(B_C1,m) 1]
 

@@ -43,7 +43,20 @@ The attempts are listed below with the netlist each was run on.
      - Equal-gate core with M1 and M2 units of W=3 L=18 (nine times the
        gate area), M1's class-A current lowered from 2.4 to 1.9 uA, which
        lowers gms2 from 25 to 22 uS, and in_stage on VBA.
-     - see section 3
+     - -181 / +158 nA, sigma 57 nA (with RZ and the re-tuned bias of
+       doc/attempts/cutoff.rst, attempt 6)
+     - extracted int_bal
+   * - 4
+     - in_stage alone, three forms, none kept: (a) pfet units W=16 L=4
+       (four times the area, same W/L) and nfet sinks W=12 L=12; (b) nfet
+       sinks W=12 L=12 only; (c) each pfet unit as 6 + 6 units of W=8 L=2
+       in series (four times the area).
+     - (a) -168 / +144 nA, in_stage alone 15.8 nA of sigma, but the class-A
+       unit no longer tracks the L=2 VBA reference: 0.82 to 0.96 over the
+       corners and crossings (row ``class_a_bias`` fails); (b) -184 / +159
+       nA, in_stage alone 36.4 nA; (c) -173 / +162 nA, in_stage alone
+       24.3 nA, class-A 1.046 to 1.104 (fails by 0.4% at ss, 125 C,
+       1.98 V)
      - extracted int_bal
 
 3. Where the offset comes from
@@ -76,13 +89,64 @@ signoff's first sample exactly).
    * - bias_cgm (12 seeds)
      - 0.0
      -
+   * - coef1 to coef4, attempt 3
+     - 32.6
+     - -4.9
+   * - the four int_bal (extracted), attempt 3
+     - 37.3
+     - -9.3
+   * - in_stage, attempt 3
+     - 36.2
+     - -3.0
+   * - in_stage, attempt 4 (a)
+     - 15.8
+     - -2.6
+   * - in_stage, attempt 4 (b)
+     - 36.4
+     - -3.8
+   * - in_stage, attempt 4 (c)
+     - 24.3
+     - -3.6
 
-Each of the three groups alone is near the whole allowance (33 nA of sigma
+The rows for attempts 3 and 4 were made the same way on the netlists of
+those attempts at tt (scratch script, the 30 seeds of signoff's samples;
+signoff's own figure with every group on is sigma 56.6 nA for attempt 3).
+
+Each of the three groups alone was near the whole allowance (33 nA of sigma
 for 100 nA at 3 sigma). The core share is a pair offset (about 0.8 mV sigma
 for W=10 L=2 times 10 pfet pairs with their loads and degeneration) times
 gms2, at the integrator inputs with DC gains of 1, 1.85, 1 and 0.77. The
 mirrors' share is set by the class-A bias each copy cancels; class-AB copies
-do not fit at ss, 1.6 V, -40 C (1.19 V of VSG plus 0.56 V of VGS). The next
-step is gate area on the three groups together (pair devices near 800 um2,
-in_stage sources and mirror units at four times their area), which the area
-budget of 0.3 mm2 allows, and the re-sizing of the layout that follows.
+do not fit at ss, 1.6 V, -40 C (1.19 V of VSG plus 0.56 V of VGS).
+
+4. What is left
+===============
+
+The committed netlist is attempt 3's, with the changes of
+doc/attempts/cutoff.rst, attempt 6: sigma 56.6 nA at tt, the root sum of
+the mirrors (32.6), the int_bal cores and subtractors (37.3) and in_stage
+(36.2). The row needs sigma under about 29 nA at tt (mean -12 nA).
+
+- in_stage's share comes from its pfet units (attempt 4 (b): the nfet sinks
+  do not move it). Four times their area halves it, but only units drawn
+  like the VBA reference (W=8 L=2 in bias_cgm) track it over the corners;
+  the next step is a reference of the same larger unit for in_stage, or
+  in_stage's own unit as the class-A reference.
+- Halving the mirrors' share needs four times their gate area. Their input
+  diodes then carry four times the gate capacitance of every copy. By
+  estimate (gm of the input diode over the gate capacitance of its copies,
+  not simulated) each mirror's pole moves from about 1 MHz to about 250
+  kHz, an excess phase near 0.08 rad per mirror at 20 kHz that changes with
+  the corner, the kind of lag that spread the cutoff in
+  doc/attempts/cutoff.rst.
+- Halving the cores' share needs pairs near 800 um2 and loads four times
+  larger, in all eight cores of the drawn int_bal; the pair's gate
+  capacitance then loads IN, whose pole gms2 / C_IN follows gms2 over the
+  corners, and the layout (55,862 um2 now, against 30,000 in the plan)
+  grows again.
+
+With all three halved the sigma would be about 31 nA, just over the limit at
+tt,
+with more at ss_cold (sigma 70.8 nA there against 56.6 at tt, from
+``signoff sim signoff/lowpass.toml offset --corner ss_cold,tt,ff_hot``). The
+row stays listed in ``signoff/pending`` with attempt 3's figure.

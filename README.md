@@ -30,7 +30,7 @@ The filter is two two-integrator loops in cascade.
      +----------+-----------------+----------+
                      section B (Q 1.307)
 
- bias_cgm (beta multiplier, res_high_po, start-up) --> VBN VBNC VBP VBPC VGG to every cell
+ bias_cgm (beta multiplier, res_high_po, start-up) --> VBN VBNC VBP VBPC VGG VBA to every cell
 ```
 
 ## 2. Results
@@ -41,29 +41,26 @@ four integrator positions, and bias_cgm, in_stage and coef1 to coef4 are
 schematics (xschem netlists). Nothing here comes from a model. The corners
 are the locked ones (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and
 C; ff_hot: ff, 1.98 V, 125 C, low R and C), with the 30 fixed-seed mismatch
-samples at tt and tt at 27 C and 125 C for noise. The table was written by
-`python3 -m cayo.results build/signoff --whole` from that run; the offset
-cell gives mean - 3 sigma / mean + 3 sigma. The cmstep figures (cm_stability
-here, cm_shift and cm_settle below) come from
-`signoff sim signoff/lowpass.toml cmstep --corner tt,ss_cold,ff_hot`, run
-after its M1 replica was brought to M1's present size.
+samples at tt and tt at 27 C and 125 C for noise. The figures were read from
+that run's values with `python3 -m cayo.results build/signoff --whole` and
+rounded; the offset cell gives mean - 3 sigma / mean + 3 sigma.
 
 | Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt 27 C | tt 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_1k | dB | -1 to 1 | binding | 0.4278 | 0.5072 | 0.3486 |  |  |  |
-| cutoff | kHz | 14 to 26 | binding | 18.44 | 13.90 | 26.53 |  |  |  |
-| im3 | dBc | <= -40 | binding | -56.69 | -54.35 | -61.35 |  |  |  |
-| offset | nA | -100 to 100 | binding |  |  |  | -191.3 / 201.0 |  |  |
-| noise | nA | <= 2.5 | binding |  |  |  |  | 2.068 | 1.911 |
-| startup | us | <= 50 | binding | 20.58 | 19.13 | 30.25 |  |  |  |
-| supply_current | uA | <= 150 | binding | 148.8 |  |  |  |  |  |
-| function_typ | dB | -1 to 1 | binding | 0.4516 |  |  |  |  |  |
-| function_corners | dB | >= 40 | binding | 58.37 | 67.54 | 47.77 |  |  |  |
-| stability | % | <= 16 | binding | 11.85 | 10.51 | 14.53 |  |  |  |
-| cm_stability | % | <= 20 | binding | 0.0001 | 0.00002 | 0.0001 |  |  |  |
+| gain_1k | dB | -1 to 1 | binding | 0.0664 | 0.1598 | -0.0180 |  |  |  |
+| cutoff | kHz | 14 to 26 | binding | 18.44 | 14.51 | 25.19 |  |  |  |
+| im3 | dBc | <= -40 | binding | -56.54 | -55.20 | -60.14 |  |  |  |
+| offset | nA | -100 to 100 | binding |  |  |  | -181.5 / 158.0 |  |  |
+| noise | nA | <= 2.5 | binding |  |  |  |  | 2.141 | 2.074 |
+| startup | us | <= 50 | binding | 20.25 | 21.69 | 30.05 |  |  |  |
+| supply_current | uA | <= 150 | binding | 148.0 |  |  |  |  |  |
+| function_typ | dB | -1 to 1 | binding | 0.0856 |  |  |  |  |  |
+| function_corners | dB | >= 40 | binding | 59.12 | 66.00 | 49.83 |  |  |  |
+| stability | % | <= 16 | binding | 12.27 | 11.21 | 14.17 |  |  |  |
+| cm_stability | % | <= 20 | binding | 0.0000 | 0.0000 | 0.0002 |  |  |  |
 | model_cutoff | % | <= 5 | binding | not built |  |  |  |  |  |
-| im3_stretch | dBc | <= -46 | stretch | -56.69 | -54.35 | -61.35 |  |  |  |
-| cutoff_stretch | kHz | 17 to 23 | stretch | 18.44 | 13.90 | 26.53 |  |  |  |
+| im3_stretch | dBc | <= -46 | stretch | -56.54 | -55.20 | -60.14 |  |  |  |
+| cutoff_stretch | kHz | 17 to 23 | stretch | 18.44 | 14.51 | 25.19 |  |  |  |
 
 The project's own rows of the same run are listed below with their worst
 value over the corners (and the temperature and supply sweeps where a row
@@ -71,31 +68,33 @@ has them).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| cutoff_crossings (cutoff at -40 and 125 C, 1.6 and 1.98 V) | 14 to 26 kHz | 26.53 kHz (13.90 at the other end) | ff_hot, 125 C, 1.98 V |
-| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 132.6 nA | ss_cold |
-| cm_settle | <= 100 us | 55.4 us | ss_cold |
-| core_margin (M1 and the followers at full scale) | >= 50 mV | 205.9 mV | ff_hot |
-| core_if2 (forward current of M2) | >= 3 uA | 3.47 uA | ff_hot |
-| core_im3 (one int_bal, stretch) | <= -62 dBc | -49.7 dBc | ff_hot |
-| overload_recovery (10 uA peak burst) | <= 100 us | 119.9 us | ss_cold |
-| class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 1.071 | ss_cold, -40 C, 1.98 V |
-| startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 208.1 nA | ff_hot |
-| startup_branch (start-up branches once started) | <= 50 nA | 20.2 nA | ss_cold |
+| cutoff_crossings (cutoff at -40 and 125 C, 1.6 and 1.98 V) | 14 to 26 kHz | 14.45 kHz (25.19 at the other end) | ss_cold, 125 C, 1.6 V |
+| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 132.7 nA | ss_cold |
+| cm_settle | <= 100 us | 55.5 us | ss_cold |
+| core_margin (M1 and the followers at full scale) | >= 50 mV | 251.4 mV | ff_hot |
+| core_if2 (forward current of M2) | >= 3 uA | 3.45 uA | ff_hot |
+| core_im3 (one int_bal, stretch) | <= -62 dBc | -49.1 dBc | ff_hot |
+| overload_recovery (10 uA peak burst) | <= 100 us | 117.4 us | ss_cold |
+| class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 1.070 | ss_cold, -40 C, 1.98 V |
+| startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.6 nA | ff_hot |
+| startup_branch (start-up branches once started) | <= 50 nA | 20.5 nA | ss_cold |
 
 The verdict is SIGNOFF OPEN once the rows above that miss are listed in
-`signoff/pending` with their figures: the cutoff at ss_cold and ff_hot
-(`doc/attempts/cutoff.rst`), the offset (`doc/attempts/offset.rst`), the
-overload recovery, and the parts not built yet (the model and its row, two
-circuit faults, the datasheet). The headroom of every stack at the corners
-and crossings is in `doc/headroom.rst`, and each block's shortest bench at
-the crossings in `doc/crossings.rst`; both are runs outside CI (`make
-headroom`, `make crossings`).
+`signoff/pending` with their figures: the offset (`doc/attempts/offset.rst`),
+the overload recovery (`doc/attempts/overload.rst`), and the parts not built
+yet (the model and its row, two circuit faults, the datasheet). The cutoff
+holds at every corner, temperature and supply after the integrators' excess
+phase was cancelled (`doc/attempts/cutoff.rst`, attempt 6). The headroom of
+every stack at the corners and crossings is in `doc/headroom.rst`, and each
+block's shortest bench at the crossings in `doc/crossings.rst`; both are
+runs outside CI (`make headroom`, `make crossings`).
 
 int_bal is drawn by `layout/int_bal.tcl` (Magic, the kit's device
 generators, wires on explicit coordinates). `signoff run
 signoff/integrator.toml` finds no DRC error (KLayout deck and Magic rules),
 matches it to the schematic in netgen, and catches the planted layout fault
-(the sense pair's gates crossed). The cell is 420 by 131 um (signoff figure int_bal.area_um2 = 55,146 um2, against the plan's 30,000).
+(the sense pair's gates crossed). The cell's area is 55,862 um2 (signoff figure int_bal.area_um2, against
+the plan's 30,000).
 The two cores are mirror images about the middle, each sense pair and the
 subtractor's mirror pairs sit side by side with dummies, and the two banks of
 six MIM units lie side by side above the devices.
@@ -103,7 +102,7 @@ six MIM units lie side by side above the devices.
 ![Layout of int_bal](doc/plots/int_bal_layout.png)
 
 The response at typical is plotted below against the Butterworth prototype
-at 18.7 kHz, and the response to a 0.2 uA input step. Both come from the
+at 18.44 kHz, and the response to a 0.2 uA input step. Both come from the
 extracted int_bal with the other cells as schematics, made by `make plots`,
 which runs `signoff sim signoff/lowpass.toml ac --corner tt` and
 `signoff sim signoff/lowpass.toml step --corner tt`.
