@@ -1,0 +1,382 @@
+# ------------------------------------------------------------------------------
+# model.py : behavioural model of the leapfrog low-pass filter
+# ------------------------------------------------------------------------------
+"""Leapfrog of four damped integrators and the mirror copies between them.
+
+Each integrator is T(s) = w0 / (s + w1) ("Companding Analog Filters in CMOS
+Technology", Section 4.2, equation 28), and each copy carries its built ratio
+times a gain error. With the local and loop feedback of each section named as
+in cayo.coefficients (da = d1, db = d2, dc = d3, dd = d4):
+
+    x1 = T1 (input u - d1 y1 - d2 y2)
+    x2 = T2 (forward1 y1)
+    x3 = T3 (b y2 - d3 y3 - d4 y4)
+    x4 = T4 (forward3 y3)
+    IOUT = g y4
+
+where yk = xk + a3 xk^3 is the output of int_bal k. A copy passes
+k (i + a3 i^3) for an input current i, so its cubic acts before its ratio.
+"""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+from cayo import spectrum
+
+INTEGRATORS = ("I1", "I2", "I3", "I4")
+COPIES = ("input", "d1", "forward1", "d2", "b", "d3", "forward3", "d4", "g")
+NODES = ("I1", "I2", "I3", "I4", "IOUT")
+
+FULL_SCALE_TONE = 1e-6
+REFERENCE_FREQUENCY = 1e3
+CUTOFF_DROP_DB = 3.0
+CUTOFF_GRID_TOP = 1e7
+CUTOFF_GRID_PER_DECADE = 400
+BISECTIONS = 60
+NOISE_POINTS = 4001
+
+STEPS_PER_CYCLE = 200
+STEP_STABILITY = 0.5
+SETTLE_DECAY = 30.0
+MAX_SETTLE_RECORDS = 50
+TONE_RESOLUTION = 1000
+
+
+class ParameterError(ValueError):
+    """A parameter file that cannot be used."""
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Integrator:
+    w0: float
+    w1: float
+    a3: float
+
+
+@dataclass(frozen=True)
+class Copy:
+    ratio: float
+    gain_error: float
+    a3: float
+
+    @property
+    def gain(self):
+        return self.ratio * self.gain_error
+
+
+@dataclass(frozen=True)
+class Node:
+    offset_sigma: float
+    noise_density: float
+    flicker_corner: float
+
+    def density(self, frequencies):
+        return self.noise_density * (1 + self.flicker_corner / frequencies)
+
+
+def number(table, key, where, minimum=None, positive=False, optional=False):
+    """One finite number of a table, refused with the key's full name."""
+    name = f"{where}.{key}"
+    if key not in table:
+        if optional:
+            return None
+        raise ParameterError(f"{name}: missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{name}: must be a number, not {type(value).__name__}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ParameterError(f"{name}: not finite ({value})")
+    if positive and value <= 0:
+        raise ParameterError(f"{name}: must be positive, not {value:g}")
+    if minimum is not None and value < minimum:
+        raise ParameterError(f"{name}: must be at least {minimum:g}, not {value:g}")
+    return value
+
+
+def group(table, key, where, names, fields):
+    """Subtables of one group, each holding exactly the fields given."""
+    name = f"{where}{key}"
+    if key not in table:
+        raise ParameterError(f"{name}: missing")
+    found = table[key]
+    if not isinstance(found, dict):
+        raise ParameterError(f"{name}: must be a table, not {type(found).__name__}")
+    unknown = sorted(set(found) - set(names))
+    if unknown:
+        raise ParameterError(f"{name}.{unknown[0]}: unknown (expected {', '.join(names)})")
+    members = {}
+    for member in names:
+        if member not in found:
+            raise ParameterError(f"{name}.{member}: missing")
+        entry = found[member]
+        if not isinstance(entry, dict):
+            raise ParameterError(f"{name}.{member}: must be a table, not {type(entry).__name__}")
+        extra = sorted(set(entry) - set(fields))
+        if extra:
+            raise ParameterError(f"{name}.{member}.{extra[0]}: unknown (expected {', '.join(fields)})")
+        members[member] = entry
+    return members
+
+
+def parse(table, source="parameters"):
+    """Parameter set from a parsed TOML table."""
+    where = f"{source}: "
+    unknown = sorted(set(table) - {"integrator", "copy", "node"})
+    if unknown:
+        raise ParameterError(f"{where}{unknown[0]}: unknown (expected integrator, copy, node)")
+
+    integrators = {}
+    for name, entry in group(table, "integrator", where, INTEGRATORS, ("w0", "w1", "a3")).items():
+        path = f"{where}integrator.{name}"
+        integrators[name] = Integrator(number(entry, "w0", path, positive=True),
+                                       number(entry, "w1", path, minimum=0.0),
+                                       number(entry, "a3", path))
+
+    copies = {}
+    for name, entry in group(table, "copy", where, COPIES, ("ratio", "gain_error", "a3")).items():
+        path = f"{where}copy.{name}"
+        copies[name] = Copy(number(entry, "ratio", path, positive=True),
+                            number(entry, "gain_error", path, positive=True),
+                            number(entry, "a3", path))
+
+    nodes = {}
+    fields = ("offset_sigma", "noise_density", "flicker_corner")
+    for name, entry in group(table, "node", where, NODES, fields).items():
+        path = f"{where}node.{name}"
+        corner = number(entry, "flicker_corner", path, minimum=0.0, optional=True)
+        nodes[name] = Node(1e-9 * number(entry, "offset_sigma", path, minimum=0.0),
+                           number(entry, "noise_density", path, minimum=0.0),
+                           0.0 if corner is None else corner)
+
+    return Filter(integrators, copies, nodes)
+
+
+def load(path):
+    """Parameter set from a TOML file."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: not valid TOML: {error}")
+    return parse(table, str(path))
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+def cubic(current, a3):
+    return current + a3 * current ** 3
+
+
+class Filter:
+    def __init__(self, integrators, copies, nodes):
+        self.integrators = integrators
+        self.copies = copies
+        self.nodes = nodes
+
+    # --------------------------------------------------------------------------
+    # Linear state space
+    # --------------------------------------------------------------------------
+
+    def matrices(self):
+        """A, the input columns (IIN, then I1 to I4) and the output row."""
+        w0 = [self.integrators[name].w0 for name in INTEGRATORS]
+        w1 = [self.integrators[name].w1 for name in INTEGRATORS]
+        k = {name: copy.gain for name, copy in self.copies.items()}
+        a = np.array([
+            [-w1[0] - w0[0] * k["d1"], -w0[0] * k["d2"], 0.0, 0.0],
+            [w0[1] * k["forward1"], -w1[1], 0.0, 0.0],
+            [0.0, w0[2] * k["b"], -w1[2] - w0[2] * k["d3"], -w0[2] * k["d4"]],
+            [0.0, 0.0, w0[3] * k["forward3"], -w1[3]],
+        ])
+        inputs = np.zeros((4, 5))
+        inputs[0, 0] = w0[0] * k["input"]
+        for index in range(4):
+            inputs[index, index + 1] = w0[index]
+        output = np.array([0.0, 0.0, 0.0, k["g"]])
+        return a, inputs, output
+
+    def transfers(self, frequencies):
+        """Columns IIN, I1, I2, I3, I4, IOUT of the transfer to IOUT."""
+        a, inputs, output = self.matrices()
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+        system = s[:, None, None] * np.eye(4) - a
+        states = np.linalg.solve(system, np.broadcast_to(inputs, (len(s), 4, 5)))
+        result = np.empty((len(s), 6), dtype=complex)
+        result[:, :5] = np.einsum("j,njk->nk", output, states)
+        result[:, 5] = 1.0
+        return result
+
+    def response(self, frequencies):
+        """Complex IOUT / IIN."""
+        return self.transfers(frequencies)[:, 0]
+
+    def dc_gains(self):
+        """Gain of an error current at each node to IOUT, at DC."""
+        gains = self.transfers([0.0])[0, 1:].real
+        return {name: float(gain) for name, gain in zip(NODES, gains)}
+
+    def cutoff(self):
+        """Frequency where |H| is 3 dB under |H| at 1 kHz, in Hz."""
+        target = abs(self.response(REFERENCE_FREQUENCY)[0]) * 10 ** (-CUTOFF_DROP_DB / 20)
+        decades = math.log10(CUTOFF_GRID_TOP / REFERENCE_FREQUENCY)
+        grid = np.logspace(math.log10(REFERENCE_FREQUENCY), math.log10(CUTOFF_GRID_TOP),
+                           int(decades * CUTOFF_GRID_PER_DECADE) + 1)
+        below = np.nonzero(np.abs(self.response(grid)) < target)[0]
+        if len(below) == 0:
+            raise ValueError(f"|H| stays within 3 dB of its 1 kHz value up to {CUTOFF_GRID_TOP:g} Hz")
+
+        low, high = math.log10(grid[below[0] - 1]), math.log10(grid[below[0]])
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            if abs(self.response(10 ** middle)[0]) < target:
+                high = middle
+            else:
+                low = middle
+        return 10 ** (0.5 * (low + high))
+
+    # --------------------------------------------------------------------------
+    # Offset and noise
+    # --------------------------------------------------------------------------
+
+    def offset_sigma(self):
+        """Output offset, one sigma, in A."""
+        gains = self.dc_gains()
+        return math.sqrt(sum((self.nodes[name].offset_sigma * gains[name]) ** 2 for name in NODES))
+
+    def noise_rms(self, f_low=100.0, f_high=20e3):
+        """Input-referred rms noise from f_low to f_high, in A."""
+        if not 0 < f_low < f_high:
+            raise ValueError(f"noise band {f_low:g} to {f_high:g} Hz is empty")
+        frequencies = np.logspace(math.log10(f_low), math.log10(f_high), NOISE_POINTS)
+        transfer = self.transfers(frequencies)
+        density = np.zeros(len(frequencies))
+        for column, name in enumerate(NODES, 1):
+            density += self.nodes[name].density(frequencies) * np.abs(transfer[:, column]) ** 2
+        density /= np.abs(transfer[:, 0]) ** 2
+
+        # trapezoids over ln f keep the flicker part accurate on a log grid
+        integrand = density * frequencies
+        steps = np.diff(np.log(frequencies))
+        return math.sqrt(float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * steps)))
+
+    # --------------------------------------------------------------------------
+    # Two-tone IM3
+    # --------------------------------------------------------------------------
+
+    def derivative(self, state, drive):
+        """Nonlinear state equations, in plain floats for speed."""
+        i1, i2, i3, i4 = (self.integrators[name] for name in INTEGRATORS)
+        c = self.copies
+        x1, x2, x3, x4 = state
+        y1, y2, y3, y4 = (cubic(x1, i1.a3), cubic(x2, i2.a3), cubic(x3, i3.a3), cubic(x4, i4.a3))
+
+        def copy(name, current):
+            return c[name].gain * cubic(current, c[name].a3)
+
+        return (
+            i1.w0 * (copy("input", drive) - copy("d1", y1) - copy("d2", y2)) - i1.w1 * x1,
+            i2.w0 * copy("forward1", y1) - i2.w1 * x2,
+            i3.w0 * (copy("b", y2) - copy("d3", y3) - copy("d4", y4)) - i3.w1 * x3,
+            i4.w0 * copy("forward3", y3) - i4.w1 * x4,
+        )
+
+    def output(self, state):
+        copy = self.copies["g"]
+        return copy.gain * cubic(cubic(state[3], self.integrators["I4"].a3), copy.a3)
+
+    def im3_plan(self, f1, f2):
+        """Record length, step and settling records of a two-tone run."""
+        if f1 <= 0 or f2 <= 0 or f1 == f2:
+            raise ValueError(f"tones of {f1:g} and {f2:g} Hz cannot be measured")
+        first = round(f1 * TONE_RESOLUTION)
+        second = round(f2 * TONE_RESOLUTION)
+        if abs(first - f1 * TONE_RESOLUTION) > 1e-6 * first or abs(second - f2 * TONE_RESOLUTION) > 1e-6 * second:
+            raise ValueError("tones must lie on a 1 mHz grid for a coherent record")
+        record = TONE_RESOLUTION / math.gcd(first, second)
+
+        eigenvalues = np.linalg.eigvals(self.matrices()[0])
+        slowest = -float(np.max(eigenvalues.real))
+        if slowest <= 0:
+            raise ValueError("the linear model is not stable")
+        highest = max(f1, f2, 2 * max(f1, f2) - min(f1, f2))
+        steps = max(math.ceil(record * highest * STEPS_PER_CYCLE),
+                    math.ceil(record * float(np.max(np.abs(eigenvalues))) / STEP_STABILITY))
+        settle = max(1, math.ceil(SETTLE_DECAY / (slowest * record)))
+        if settle > MAX_SETTLE_RECORDS:
+            raise ValueError(f"the filter needs {settle} records to settle, over {MAX_SETTLE_RECORDS}")
+        return record, steps, settle
+
+    def two_tone(self, amplitude, f1, f2):
+        """Time and IOUT over the coherent record after settling."""
+        record, steps, settle = self.im3_plan(f1, f2)
+        step = record / steps
+        w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
+
+        def drive(time):
+            return amplitude * (math.sin(w1 * time) + math.sin(w2 * time))
+
+        # fixed-step RK4
+        state = (0.0, 0.0, 0.0, 0.0)
+        total = (settle + 1) * steps
+        kept = np.empty(steps)
+        for index in range(total):
+            if index >= settle * steps:
+                kept[index - settle * steps] = self.output(state)
+            time = index * step
+            middle = drive(time + 0.5 * step)
+            k1 = self.derivative(state, drive(time))
+            k2 = self.derivative(tuple(x + 0.5 * step * k for x, k in zip(state, k1)), middle)
+            k3 = self.derivative(tuple(x + 0.5 * step * k for x, k in zip(state, k2)), middle)
+            k4 = self.derivative(tuple(x + step * k for x, k in zip(state, k3)), drive(time + step))
+            state = tuple(x + step / 6 * (a + 2 * b + 2 * c + d)
+                          for x, a, b, c, d in zip(state, k1, k2, k3, k4))
+        if not all(math.isfinite(x) for x in state):
+            raise ValueError("the two-tone run diverged")
+        return np.arange(steps) * step, kept
+
+    def im3(self, amplitude, f1=5e3, f2=5.5e3):
+        """Worse IM3 product at IOUT against the nearer tone, in dBc."""
+        time, value = self.two_tone(amplitude, f1, f2)
+        return spectrum.im3(time, value, f1, f2)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cayo.model")
+    parser.add_argument("parameters", help="TOML parameter file")
+    arguments = parser.parse_args(argv)
+    try:
+        model = load(arguments.parameters)
+        figures = {
+            "cutoff_khz": f"{model.cutoff() / 1e3:.4f}",
+            "im3_dbc": f"{model.im3(FULL_SCALE_TONE):.3f}",
+            "offset_na": f"{3 * model.offset_sigma() * 1e9:.3f}",
+            "noise_na": f"{model.noise_rms() * 1e9:.4f}",
+        }
+    except (ValueError, spectrum.RecordError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,262 @@
+# ------------------------------------------------------------------------------
+# test_model.py : behavioural model against known answers
+# ------------------------------------------------------------------------------
+import copy
+import math
+import pathlib
+import tomllib
+
+import numpy as np
+import pytest
+
+from cayo import coefficients, model, spectrum
+
+CASES = pathlib.Path(__file__).parent / "cases"
+TYPICAL = CASES / "model_typ.toml"
+W0 = 111.98e3
+FC = 18.44e3
+
+
+def typical_table():
+    with open(TYPICAL, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def linear(table):
+    """The same table with every cubic removed."""
+    table = copy.deepcopy(table)
+    for group in ("integrator", "copy"):
+        for entry in table[group].values():
+            entry["a3"] = 0.0
+    return table
+
+
+def designed(w1, fc=FC, w0=W0):
+    """Ideal ratios from cayo.coefficients, no gain errors, 0 dB at DC."""
+    table = linear(typical_table())
+    for entry in table["integrator"].values():
+        entry["w0"] = w0
+        entry["w1"] = w1
+    ratios = coefficients.design(w0, w1, fc)
+    for name, entry in table["copy"].items():
+        entry["gain_error"] = 1.0
+        entry["ratio"] = ratios.get(name, 1.0)
+    table["copy"]["g"]["ratio"] = ratios["scale"]
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Linear response
+# ------------------------------------------------------------------------------
+
+def test_undamped_ideal_is_butterworth():
+    filter_ = model.parse(designed(0.0))
+    frequencies = np.array([100.0, 1e3, 5e3, 10e3, FC, 30e3, 60e3])
+    built = 20 * np.log10(np.abs(filter_.response(frequencies)))
+    ideal = 20 * np.log10(np.abs(coefficients.butterworth(FC, frequencies)))
+    assert np.max(np.abs(built - ideal)) < 0.01
+
+
+def test_undamped_ideal_cutoff():
+    assert model.parse(designed(0.0)).cutoff() == pytest.approx(FC, rel=1e-3)
+
+
+@pytest.mark.parametrize("damping", [0.0045, 0.03])
+def test_damped_cutoff_with_recomputed_ratios(damping):
+    assert model.parse(designed(damping * W0)).cutoff() == pytest.approx(FC, rel=1e-3)
+
+
+def test_damping_without_new_ratios_moves_cutoff():
+    table = designed(0.0)
+    for entry in table["integrator"].values():
+        entry["w1"] = 0.03 * W0
+    assert abs(model.parse(table).cutoff() / FC - 1) > 0.01
+
+
+def test_gain_error_scales_response():
+    table = designed(0.0)
+    table["copy"]["input"]["gain_error"] = 1.1
+    built = model.parse(table).response([1e3, 10e3])
+    ideal = model.parse(designed(0.0)).response([1e3, 10e3])
+    assert np.allclose(built, 1.1 * ideal)
+
+
+def test_typical_cutoff_is_near_the_transistors():
+    assert model.load(TYPICAL).cutoff() == pytest.approx(FC, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# IM3
+# ------------------------------------------------------------------------------
+
+def cubic_only(group, name, a3):
+    table = linear(typical_table())
+    table[group][name]["a3"] = a3
+    return model.parse(table)
+
+
+def test_stage_alone():
+    a3, amplitude, count = 1e8, 1e-6, 4096
+    time = np.arange(count) * (2e-3 / count)
+    tones = amplitude * (np.sin(2 * math.pi * 5e3 * time) + np.sin(2 * math.pi * 5.5e3 * time))
+    level = spectrum.im3(time, model.cubic(tones, a3), 5e3, 5.5e3)
+    assert level == pytest.approx(20 * math.log10(0.75 * a3 * amplitude ** 2), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(5e3, 5.5e3), (5.5e3, 5e3)])
+def test_output_copy_cubic(first, second):
+    a3, amplitude = -1e8, 1e-6
+    filter_ = cubic_only("copy", "g", a3)
+    tones = np.abs(filter_.response([first, second])) * amplitude
+    expected = 20 * math.log10(0.75 * abs(a3) * tones[0] * tones[1])
+    assert filter_.im3(amplitude, first, second) == pytest.approx(expected, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(5e3, 5.5e3), (5.5e3, 5e3)])
+def test_input_copy_cubic(first, second):
+    a3, amplitude = -1e8, 1e-6
+    filter_ = cubic_only("copy", "input", a3)
+    low, high = 5e3, 5.5e3
+    gain = np.abs(filter_.response([2 * low - high, low, high, 2 * high - low]))
+    worse = max(gain[0] / gain[1], gain[3] / gain[2])
+    expected = 20 * math.log10(0.75 * abs(a3) * amplitude ** 2 * worse)
+    assert filter_.im3(amplitude, first, second) == pytest.approx(expected, abs=0.005)
+
+
+def test_typical_im3_is_symmetric_in_tone_order():
+    filter_ = model.load(TYPICAL)
+    assert filter_.im3(1e-6, 5e3, 5.5e3) == pytest.approx(filter_.im3(1e-6, 5.5e3, 5e3), abs=1e-9)
+
+
+def test_linear_filter_has_no_products():
+    assert model.parse(linear(typical_table())).im3(1e-6) < -200
+
+
+def test_step_plan_is_fixed():
+    assert model.load(TYPICAL).im3_plan(5e3, 5.5e3) == (pytest.approx(2e-3), 2400, 1)
+
+
+# ------------------------------------------------------------------------------
+# Offset and noise
+# ------------------------------------------------------------------------------
+
+def test_dc_gains_follow_the_ratios():
+    table = typical_table()
+    for entry in table["integrator"].values():
+        entry["w1"] = 0.0
+    gains = model.parse(table).dc_gains()
+    ratio = {name: entry["ratio"] for name, entry in table["copy"].items()}
+    assert gains["I1"] == pytest.approx(1.0, abs=1e-9)
+    assert gains["I2"] == pytest.approx(ratio["d1"] / ratio["d2"], abs=1e-9)
+    assert gains["I3"] == pytest.approx(1.0, abs=1e-9)
+    assert gains["I4"] == pytest.approx(ratio["d3"] / ratio["d4"], abs=1e-9)
+    assert gains["IOUT"] == 1.0
+
+
+def test_typical_dc_gains_within_damping():
+    gains = model.load(TYPICAL).dc_gains()
+    expected = {"I1": 1.0, "I2": 24 / 13, "I3": 1.0, "I4": 13 / 17, "IOUT": 1.0}
+    for name, value in expected.items():
+        assert gains[name] == pytest.approx(value, rel=0.015)
+
+
+def test_offset_is_root_sum_of_squares():
+    table = typical_table()
+    for entry in table["integrator"].values():
+        entry["w1"] = 0.0
+    for entry in table["node"].values():
+        entry["offset_sigma"] = 0.0
+    table["node"]["I2"]["offset_sigma"] = 10.0
+    table["node"]["IOUT"]["offset_sigma"] = 7.0
+    expected = 1e-9 * math.hypot(10.0 * 24 / 13, 7.0)
+    assert model.parse(table).offset_sigma() == pytest.approx(expected, rel=1e-9)
+
+
+def quiet(table):
+    for entry in table["node"].values():
+        entry["noise_density"] = 0.0
+        entry.pop("flicker_corner", None)
+    return table
+
+
+def test_output_noise_referred_through_butterworth():
+    density, low, high = 1e-23, 100.0, 20e3
+    table = quiet(designed(0.0))
+    table["node"]["IOUT"]["noise_density"] = density
+    expected = math.sqrt(density * ((high - low) + (high ** 9 - low ** 9) / (9 * FC ** 8)))
+    assert model.parse(table).noise_rms(low, high) == pytest.approx(expected, rel=1e-4)
+
+
+def test_input_flicker_noise():
+    density, corner, low, high = 1e-22, 2e3, 100.0, 20e3
+    table = quiet(designed(0.0))
+    table["node"]["I1"]["noise_density"] = density
+    table["node"]["I1"]["flicker_corner"] = corner
+    expected = math.sqrt(density * ((high - low) + corner * math.log(high / low)))
+    assert model.parse(table).noise_rms(low, high) == pytest.approx(expected, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file errors
+# ------------------------------------------------------------------------------
+
+def write_variant(tmp_path, old, new):
+    text = TYPICAL.read_text()
+    assert old in text
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_missing_key(tmp_path):
+    path = write_variant(tmp_path, "[integrator.I3]\nw0 = 111.98e3\n", "[integrator.I3]\n")
+    with pytest.raises(model.ParameterError, match=r"integrator\.I3\.w0: missing"):
+        model.load(path)
+
+
+def test_missing_node(tmp_path):
+    path = write_variant(tmp_path, "[node.IOUT]", "[node.OUT]")
+    with pytest.raises(model.ParameterError, match=r"node\.OUT: unknown"):
+        model.load(path)
+
+
+def test_garbled_file():
+    with pytest.raises(model.ParameterError, match="not valid TOML"):
+        model.load(CASES / "model_garbled.toml")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_non_finite_value(tmp_path, value):
+    path = write_variant(tmp_path, "[copy.d3]\nratio      = 0.7647058823529411",
+                         f"[copy.d3]\nratio      = {value}")
+    with pytest.raises(model.ParameterError, match=r"copy\.d3\.ratio: not finite"):
+        model.load(path)
+
+
+@pytest.mark.parametrize("value", ['"24/13"', "true", "[1.0]"])
+def test_wrong_type(tmp_path, value):
+    path = write_variant(tmp_path, "ratio      = 1.8461538461538463", f"ratio      = {value}")
+    with pytest.raises(model.ParameterError, match=r"copy\.d1\.ratio: must be a number"):
+        model.load(path)
+
+
+def test_misspelt_optional_key(tmp_path):
+    path = write_variant(tmp_path, "[node.I1]\n", "[node.I1]\nflicker_corners = 1e3\n")
+    with pytest.raises(model.ParameterError, match=r"node\.I1\.flicker_corners: unknown"):
+        model.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_command_line(capsys):
+    assert model.main([str(TYPICAL)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["cutoff_khz", "im3_dbc", "offset_na", "noise_na"]
+    assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
+
+
+def test_command_line_refuses_bad_file(capsys):
+    assert model.main([str(CASES / "model_garbled.toml")]) == 1
+    assert "not valid TOML" in capsys.readouterr().err

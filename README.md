@@ -122,6 +122,9 @@ then `signoff run` whole on each configuration in `signoff/`, then prints
 `make coefficients` rewrites `doc/coefficients.rst` from the core bench, and
 `make plots` redraws the plots (it needs matplotlib, from
 `requirements-plots.txt`).
+`python3 -m cayo.model PARAMS.toml` prints the behavioural model's cutoff,
+IM3 at 1 uA per tone, 3 sigma output offset and input-referred noise for one
+parameter file (`tests/cases/model_typ.toml` holds the typical figures).
 
 The project needs these tools on PATH: `xschem`, `ngspice`, `magic`, `make`,
 Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
@@ -140,7 +143,7 @@ The folders are listed below.
 | design/   | xschem leaf cells (.sch, .sym), int_bal.spice, lpf4.spice       |
 | layout/   | int_bal.tcl (Magic layout script), render.py (layout picture)   |
 | bench/    | ngspice decks, one for each bench                               |
-| cayo/     | spectrum.py (FFT measurement), coefficients.py, results.py      |
+| cayo/     | spectrum.py (FFT), coefficients.py, results.py, model.py        |
 | signoff/  | lowpass.toml, integrator.toml, the locked limits, pending       |
 | tests/    | pytest tests, their inputs (cases/), planted faults (faults/)   |
 | doc/      | design_review, failures, headroom, crossings, attempts/, plots/ |
