@@ -177,7 +177,7 @@ def main(argv=None):
     damping = parser.add_mutually_exclusive_group(required=True)
     damping.add_argument("--w1", type=float, help="rad/s")
     damping.add_argument("--w1-ratio", type=float, help="w1 / w0")
-    parser.add_argument("--fc", type=float, default=19.1e3, help="Hz")
+    parser.add_argument("--fc", type=float, default=18.44e3, help="Hz")
     parser.add_argument("--units", type=int, default=13, help="input units of each mirror")
     parser.add_argument("--table", help="write the reST table of built ratios here")
     parser.add_argument("--netlists", default="build/netlist")

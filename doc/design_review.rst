@@ -174,7 +174,9 @@ file; rows that are not met yet stand in ``signoff/pending``.
        against 19.3 kHz on the transistors.
      - Serious
      - The core bench must drive and load int_bal as the filter does.
-     - not built yet (the model bench and row ``model_cutoff``, listed in
+     - ``cayo/model.py`` and ``tests/test_model.py`` (the model's
+       equations, with known answers); the model bench that fits it from
+       block benches and row ``model_cutoff`` are not built yet (listed in
        ``signoff/pending``)
    * - R18
      - ``make`` ran the typical benches one call at a time, and the leaf

@@ -82,9 +82,13 @@ has them).
 The verdict is SIGNOFF OPEN once the rows above that miss are listed in
 `signoff/pending` with their figures: the offset (`doc/attempts/offset.rst`),
 the overload recovery (`doc/attempts/overload.rst`), and the parts not built
-yet (the model and its row, two circuit faults, the datasheet). The cutoff
+yet (the model bench and its row, the datasheet). The cutoff
 holds at every corner, temperature and supply after the integrators' excess
-phase was cancelled (`doc/attempts/cutoff.rst`, attempt 6). The headroom of
+phase was cancelled (`doc/attempts/cutoff.rst`, attempt 6). Two planted
+circuit faults run with the whole configuration: a unit dropped from coef3's
+d3 copies, which row stability catches at ff_hot (step overshoot 16.2%
+against 16), and a start-up pull-up that never conducts, which row startup
+catches at every corner. The headroom of
 every stack at the corners and crossings is in `doc/headroom.rst`, and each
 block's shortest bench at the crossings in `doc/crossings.rst`; both are
 runs outside CI (`make headroom`, `make crossings`).
