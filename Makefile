@@ -11,6 +11,7 @@ JOBS       ?= $(shell nproc)
 LEAVES     := psti_core subtractor bias_cgm in_stage coef1 coef2 coef3 coef4
 CELLS      := bias_cgm in_stage int_bal coef1 coef2 coef3 coef4
 BENCHES    := ac step tran im3 offset noise startup cmstep core
+FC         := 18.44e3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
@@ -65,18 +66,18 @@ table:
 	$(PYTHON) -m cayo.results build/signoff
 
 # The core bench fits w0 and w1 at typical; the table compares the built
-# mirror ratios with the ratios computed from that fit for 18.44 kHz, the
-# typical cutoff that centres the window over the corners.
+# mirror ratios with the ratios computed from that fit for FC, the typical
+# cutoff that centres the window over the corners.
 coefficients: netlists layout
 	signoff sim $(CONFIG) core --corner tt | tee build/sim_core.log
-	$(PYTHON) -m cayo.coefficients --fc 18.44e3 --table doc/coefficients.rst \
+	$(PYTHON) -m cayo.coefficients --fc $(FC) --table doc/coefficients.rst \
 	  $$(sed -n 's/.*w0_krad=\([-0-9.e]*\), w1_ratio=\([-0-9.e]*\).*/--w0 \1e3 --w1-ratio \2/p' build/sim_core.log)
 
 # Plots of the typical ac and step records for the documents (matplotlib).
 plots:
 	-signoff sim $(CONFIG) ac --corner tt
 	-signoff sim $(CONFIG) step --corner tt
-	$(PYTHON) -m cayo.plots --ac build/signoff/lowpass.sim.ac/spec/ac/tt/ac_response.txt \
+	$(PYTHON) -m cayo.plots --fc $(FC) --ac build/signoff/lowpass.sim.ac/spec/ac/tt/ac_response.txt \
 	  --step build/signoff/lowpass.sim.step/spec/step/tt/step_record.txt
 
 # ------------------------------------------------------------------------------

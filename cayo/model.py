@@ -103,29 +103,24 @@ def number(table, key, where, minimum=None, positive=False, optional=False):
     return value
 
 
-def group(table, key, where, names, fields):
-    """Subtables of one group, each holding exactly the fields given."""
-    name = f"{where}{key}"
+def subtable(table, key, name, allowed):
+    """table[key], a table whose keys all lie in allowed."""
     if key not in table:
         raise ParameterError(f"{name}: missing")
     found = table[key]
     if not isinstance(found, dict):
         raise ParameterError(f"{name}: must be a table, not {type(found).__name__}")
-    unknown = sorted(set(found) - set(names))
+    unknown = sorted(set(found) - set(allowed))
     if unknown:
-        raise ParameterError(f"{name}.{unknown[0]}: unknown (expected {', '.join(names)})")
-    members = {}
-    for member in names:
-        if member not in found:
-            raise ParameterError(f"{name}.{member}: missing")
-        entry = found[member]
-        if not isinstance(entry, dict):
-            raise ParameterError(f"{name}.{member}: must be a table, not {type(entry).__name__}")
-        extra = sorted(set(entry) - set(fields))
-        if extra:
-            raise ParameterError(f"{name}.{member}.{extra[0]}: unknown (expected {', '.join(fields)})")
-        members[member] = entry
-    return members
+        raise ParameterError(f"{name}.{unknown[0]}: unknown (expected {', '.join(allowed)})")
+    return found
+
+
+def group(table, key, where, names, fields):
+    """Subtables of one group, each holding exactly the fields given."""
+    name = f"{where}{key}"
+    found = subtable(table, key, name, names)
+    return {member: subtable(found, member, f"{name}.{member}", fields) for member in names}
 
 
 def parse(table, source="parameters"):

@@ -88,7 +88,9 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - pfet pairs in their own well tied to their source, an uncascoded tail,
        and an overload case at ss_cold in the core bench.
      - every row at ss_cold; the overload bench, row
-       ``overload_recovery`` at ss_cold; headroom bench
+       ``overload_recovery`` at ss_cold (missed, listed in
+       ``signoff/pending`` with ``doc/attempts/overload.rst``); headroom
+       bench (``make headroom``, 27 mV at I4's tail at ss_cold, listed)
    * - R7
      - Class-A copies at 1.5 times each branch's peak need 48 to 58 uA in
        the mirrors, 146 to 159 uA in all against 150 uA.
@@ -140,7 +142,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - The source level tracks an nfet VGS (a diode-connected nfet in the
        VGG replica), and every stack is held at VDSAT + 50 mV.
      - core bench ``margin_mv``, row ``core_margin``; headroom bench
-       (``doc/headroom.rst``); row ``im3``
+       (``doc/headroom.rst``, where the pair and tail of I4 keep less than
+       50 mV at ss_cold and ff_hot, listed); row ``im3``
    * - R14
      - At ss_cold the subtractor's pfet diode held IA near VDD - 1.17 V, so
        M1 left saturation (-37.8 dBc, 13.79 kHz).

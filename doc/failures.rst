@@ -321,14 +321,18 @@ netlists. The other runs were scratch ngspice decks of one block at typical
    * - 50
      - The tail M14 of I4 kept 27 mV over VDSAT at ss_cold after the CTAT
        re-tune (``make headroom``); a sense pair of W=10 L=1 times 20 to
-       lower its VSG took M8 to -21.5 mV at ff_hot and raised w0 by 17%.
+       lower its VSG took M8 to -21.5 mV at ff_hot and raised w0 by 17%
+       (``signoff sim signoff/lowpass.toml headroom core --schematic`` at
+       the corners, with the pair edited).
      - The pair's VSG sets both ends of its window: low for the tail at
        ss_cold, high for M8's VDS at ff_hot.
      - Pair kept at W=10 L=2 times 10; the tail's 27 mV is listed under the
        headroom target in ``signoff/pending``.
    * - 51
      - in_stage's class-A unit read 0.82 to 0.96 of 1 uA over the corners
-       and crossings (row ``class_a_bias``) with its pfet units at W=16 L=4.
+       and crossings (row ``class_a_bias`` of ``signoff run
+       signoff/lowpass.toml``, schematic in_stage) with its pfet units at
+       W=16 L=4.
      - The unit no longer matched the VBA reference (W=8 L=2 in bias_cgm);
        the two lengths move apart over the corners (not analysed further).
      - Units kept at W=8 L=2 (doc/attempts/offset.rst, attempt 4); a series

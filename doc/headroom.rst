@@ -96,7 +96,9 @@ sense pair M8 keeps 45 mV at ff_hot: the integrator input has a narrow
 window between the mirror sinks and the pfet pair, and the source level
 that suits ss_cold squeezes the pair at ff_hot. A pair of W=10 L=1 times 20
 (same gate area, four times W/L) gave the tail 71 mV at ss_cold but took
-M8 out of saturation at ff_hot (-21.5 mV), and was not kept. The pmos
+M8 out of saturation at ff_hot (-21.5 mV; ``signoff sim signoff/lowpass.toml
+headroom --schematic --corner ss_cold,ff_hot`` with the pair edited), and
+was not kept. The pmos
 copies of coef4 (M5 on the pmos diode path, M20 on FBN) fall short at
 ss_cold and at ss_cold, 1.98 V, where the cascode bias VBPC leaves them too
 little VDS, and in_stage's replica sink MSM keeps 35 to 54 mV at the slow

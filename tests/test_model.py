@@ -208,42 +208,27 @@ def write_variant(tmp_path, old, new):
     return path
 
 
-def test_missing_key(tmp_path):
-    path = write_variant(tmp_path, "[integrator.I3]\nw0 = 111.98e3\n", "[integrator.I3]\n")
-    with pytest.raises(model.ParameterError, match=r"integrator\.I3\.w0: missing"):
-        model.load(path)
+BROKEN = [
+    ("[integrator.I3]\nw0 = 111.98e3\n", "[integrator.I3]\n", r"integrator\.I3\.w0: missing"),
+    ("[node.IOUT]", "[node.OUT]", r"node\.OUT: unknown"),
+    *[("[copy.d3]\nratio      = 0.7647058823529411", f"[copy.d3]\nratio      = {value}",
+       r"copy\.d3\.ratio: not finite") for value in ("nan", "inf", "-inf")],
+    *[("ratio      = 1.8461538461538463", f"ratio      = {value}",
+       r"copy\.d1\.ratio: must be a number") for value in ('"24/13"', "true", "[1.0]")],
+    ("[node.I1]\n", "[node.I1]\nflicker_corners = 1e3\n", r"node\.I1\.flicker_corners: unknown"),
+]
 
 
-def test_missing_node(tmp_path):
-    path = write_variant(tmp_path, "[node.IOUT]", "[node.OUT]")
-    with pytest.raises(model.ParameterError, match=r"node\.OUT: unknown"):
+@pytest.mark.parametrize("old, new, message", BROKEN)
+def test_broken_parameter(tmp_path, old, new, message):
+    path = write_variant(tmp_path, old, new)
+    with pytest.raises(model.ParameterError, match=message):
         model.load(path)
 
 
 def test_garbled_file():
     with pytest.raises(model.ParameterError, match="not valid TOML"):
         model.load(CASES / "model_garbled.toml")
-
-
-@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
-def test_non_finite_value(tmp_path, value):
-    path = write_variant(tmp_path, "[copy.d3]\nratio      = 0.7647058823529411",
-                         f"[copy.d3]\nratio      = {value}")
-    with pytest.raises(model.ParameterError, match=r"copy\.d3\.ratio: not finite"):
-        model.load(path)
-
-
-@pytest.mark.parametrize("value", ['"24/13"', "true", "[1.0]"])
-def test_wrong_type(tmp_path, value):
-    path = write_variant(tmp_path, "ratio      = 1.8461538461538463", f"ratio      = {value}")
-    with pytest.raises(model.ParameterError, match=r"copy\.d1\.ratio: must be a number"):
-        model.load(path)
-
-
-def test_misspelt_optional_key(tmp_path):
-    path = write_variant(tmp_path, "[node.I1]\n", "[node.I1]\nflicker_corners = 1e3\n")
-    with pytest.raises(model.ParameterError, match=r"node\.I1\.flicker_corners: unknown"):
-        model.load(path)
 
 
 # ------------------------------------------------------------------------------

@@ -56,8 +56,10 @@ The attempts are listed below with the netlist each was run on.
        corners and crossings (row ``class_a_bias`` fails); (b) -184 / +159
        nA, in_stage alone 36.4 nA; (c) -173 / +162 nA, in_stage alone
        24.3 nA, class-A 1.046 to 1.104 (fails by 0.4% at ss, 125 C,
-       1.98 V)
-     - extracted int_bal
+       1.98 V). Figures from ``signoff sim signoff/lowpass.toml offset
+       --corner tt`` and ``startup --corner ss_cold,tt,ff_hot`` (for (a),
+       the whole ``signoff run``)
+     - extracted int_bal, schematic in_stage
 
 3. Where the offset comes from
 ==============================

@@ -88,7 +88,10 @@ phase was cancelled (`doc/attempts/cutoff.rst`, attempt 6). Two planted
 circuit faults run with the whole configuration: a unit dropped from coef3's
 d3 copies, which row stability catches at ff_hot (step overshoot 16.2%
 against 16), and a start-up pull-up that never conducts, which row startup
-catches at every corner. The headroom of
+catches at every corner (1000 us, the bench's ceiling). Both figures come
+from `signoff sim signoff/lowpass.toml step` and `startup` at the three
+corners on a copy with the patch applied (extracted int_bal, the patched
+cell's schematic); the fault check of the whole run repeats them. The headroom of
 every stack at the corners and crossings is in `doc/headroom.rst`, and each
 block's shortest bench at the crossings in `doc/crossings.rst`; both are
 runs outside CI (`make headroom`, `make crossings`).
