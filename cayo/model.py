@@ -45,10 +45,15 @@ STEP_STABILITY = 0.5
 SETTLE_DECAY = 30.0
 MAX_SETTLE_RECORDS = 50
 TONE_RESOLUTION = 1000
+HARMONICS = (2, 3, 4, 5)
 
 
 class ParameterError(ValueError):
     """A parameter file that cannot be used."""
+
+
+class DivergenceError(ValueError):
+    """A transient run whose states grew without bound."""
 
 
 # ------------------------------------------------------------------------------
@@ -75,7 +80,7 @@ class Copy:
 
 @dataclass(frozen=True)
 class Node:
-    offset_sigma: float
+    offset_sigma: float | None
     noise_density: float
     flicker_corner: float
 
@@ -148,12 +153,13 @@ def parse(table, source="parameters"):
     fields = ("offset_sigma", "noise_density", "flicker_corner")
     for name, entry in group(table, "node", where, NODES, fields).items():
         path = f"{where}node.{name}"
+        offset = number(entry, "offset_sigma", path, minimum=0.0, optional=True)
         corner = number(entry, "flicker_corner", path, minimum=0.0, optional=True)
-        nodes[name] = Node(1e-9 * number(entry, "offset_sigma", path, minimum=0.0),
+        nodes[name] = Node(None if offset is None else 1e-9 * offset,
                            number(entry, "noise_density", path, minimum=0.0),
                            0.0 if corner is None else corner)
 
-    return Filter(integrators, copies, nodes)
+    return Filter(integrators, copies, nodes, source)
 
 
 def load(path):
@@ -177,10 +183,11 @@ def cubic(current, a3):
 
 
 class Filter:
-    def __init__(self, integrators, copies, nodes):
+    def __init__(self, integrators, copies, nodes, source="parameters"):
         self.integrators = integrators
         self.copies = copies
         self.nodes = nodes
+        self.source = source
 
     # --------------------------------------------------------------------------
     # Linear state space
@@ -249,6 +256,12 @@ class Filter:
 
     def offset_sigma(self):
         """Output offset, one sigma, in A."""
+        # A fitted file may carry no offsets, because its block benches run
+        # without mismatch. A missing one is refused rather than taken as zero.
+        missing = [name for name in NODES if self.nodes[name].offset_sigma is None]
+        if missing:
+            names = ", ".join(f"node.{name}.offset_sigma" for name in missing)
+            raise ParameterError(f"{self.source}: {names}: missing, so the output offset is unknown")
         gains = self.dc_gains()
         return math.sqrt(sum((self.nodes[name].offset_sigma * gains[name]) ** 2 for name in NODES))
 
@@ -269,7 +282,7 @@ class Filter:
         return math.sqrt(float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * steps)))
 
     # --------------------------------------------------------------------------
-    # Two-tone IM3
+    # Transient runs
     # --------------------------------------------------------------------------
 
     def derivative(self, state, drive):
@@ -293,6 +306,19 @@ class Filter:
         copy = self.copies["g"]
         return copy.gain * cubic(cubic(state[3], self.integrators["I4"].a3), copy.a3)
 
+    def plan(self, record, highest):
+        """Steps of one record and the records to settle, for a coherent run."""
+        eigenvalues = np.linalg.eigvals(self.matrices()[0])
+        slowest = -float(np.max(eigenvalues.real))
+        if slowest <= 0:
+            raise ValueError("the linear model is not stable")
+        steps = max(math.ceil(record * highest * STEPS_PER_CYCLE),
+                    math.ceil(record * float(np.max(np.abs(eigenvalues))) / STEP_STABILITY))
+        settle = max(1, math.ceil(SETTLE_DECAY / (slowest * record)))
+        if settle > MAX_SETTLE_RECORDS:
+            raise ValueError(f"the filter needs {settle} records to settle, over {MAX_SETTLE_RECORDS}")
+        return steps, settle
+
     def im3_plan(self, f1, f2):
         """Record length, step and settling records of a two-tone run."""
         if f1 <= 0 or f2 <= 0 or f1 == f2:
@@ -302,51 +328,69 @@ class Filter:
         if abs(first - f1 * TONE_RESOLUTION) > 1e-6 * first or abs(second - f2 * TONE_RESOLUTION) > 1e-6 * second:
             raise ValueError("tones must lie on a 1 mHz grid for a coherent record")
         record = TONE_RESOLUTION / math.gcd(first, second)
-
-        eigenvalues = np.linalg.eigvals(self.matrices()[0])
-        slowest = -float(np.max(eigenvalues.real))
-        if slowest <= 0:
-            raise ValueError("the linear model is not stable")
         highest = max(f1, f2, 2 * max(f1, f2) - min(f1, f2))
-        steps = max(math.ceil(record * highest * STEPS_PER_CYCLE),
-                    math.ceil(record * float(np.max(np.abs(eigenvalues))) / STEP_STABILITY))
-        settle = max(1, math.ceil(SETTLE_DECAY / (slowest * record)))
-        if settle > MAX_SETTLE_RECORDS:
-            raise ValueError(f"the filter needs {settle} records to settle, over {MAX_SETTLE_RECORDS}")
-        return record, steps, settle
+        return (record, *self.plan(record, highest))
+
+    def thd_plan(self, frequency):
+        """Record length, step and settling records of a single-tone run."""
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"a tone of {frequency:g} Hz cannot be measured")
+        record = 1 / frequency
+        return (record, *self.plan(record, HARMONICS[-1] * frequency))
+
+    def run(self, drive, record, steps, settle):
+        """Time and IOUT over one record after settling, by fixed-step RK4."""
+        step = record / steps
+        state = (0.0, 0.0, 0.0, 0.0)
+        total = (settle + 1) * steps
+        kept = np.empty(steps)
+        try:
+            for index in range(total):
+                if index >= settle * steps:
+                    kept[index - settle * steps] = self.output(state)
+                time = index * step
+                middle = drive(time + 0.5 * step)
+                k1 = self.derivative(state, drive(time))
+                k2 = self.derivative(tuple(x + 0.5 * step * k for x, k in zip(state, k1)), middle)
+                k3 = self.derivative(tuple(x + 0.5 * step * k for x, k in zip(state, k2)), middle)
+                k4 = self.derivative(tuple(x + step * k for x, k in zip(state, k3)), drive(time + step))
+                state = tuple(x + step / 6 * (a + 2 * b + 2 * c + d)
+                              for x, a, b, c, d in zip(state, k1, k2, k3, k4))
+        except OverflowError:
+            raise DivergenceError(f"a state overflowed {index * step * 1e3:.3f} ms into the run") from None
+        if not all(math.isfinite(x) for x in state):
+            raise DivergenceError("a state is not finite at the end of the run")
+        return np.arange(steps) * step, kept
 
     def two_tone(self, amplitude, f1, f2):
         """Time and IOUT over the coherent record after settling."""
-        record, steps, settle = self.im3_plan(f1, f2)
-        step = record / steps
         w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
 
         def drive(time):
             return amplitude * (math.sin(w1 * time) + math.sin(w2 * time))
 
-        # fixed-step RK4
-        state = (0.0, 0.0, 0.0, 0.0)
-        total = (settle + 1) * steps
-        kept = np.empty(steps)
-        for index in range(total):
-            if index >= settle * steps:
-                kept[index - settle * steps] = self.output(state)
-            time = index * step
-            middle = drive(time + 0.5 * step)
-            k1 = self.derivative(state, drive(time))
-            k2 = self.derivative(tuple(x + 0.5 * step * k for x, k in zip(state, k1)), middle)
-            k3 = self.derivative(tuple(x + 0.5 * step * k for x, k in zip(state, k2)), middle)
-            k4 = self.derivative(tuple(x + step * k for x, k in zip(state, k3)), drive(time + step))
-            state = tuple(x + step / 6 * (a + 2 * b + 2 * c + d)
-                          for x, a, b, c, d in zip(state, k1, k2, k3, k4))
-        if not all(math.isfinite(x) for x in state):
-            raise ValueError("the two-tone run diverged")
-        return np.arange(steps) * step, kept
+        return self.run(drive, *self.im3_plan(f1, f2))
+
+    def single_tone(self, amplitude, frequency):
+        """Time and IOUT over one period after settling."""
+        omega = 2 * math.pi * frequency
+
+        def drive(time):
+            return amplitude * math.sin(omega * time)
+
+        return self.run(drive, *self.thd_plan(frequency))
 
     def im3(self, amplitude, f1=5e3, f2=5.5e3):
         """Worse IM3 product at IOUT against the nearer tone, in dBc."""
         time, value = self.two_tone(amplitude, f1, f2)
         return spectrum.im3(time, value, f1, f2)
+
+    def thd(self, amplitude, frequency=2e3):
+        """Harmonics 2 to 5 at IOUT against the fundamental, in dBc."""
+        time, value = self.single_tone(amplitude, frequency)
+        fundamental = spectrum.present_tone(time, value, frequency, "single-tone")
+        power = sum(spectrum.tone(time, value, order * frequency) ** 2 for order in HARMONICS)
+        return spectrum.decibels(math.sqrt(power) / fundamental)
 
 
 # ------------------------------------------------------------------------------
@@ -362,9 +406,15 @@ def main(argv=None):
         figures = {
             "cutoff_khz": f"{model.cutoff() / 1e3:.4f}",
             "im3_dbc": f"{model.im3(FULL_SCALE_TONE):.3f}",
-            "offset_na": f"{3 * model.offset_sigma() * 1e9:.3f}",
-            "noise_na": f"{model.noise_rms() * 1e9:.4f}",
         }
+
+        # a fitted file without offsets still gives the other figures
+        try:
+            figures["offset_na"] = f"{3 * model.offset_sigma() * 1e9:.3f}"
+        except ParameterError as error:
+            print(f"model: no offset_na: {error}", file=sys.stderr)
+
+        figures["noise_na"] = f"{model.noise_rms() * 1e9:.4f}"
     except (ValueError, spectrum.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -137,6 +137,43 @@ def test_step_plan_is_fixed():
 
 
 # ------------------------------------------------------------------------------
+# THD
+# ------------------------------------------------------------------------------
+
+def test_output_copy_cubic_third_harmonic():
+    a3, amplitude, frequency = -1e10, 1e-6, 200.0
+    filter_ = cubic_only("copy", "g", a3)
+
+    # the loop is linear, so x4 is a pure sine of peak X and IOUT = k (x4 + a3 x4^3)
+    # holds k (X + 3 a3 X^3 / 4) at the fundamental and k a3 X^3 / 4 at the third
+    swing = abs(filter_.response(frequency)[0]) * amplitude / filter_.copies["g"].gain
+    expected = 20 * math.log10(abs(a3) * swing ** 2 / 4 / abs(1 + 0.75 * a3 * swing ** 2))
+    assert expected == pytest.approx(20 * math.log10(abs(a3) * amplitude ** 2 / 4), abs=0.2)
+    assert filter_.thd(amplitude, frequency) == pytest.approx(expected, abs=1e-4)
+
+
+def test_linear_filter_has_no_harmonics():
+    assert model.parse(linear(typical_table())).thd(1e-6, 2e3) < -200
+
+
+def test_single_tone_plan_is_fixed():
+    assert model.load(TYPICAL).thd_plan(2e3) == (pytest.approx(5e-4), 1000, 2)
+
+
+def runaway(tmp_path):
+    """Every copy's cubic turns over near 1.5 uA, so large tones run away."""
+    text = TYPICAL.read_text().replace("a3         = -6.682e8", "a3         = -1.5e11")
+    path = tmp_path / "runaway.toml"
+    path.write_text(text)
+    return path
+
+
+def test_runaway_is_refused(tmp_path):
+    with pytest.raises(model.DivergenceError, match="overflowed"):
+        model.load(runaway(tmp_path)).im3(4e-6)
+
+
+# ------------------------------------------------------------------------------
 # Offset and noise
 # ------------------------------------------------------------------------------
 
@@ -231,6 +268,28 @@ def test_garbled_file():
         model.load(CASES / "model_garbled.toml")
 
 
+def test_missing_offset_is_refused(tmp_path):
+    filter_ = model.load(write_variant(tmp_path, "[node.I3]\noffset_sigma  = 14.0\n", "[node.I3]\n"))
+    assert filter_.noise_rms() > 0
+    with pytest.raises(model.ParameterError, match=r"variant\.toml: node\.I3\.offset_sigma: missing"):
+        filter_.offset_sigma()
+
+
+def without_offsets(tmp_path):
+    lines = TYPICAL.read_text().splitlines(keepends=True)
+    path = tmp_path / "fitted.toml"
+    path.write_text("".join(line for line in lines if not line.startswith("offset_sigma")))
+    return path
+
+
+def test_file_without_offsets_names_every_node(tmp_path):
+    filter_ = model.load(without_offsets(tmp_path))
+    assert filter_.cutoff() == pytest.approx(model.load(TYPICAL).cutoff())
+    with pytest.raises(model.ParameterError) as caught:
+        filter_.offset_sigma()
+    assert all(f"node.{name}.offset_sigma" in str(caught.value) for name in model.NODES)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -242,6 +301,14 @@ def test_command_line(capsys):
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
 
 
+def test_command_line_without_offsets(tmp_path, capsys):
+    assert model.main([str(without_offsets(tmp_path))]) == 0
+    output = capsys.readouterr()
+    assert [line.split(" = ")[0] for line in output.out.splitlines()] == ["cutoff_khz", "im3_dbc", "noise_na"]
+    assert "node.I1.offset_sigma" in output.err
+
+
 def test_command_line_refuses_bad_file(capsys):
     assert model.main([str(CASES / "model_garbled.toml")]) == 1
     assert "not valid TOML" in capsys.readouterr().err
+
