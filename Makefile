@@ -17,7 +17,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout benches table coefficients plots headroom crossings test pytest signoff pending clean
+.PHONY: all netlists layout benches table coefficients plots headroom crossings dynamic-range test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -101,6 +101,28 @@ crossings: netlists layout
 	  signoff sim $(CONFIG) ac startup cmstep core coef --corner $$crossing -j $(JOBS) \
 	    --out build/signoff/crossing_$$(echo $$crossing | tr -c 'a-z0-9' '_'); \
 	done | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Dynamic range of the model over the corners (doc/dynamic_range.rst)
+# ------------------------------------------------------------------------------
+# The model bench writes one fitted parameter file per corner. Those of an
+# earlier run are removed first, so a corner that fails now is never swept
+# from stale figures. The sweep needs matplotlib (requirements-plots.txt).
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_OUT     := build/signoff/model_corners
+MODEL_PARAMS  := $(MODEL_CORNERS:%=$(MODEL_OUT)/spec/model/%/model_params.toml)
+MODEL_JOBS    ?= 3
+MODEL_SIM     := signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT)
+
+dynamic-range: netlists layout
+	@mkdir -p build
+	rm -f $(MODEL_PARAMS)
+	-$(MODEL_SIM) | tee build/model_corners.log
+	@missing=0; for params in $(MODEL_PARAMS); do \
+	  [ -s $$params ] || { echo "dynamic-range: no parameter file $$params (build/model_corners.log)"; missing=1; }; \
+	done; exit $$missing
+	$(PYTHON) -m cayo.dynamic_range $(MODEL_PARAMS) --names $(MODEL_CORNERS) --source "$(MODEL_SIM)" \
+	  --out doc/dynamic_range.rst --plot doc/plots/dynamic_range.png
 
 # ------------------------------------------------------------------------------
 # Tests: pytest, then every configuration whole, then the pending list
