@@ -73,12 +73,19 @@ coefficients: netlists layout
 	$(PYTHON) -m cayo.coefficients --fc $(FC) --table doc/coefficients.rst \
 	  $$(sed -n 's/.*w0_krad=\([-0-9.e]*\), w1_ratio=\([-0-9.e]*\).*/--w0 \1e3 --w1-ratio \2/p' build/sim_core.log)
 
-# Plots of the typical ac and step records for the documents (matplotlib).
-plots:
-	-signoff sim $(CONFIG) ac --corner tt
-	-signoff sim $(CONFIG) step --corner tt
-	$(PYTHON) -m cayo.plots --fc $(FC) --ac build/signoff/lowpass.sim.ac/spec/ac/tt/ac_response.txt \
-	  --step build/signoff/lowpass.sim.step/spec/step/tt/step_record.txt
+# Typical curves for the documents (matplotlib). Each bench runs once at the
+# locked corners into its own folder under build/plots, and cayo.plots draws
+# from the records. A missed row makes signoff sim exit 1, which must not
+# stop the drawing.
+PLOT_RUNS  := build/plots
+CORNERS    := tt,ss_cold,ff_hot
+
+plots: netlists layout
+	-signoff sim $(CONFIG) ac --corner $(CORNERS) -j 2 --out $(PLOT_RUNS)/ac
+	-signoff sim $(CONFIG) step --corner $(CORNERS) -j 2 --out $(PLOT_RUNS)/step
+	-signoff sim $(CONFIG) im3 --corner $(CORNERS) -j 2 --out $(PLOT_RUNS)/im3
+	-signoff sim $(CONFIG) noise --corner $(CORNERS) -j 2 --out $(PLOT_RUNS)/noise
+	$(PYTHON) -m cayo.plots --fc $(FC) --runs $(PLOT_RUNS)
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI (results in doc/headroom.rst and doc/crossings.rst)

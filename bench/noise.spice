@@ -21,6 +21,8 @@ isig   vcm    srcn   dc 0 ac 1
 .control
 op
 noise v(adc, half) isig dec 50 100 20k
+* input-referred spectrum for the plots (A/sqrt(Hz))
+wrdata noise_density.txt noise1.inoise_spectrum
 setplot noise2
 let total = inoise_total * 1e9
 echo "in_rms_na = $&total"
