@@ -17,7 +17,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout benches table coefficients plots headroom crossings test pytest signoff pending clean
+.PHONY: all netlists layout benches table coefficients plots schematic-figures headroom crossings test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -79,6 +79,20 @@ plots:
 	-signoff sim $(CONFIG) step --corner tt
 	$(PYTHON) -m cayo.plots --fc $(FC) --ac build/signoff/lowpass.sim.ac/spec/ac/tt/ac_response.txt \
 	  --step build/signoff/lowpass.sim.step/spec/step/tt/step_record.txt
+
+# ------------------------------------------------------------------------------
+# Schematic figures for the datasheet
+# ------------------------------------------------------------------------------
+# xschem exports SVG without a display, and KLayout's Qt draws it to PNG
+# because no SVG converter is installed with the tools.
+FIGURES    := psti_core subtractor
+
+schematic-figures: $(FIGURES:%=doc/plots/%_sch.png)
+
+doc/plots/%_sch.png: design/%.sch design/render.py
+	@mkdir -p "$(HOME)/.xschem"
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r design/render.py \
+	  -rd rcfile=$(XSCHEMRC) -rd sch=$< -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI (results in doc/headroom.rst and doc/crossings.rst)
