@@ -16,9 +16,24 @@ in cayo.coefficients (da = d1, db = d2, dc = d3, dd = d4):
 
 where yk = xk + a3 xk^3 is the output of int_bal k. A copy passes
 k (i + a3 i^3) for an input current i, so its cubic acts before its ratio.
+
+An int_bal also returns a cubic of its own state to its input, b3 xk^3, so
+that dxk/dt = w0 (inputs - b3 xk^3) - w1 xk. Its products pass through the
+integrator and lag the output cubic's by about 90 degrees; in the stage
+benches of I2 and I4 this term is the larger one.
+
+A mirror's input node and its pmos stage give each copy a pole near 5 Mrad/s,
+whose lag at the cutoff raises the Q of both sections (about 3% of cutoff at
+typical). A copy with a pole p is k / (1 + s/p), and carries a state of its
+own: dz/dt = p (k (i + a3 i^3) - z). An integrator may keep an excess delay
+(what RZ's zero leaves of the pair's pole; negative for a lead), so that its
+output is y = x - delay dx/dt, w0 (1 - s delay) / (s + w1) to first order.
+Every copy into a delayed integrator must have a pole, so that dx/dt is
+known from the states alone.
 """
 
 import argparse
+import functools
 import math
 import sys
 import tomllib
@@ -48,6 +63,19 @@ TONE_RESOLUTION = 1000
 HARMONICS = (2, 3, 4, 5)
 
 
+# copy, integrator that feeds it (None for IIN), integrator it drives, sign
+LINKS = (
+    ("input", None, 0, 1.0),
+    ("d1", 0, 0, -1.0),
+    ("d2", 1, 0, -1.0),
+    ("forward1", 0, 1, 1.0),
+    ("b", 1, 2, 1.0),
+    ("d3", 2, 2, -1.0),
+    ("d4", 3, 2, -1.0),
+    ("forward3", 2, 3, 1.0),
+)
+
+
 class ParameterError(ValueError):
     """A parameter file that cannot be used."""
 
@@ -65,6 +93,8 @@ class Integrator:
     w0: float
     w1: float
     a3: float
+    b3: float = 0.0
+    delay: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -72,6 +102,7 @@ class Copy:
     ratio: float
     gain_error: float
     a3: float
+    pole: float | None = None
 
     @property
     def gain(self):
@@ -136,18 +167,22 @@ def parse(table, source="parameters"):
         raise ParameterError(f"{where}{unknown[0]}: unknown (expected integrator, copy, node)")
 
     integrators = {}
-    for name, entry in group(table, "integrator", where, INTEGRATORS, ("w0", "w1", "a3")).items():
+    for name, entry in group(table, "integrator", where, INTEGRATORS, ("w0", "w1", "a3", "b3", "delay")).items():
         path = f"{where}integrator.{name}"
         integrators[name] = Integrator(number(entry, "w0", path, positive=True),
                                        number(entry, "w1", path, minimum=0.0),
-                                       number(entry, "a3", path))
+                                       number(entry, "a3", path),
+                                       number(entry, "b3", path, optional=True) or 0.0,
+                                       number(entry, "delay", path, optional=True) or 0.0)
 
     copies = {}
-    for name, entry in group(table, "copy", where, COPIES, ("ratio", "gain_error", "a3")).items():
+    fields = ("ratio", "gain_error", "a3", "pole")
+    for name, entry in group(table, "copy", where, COPIES, fields).items():
         path = f"{where}copy.{name}"
         copies[name] = Copy(number(entry, "ratio", path, positive=True),
                             number(entry, "gain_error", path, positive=True),
-                            number(entry, "a3", path))
+                            number(entry, "a3", path),
+                            number(entry, "pole", path, positive=True, optional=True))
 
     nodes = {}
     fields = ("offset_sigma", "noise_density", "flicker_corner")
@@ -193,32 +228,101 @@ class Filter:
     # Linear state space
     # --------------------------------------------------------------------------
 
+    @functools.cached_property
+    def lagged(self):
+        """State index of every copy that has a pole."""
+        names = [name for name in COPIES if self.copies[name].pole is not None]
+        for name, integrator in self.integrators.items():
+            feeding = [link[0] for link in LINKS if INTEGRATORS[link[2]] == name]
+            if integrator.delay and any(self.copies[copy].pole is None for copy in feeding):
+                raise ParameterError(f"{self.source}: integrator.{name}.delay needs a pole on every "
+                                     f"copy into it ({', '.join(feeding)})")
+        return {name: 4 + index for index, name in enumerate(names)}
+
     def matrices(self):
         """A, the input columns (IIN, then I1 to I4) and the output row."""
-        w0 = [self.integrators[name].w0 for name in INTEGRATORS]
-        w1 = [self.integrators[name].w1 for name in INTEGRATORS]
-        k = {name: copy.gain for name, copy in self.copies.items()}
-        a = np.array([
-            [-w1[0] - w0[0] * k["d1"], -w0[0] * k["d2"], 0.0, 0.0],
-            [w0[1] * k["forward1"], -w1[1], 0.0, 0.0],
-            [0.0, w0[2] * k["b"], -w1[2] - w0[2] * k["d3"], -w0[2] * k["d4"]],
-            [0.0, 0.0, w0[3] * k["forward3"], -w1[3]],
-        ])
-        inputs = np.zeros((4, 5))
-        inputs[0, 0] = w0[0] * k["input"]
+        return self.system()[:3]
+
+    def system(self):
+        """A, the input columns, the output row and the inputs' direct part.
+
+        Each int_bal's output is y = x - delay dx/dt, whose dx/dt is
+        w0 u - w1 x for the current u into its input. Rows over the states
+        and the input columns describe u and y.
+        """
+        lagged = self.lagged
+        size = 4 + len(lagged)
+        rows = {}
+
+        def row():
+            return np.zeros(size + 5)
+
+        def into(target, outputs):
+            total = row()
+            total[size + 1 + target] = 1.0
+            for name, source, sink, sign in LINKS:
+                if sink != target:
+                    continue
+                copy = self.copies[name]
+                if name in lagged:
+                    total[lagged[name]] += sign
+                elif source is None:
+                    total[size] += sign * copy.gain
+                else:
+                    total += sign * copy.gain * outputs[source]
+            return total
+
+        def output_of(index, current):
+            integrator = self.integrators[INTEGRATORS[index]]
+            value = -integrator.delay * integrator.w0 * current
+            value[index] += 1 + integrator.delay * integrator.w1
+            return value
+
+        # a delayed integrator takes lagged copies only, so its u is known first
+        currents, outputs = {}, {}
+        for index, name in enumerate(INTEGRATORS):
+            if self.integrators[name].delay:
+                currents[index] = into(index, {})
+                outputs[index] = output_of(index, currents[index])
         for index in range(4):
-            inputs[index, index + 1] = w0[index]
-        output = np.array([0.0, 0.0, 0.0, k["g"]])
-        return a, inputs, output
+            if index not in outputs:
+                plain = row()
+                plain[index] = 1.0
+                outputs[index] = plain
+        for index in range(4):
+            currents.setdefault(index, into(index, outputs))
+        rows = np.zeros((size, size + 5))
+        for index, name in enumerate(INTEGRATORS):
+            integrator = self.integrators[name]
+            rows[index] = integrator.w0 * currents[index]
+            rows[index, index] -= integrator.w1
+        sources = {link[0]: link[1] for link in LINKS}
+        sources["g"] = 3
+        for name, state in lagged.items():
+            copy = self.copies[name]
+            drive = row()
+            if sources[name] is None:
+                drive[size] = 1.0
+            else:
+                drive = outputs[sources[name]]
+            rows[state] = copy.pole * copy.gain * drive
+            rows[state, state] -= copy.pole
+        if "g" in lagged:
+            output = row()
+            output[lagged["g"]] = 1.0
+        else:
+            output = self.copies["g"].gain * outputs[3]
+        return rows[:, :size], rows[:, size:], output[:size], output[size:]
 
     def transfers(self, frequencies):
         """Columns IIN, I1, I2, I3, I4, IOUT of the transfer to IOUT."""
-        a, inputs, output = self.matrices()
+        a, inputs, output, direct = self.system()
+        size = len(a)
         s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
-        system = s[:, None, None] * np.eye(4) - a
-        states = np.linalg.solve(system, np.broadcast_to(inputs, (len(s), 4, 5)))
+        system = s[:, None, None] * np.eye(size) - a
+        states = np.linalg.solve(system, np.broadcast_to(inputs, (len(s), size, 5)))
         result = np.empty((len(s), 6), dtype=complex)
-        result[:, :5] = np.einsum("j,njk->nk", output, states)
+        result[:, :5] = np.einsum("j,njk->nk", output, states) + direct
         result[:, 5] = 1.0
         return result
 
@@ -287,24 +391,63 @@ class Filter:
 
     def derivative(self, state, drive):
         """Nonlinear state equations, in plain floats for speed."""
-        i1, i2, i3, i4 = (self.integrators[name] for name in INTEGRATORS)
-        c = self.copies
-        x1, x2, x3, x4 = state
-        y1, y2, y3, y4 = (cubic(x1, i1.a3), cubic(x2, i2.a3), cubic(x3, i3.a3), cubic(x4, i4.a3))
+        return self.evaluate(state, drive)[0]
 
-        def copy(name, current):
-            return c[name].gain * cubic(current, c[name].a3)
+    def evaluate(self, state, drive):
+        """State derivatives and the output current of IOUT."""
+        integrators = [self.integrators[name] for name in INTEGRATORS]
+        lagged = self.lagged
+        change = [0.0] * len(state)
+        outputs = [None] * 4
 
-        return (
-            i1.w0 * (copy("input", drive) - copy("d1", y1) - copy("d2", y2)) - i1.w1 * x1,
-            i2.w0 * copy("forward1", y1) - i2.w1 * x2,
-            i3.w0 * (copy("b", y2) - copy("d3", y3) - copy("d4", y4)) - i3.w1 * x3,
-            i4.w0 * copy("forward3", y3) - i4.w1 * x4,
-        )
+        def passed(name, current):
+            copy = self.copies[name]
+            return copy.gain * cubic(current, copy.a3)
+
+        def current_into(target):
+            total = 0.0
+            for name, source, sink, sign in LINKS:
+                if sink != target:
+                    continue
+                if name in lagged:
+                    total += sign * state[lagged[name]]
+                else:
+                    total += sign * passed(name, drive if source is None else outputs[source])
+            return total
+
+        def settle(index, current):
+            integrator = integrators[index]
+            x = state[index]
+            change[index] = integrator.w0 * (current - integrator.b3 * x ** 3) - integrator.w1 * x
+            outputs[index] = cubic(x, integrator.a3) - integrator.delay * change[index]
+
+        # delayed integrators take lagged copies only (see lagged)
+        order = [index for index in range(4) if integrators[index].delay]
+        for index in order:
+            settle(index, current_into(index))
+        for index in range(4):
+            if index not in order:
+                outputs[index] = cubic(state[index], integrators[index].a3)
+        for index in range(4):
+            if index not in order:
+                settle(index, current_into(index))
+                outputs[index] = cubic(state[index], integrators[index].a3)
+
+        sources = {link[0]: link[1] for link in LINKS}
+        sources["g"] = 3
+        for name, index in lagged.items():
+            copy = self.copies[name]
+            source = sources[name]
+            value = passed(name, drive if source is None else outputs[source])
+            change[index] = copy.pole * (value - state[index])
+        if "g" in lagged:
+            output = state[lagged["g"]]
+        else:
+            output = passed("g", outputs[3])
+        return tuple(change), output
 
     def output(self, state):
-        copy = self.copies["g"]
-        return copy.gain * cubic(cubic(state[3], self.integrators["I4"].a3), copy.a3)
+        return self.evaluate(state, 0.0)[1]
 
     def plan(self, record, highest):
         """Steps of one record and the records to settle, for a coherent run."""
@@ -341,7 +484,7 @@ class Filter:
     def run(self, drive, record, steps, settle):
         """Time and IOUT over one record after settling, by fixed-step RK4."""
         step = record / steps
-        state = (0.0, 0.0, 0.0, 0.0)
+        state = (0.0,) * (4 + len(self.lagged))
         total = (settle + 1) * steps
         kept = np.empty(steps)
         try:

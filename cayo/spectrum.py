@@ -75,8 +75,8 @@ def check_record(time, value):
 # Measurement
 # ------------------------------------------------------------------------------
 
-def tone(time, value, frequency):
-    """Peak amplitude of one tone, which must lie on a DFT bin of the record."""
+def phasor(time, value, frequency):
+    """Complex peak amplitude of one tone, which must lie on a DFT bin of the record."""
     step = check_record(time, value)
     count = len(time)
     length = count * step
@@ -90,8 +90,12 @@ def tone(time, value, frequency):
     samples = np.asarray(value, dtype=float)
     samples = samples - np.mean(samples)
     phase = 2 * math.pi * round(cycles) * np.arange(count) / count
-    projection = np.sum(samples * np.exp(-1j * phase))
-    return 2 * abs(projection) / count
+    return 2 * complex(np.sum(samples * np.exp(-1j * phase))) / count
+
+
+def tone(time, value, frequency):
+    """Peak amplitude of one tone, which must lie on a DFT bin of the record."""
+    return abs(phasor(time, value, frequency))
 
 
 def level(value):

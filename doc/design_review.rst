@@ -176,19 +176,24 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - The damped model built from the lone core bench gave 17.3 kHz
        against 19.3 kHz on the transistors.
      - Serious
-     - The core bench must drive and load int_bal as the filter does.
-     - ``cayo/model.py`` and ``tests/test_model.py`` (the model's
-       equations, with known answers); the model bench that fits it from
-       block benches and row ``model_cutoff`` are not built yet (listed in
-       ``signoff/pending``)
+     - Stage benches hold each int_bal between the cells of its filter
+       position (bench/model_stages.cir), and the model carries what they
+       show the lone core lacks: each node's drain losses in its
+       integrator's transfer, every copy's pole, and each integrator's
+       excess delay (doc/failures.rst, 52 to 54).
+     - model bench (cayo/fit.py), row ``model_cutoff`` at every corner;
+       ``tests/test_model.py`` and ``tests/test_fit.py`` (known answers)
    * - R18
      - ``make`` ran the typical benches one call at a time, and the leaf
        schematics were grids of labelled devices.
      - Minor
-     - One ``signoff sim`` call with ``-j`` for all typical benches. The
-       redrawing of psti_core and subtractor with wires is not done yet.
-     - ``make`` (Makefile target ``benches``); redrawing listed in
-       ``signoff/pending``
+     - One ``signoff sim`` call with ``-j`` for all typical benches.
+       psti_core and subtractor are drawn with wires in signal-flow order,
+       VDD at the top and VSS at the bottom, and exported as figures for the
+       datasheet.
+     - ``make`` (Makefile target ``benches``); ``make schematic-figures``
+       (doc/plots/psti_core_sch.png, doc/plots/subtractor_sch.png); LVS of
+       ``signoff run signoff/integrator.toml`` on the redrawn netlists
    * - R19
      - With equal gates M2's triode term sets IM3: at the first circuit's
        sizes IF2 was 0.95 uA and one int_bal gave -42.4 dBc.

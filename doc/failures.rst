@@ -337,3 +337,66 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        the two lengths move apart over the corners (not analysed further).
      - Units kept at W=8 L=2 (doc/attempts/offset.rst, attempt 4); a series
        stack of L=2 units tracked (1.046 to 1.104) but halved less.
+   * - 52
+     - The first stage bench (each int_bal between its source cell and its
+       reading mirror) gave a composed cutoff of 18.75 kHz against 18.44
+       on the transistors at tt (scratch composition of the measured
+       transfers; ``signoff sim signoff/lowpass.toml ac --corner tt`` for
+       the transistors).
+     - The integrator transfer was taken against the current measured at
+       the driver's port, which already lacks what the driver's own drain
+       conductance takes from the swinging node, while the copy gains were
+       taken into a fixed level.
+     - A twin of each stage's source delivers its copy into the fixed level;
+       each transfer is taken against the twin's current, so every drain's
+       loss on a node belongs to its integrator. Composed: 18.441 kHz.
+   * - 53
+     - With real copy gains the fitted model gave 17.75 kHz at tt against
+       18.44 (stage bench records of the model bench at tt).
+     - Every copy lags by about w/p with p near 5 Mrad/s (the mirror's input
+       node and the pmos stage), which raises the Q of both sections.
+     - Each copy carries its fitted pole in cayo/model.py: 18.47 kHz.
+   * - 54
+     - At ff_hot the integrator fit gave a negative w1, and the model bench
+       stopped (``signoff sim signoff/lowpass.toml model --corner ff_hot``).
+     - What RZ leaves of the pair's pole is a delay of about 110 ns at
+       ff_hot and a lead of about 85 ns at ss_cold; its w^2 term pulled the
+       mean of Re(1/T) below zero.
+     - The fit takes w1 and the excess delay together, and the model's
+       integrator output is x - delay dx/dt: errors 0.36 / 0.18 / 0.07% at
+       ss_cold / tt / ff_hot.
+   * - 55
+     - The model's IM3 was -77.4 dBc at tt against -56.5 dBc on the
+       transistors, with the int_bal cubic fitted on the output alone.
+     - The products of I2 and I4 lag the output cubic's by about 90 degrees
+       and differ by 5 dB between 4.5 and 6 kHz: most of their distortion
+       is a cubic of the state returned to the integrator input.
+     - Each int_bal has both terms (a3 on the output, b3 returned to the
+       input), fitted by least squares on both products: -56.8 dBc at tt.
+       The fit of I1 and I3 stays poor (residual about 1.2 of the
+       product), and both sit at a third of full scale in the filter.
+   * - 56
+     - Offset runs of the stage bench with mismatch took 90 to 130 s a
+       sample, a DC sweep of the four inputs fell back to gmin stepping at
+       every point, and a fixed-slope Newton search left stage 2 at -2.7 uA
+       for one seed (model bench at tt).
+     - Every op started with gmin stepping, and an open integrator rails a
+       few tens of nA from its null, where a fixed slope overshoots.
+     - The nominal operating point is given as a nodeset, and each stage
+       steps until it brackets its null, then alternates bisection and false
+       position (16 steps): 30 s to 2 min a sample, and each of 16 seeds
+       nulled to within 0.2 nA at every integrator input
+       (``signoff sim signoff/lowpass.toml model --corner tt``).
+   * - 57
+     - The model's output offset is 285 nA at 3 sigma at tt, against
+       about 170 nA on the transistors (``make dynamic-range``, model bench
+       at tt with 12 seeds; row offset of ``signoff run
+       signoff/lowpass.toml``, 30 seeds).
+     - An error common to every copy of one state (a mirror's input side)
+       has no DC gain to IOUT in the leapfrog, because each loop nulls the
+       input of its second integrator. The stage benches draw each mirror
+       instance of a role on its own, so those common parts add at the
+       nodes instead of cancelling.
+     - Not mended. The model's offset stands as an upper estimate; per-cell
+       error sources with their common and own parts would be needed
+       (listed in ``signoff/pending``).

@@ -81,6 +81,105 @@ def test_gain_error_scales_response():
     assert np.allclose(built, 1.1 * ideal)
 
 
+def test_output_copy_pole_is_one_pole():
+    pole = 2e5
+    table = designed(0.0)
+    table["copy"]["g"]["pole"] = pole
+    frequencies = np.array([1e3, 10e3, 30e3])
+    built = model.parse(table).response(frequencies)
+    ideal = model.parse(designed(0.0)).response(frequencies)
+    assert np.allclose(built, ideal / (1 + 2j * math.pi * frequencies / pole))
+
+
+def test_loop_copy_pole_raises_q():
+    # a lag in section B's loop copy d4 takes phase margin from the loop
+    table = designed(0.0)
+    table["copy"]["d4"]["pole"] = 2e6
+    assert model.parse(table).cutoff() > FC * 1.005
+    assert model.parse(table).dc_gains() == pytest.approx(model.parse(designed(0.0)).dc_gains())
+
+
+def test_integrator_delay_is_first_order():
+    # I4's output is x4 - delay dx4/dt: w0 (1 - s delay) / (s + w1)
+    delay = 3e-7
+    table = designed(0.0)
+    table["integrator"]["I4"]["delay"] = delay
+    table["copy"]["forward3"]["pole"] = 1e13
+    frequencies = np.array([2e3, 18e3, 40e3])
+    s = 2j * math.pi * frequencies
+    k = {name: entry["ratio"] * entry["gain_error"] for name, entry in table["copy"].items()}
+    t = table["integrator"]["I1"]["w0"] / s
+    late = t * (1 - s * delay)
+    section_a = k["input"] * t / (1 + t * k["d1"] + t * t * k["forward1"] * k["d2"]) * t * k["forward1"]
+    section_b = k["b"] * t / (1 + t * k["d3"] + t * late * k["forward3"] * k["d4"]) * late * k["forward3"] * k["g"]
+    assert np.allclose(model.parse(table).response(frequencies), section_a * section_b, rtol=1e-6)
+
+
+def test_delay_needs_lagged_inputs():
+    table = designed(0.0)
+    table["integrator"]["I2"]["delay"] = 1e-8
+    with pytest.raises(model.ParameterError, match="integrator.I2.delay needs a pole"):
+        model.parse(table).response([1e3])
+
+
+def test_delayed_run_matches_the_linear_response():
+    # a single tone through a filter whose copies all have poles and whose
+    # integrators all have delays: the RK4 run and the state space agree
+    table = designed(0.0)
+    for entry in table["copy"].values():
+        entry["pole"] = 5e6
+    for name, delay in zip(model.INTEGRATORS, (20e-9, 40e-9, -30e-9, 60e-9)):
+        table["integrator"][name]["delay"] = delay
+    filter_ = model.parse(table)
+    time, value = filter_.single_tone(1e-6, 10e3)
+    expected = abs(filter_.response(10e3)[0]) * 1e-6
+    assert spectrum.tone(time, value, 10e3) == pytest.approx(expected, rel=1e-4)
+
+
+def test_fast_copy_poles_change_nothing():
+    table = designed(0.0)
+    for entry in table["copy"].values():
+        entry["pole"] = 1e12
+    assert model.parse(table).cutoff() == pytest.approx(model.parse(designed(0.0)).cutoff(), rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(5e3, 5.5e3), (5.5e3, 5e3)])
+def test_output_copy_cubic_behind_a_pole(first, second):
+    # the output copy's cubic acts before its pole, which scales both tones
+    # and products alike at these frequencies
+    a3, amplitude = -1e8, 1e-6
+    table = linear(typical_table())
+    table["copy"]["g"]["a3"] = a3
+    table["copy"]["g"]["pole"] = 5e6
+    filter_ = model.parse(table)
+    swings = np.abs(model.parse(linear(typical_table())).response([first, second])) * amplitude
+    expected = 20 * math.log10(0.75 * abs(a3) * swings[0] * swings[1])
+    assert filter_.im3(amplitude, first, second) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(5e3, 5.5e3), (5.5e3, 5e3)])
+def test_returned_cubic_of_the_last_integrator(first, second):
+    # dx4/dt = w0 (forward3 x3 - b3 x4^3) - w1 x4: the product of x4's cubic
+    # enters at I4's input, where an error current reaches IOUT with the
+    # node's transfer, and the tones are those of the linear filter (b3 is
+    # small, because the product's own return grows as b3 x4^2)
+    b3, amplitude = -3e7, 1e-6
+    table = linear(typical_table())
+    table["integrator"]["I4"]["b3"] = b3
+    filter_ = model.parse(table)
+    low, high = sorted((first, second))
+    response = model.parse(linear(typical_table()))
+    tones = response.response([low, high]) * amplitude / filter_.copies["g"].gain
+    products = {2 * low - high: (tones[0] ** 2 * np.conj(tones[1]), low),
+                2 * high - low: (tones[1] ** 2 * np.conj(tones[0]), high)}
+    worst = -math.inf
+    for product, (cube, nearer) in products.items():
+        node = response.transfers([product])[0, 4]
+        level = abs(0.75 * b3 * cube * node) / abs(response.response(nearer)[0] * amplitude)
+        worst = max(worst, 20 * math.log10(level))
+    assert filter_.im3(amplitude, first, second) == pytest.approx(worst, abs=0.01)
+
+
 def test_typical_cutoff_is_near_the_transistors():
     assert model.load(TYPICAL).cutoff() == pytest.approx(FC, rel=0.05)
 
@@ -253,6 +352,8 @@ BROKEN = [
     *[("ratio      = 1.8461538461538463", f"ratio      = {value}",
        r"copy\.d1\.ratio: must be a number") for value in ('"24/13"', "true", "[1.0]")],
     ("[node.I1]\n", "[node.I1]\nflicker_corners = 1e3\n", r"node\.I1\.flicker_corners: unknown"),
+    ("[copy.g]\n", "[copy.g]\npole = -5e6\n", r"copy\.g\.pole: must be positive"),
+    ("[copy.g]\n", "[copy.g]\npoles = 5e6\n", r"copy\.g\.poles: unknown"),
 ]
 
 

@@ -1,0 +1,486 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : Cayo-Lowpass anti-alias filter datasheet
+.. ----------------------------------------------------------------------------
+
+==============================================================
+Cayo-Lowpass: fourth-order current-mode anti-alias filter
+==============================================================
+
+1. Description
+==============
+
+Cayo-Lowpass is a fourth-order Butterworth low-pass filter in current mode for
+SKY130 (sky130A). It takes the current of a MEMS front end at IIN, holds that
+node at the VCM level it supplies, and delivers the filtered current at IOUT
+into an ADC input. The cutoff is set near 18.4 kHz at typical so that the
+kit's spread of resistance, capacitance and process keeps it inside the
+specification's 14 to 26 kHz window.
+
+Each of the four integrators is a balanced PSTI (proportional source
+transconductances) companding integrator. Its input and output devices share
+gate and source voltages, so the integrator is linear whatever their inversion
+level. A constant-gm beta multiplier on res_high_po sets every integrator
+constant, and wide-swing cascode mirrors set the leapfrog coefficients.
+
+The features are the following:
+
+* Fourth-order Butterworth response from two leapfrog sections (Q 0.541 and
+  1.307), with a 0 dB passband gain.
+* Current input and output, 1 uA peak per tone of two-tone full scale.
+* One supply of 1.6 to 1.98 V, -40 to 125 C, 148 uA at typical.
+* Self-biased: a constant-gm reference with its own start-up, and a class-A
+  reference nearly flat over corners.
+* Only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the kit.
+* A behavioural model (cayo/model.py) whose parameters are fitted at each
+  corner from benches of the blocks in their filter positions.
+
+2. Block diagram and pins
+=========================
+
+The filter is two two-integrator loops in cascade. The input stage makes a
+balanced copy of IIN for I1, each coefficient mirror copies one integrator's
+output to the inputs that need it, and coef4 also delivers IOUT.
+
+.. code-block:: text
+
+               u (pair)       x1            x1 (pair)       x2            x2 (pair)
+    IIN --> in_stage ----> I1 ----> coef1 -----------> I2 ----> coef2 -----------> I3 ...
+     VCM <--'              ^          |  d1 x1         |          |  -d2 x2
+                           +----------+----------------+----------+
+                                        section A (Q 0.541)
+
+    ... I3 ----> coef3 -----------> I4 ----> coef4 ----------------------> IOUT
+        ^          |  d3 x3          |          |  -d4 x4 to I3
+        +----------+-----------------+----------+
+                        section B (Q 1.307)
+
+    bias_cgm (beta multiplier, res_high_po, start-up) --> VBN VBNC VBP VBPC VGG VBA
+
+The pins of lpf4 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.6 to 1.98 V
+   * - VSS
+     - supply
+     - ground, the only substrate tie
+   * - IIN
+     - current input
+     - signal current of the front end, held at VCM by in_stage
+   * - VCM
+     - output
+     - return level of the front end's source (a replica of the IIN level)
+   * - IOUT
+     - current output
+     - filtered current, into a node held near VDD/2
+
+3. Electrical characteristics
+=============================
+
+The table below gives every row of the specification. The figures come from
+``signoff run signoff/lowpass.toml`` on the commit of this datasheet, with
+int_bal extracted from its layout (capacitance only) in all four positions
+and the other cells as schematics (xschem netlists with junction areas and
+20 fF of estimated wire load on each net between cells). The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff,
+1.98 V, 125 C, low R and C). Min and max are over the three corners; a row
+judged at tt alone gives its typical figure only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 10 10 14 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+     - Source
+   * - Gain at 1 kHz (dB)
+     - ac
+     - -0.018
+     - 0.066
+     - 0.160
+     - -1 to 1
+     - extracted int_bal
+   * - Cutoff, -3 dB (kHz)
+     - ac
+     - 14.51
+     - 18.44
+     - 25.19
+     - 14 to 26
+     - extracted int_bal
+   * - Gain at 2 kHz, 1 uA peak (dB)
+     - tran, tt
+     -
+     - 0.086
+     -
+     - -1 to 1
+     - extracted int_bal
+   * - Rejection at 100 kHz (dB)
+     - tran, 1 uA peak
+     - 49.8
+     - 59.1
+     - 66.0
+     - 40 or more
+     - extracted int_bal
+   * - IM3, two tones of 1 uA peak at 5 and 5.5 kHz (dBc)
+     - im3
+     - -60.1
+     - -56.5
+     - -55.2
+     - -40 or less
+     - extracted int_bal
+   * - Input noise, 100 Hz to 20 kHz (nA rms)
+     - noise, tt at 27 and 125 C
+     -
+     - 2.14 (27 C), 2.07 (125 C)
+     -
+     - 2.5 or less
+     - extracted int_bal
+   * - Output offset, 3 sigma about the mean (nA)
+     - 30 samples at tt
+     - -181.5
+     -
+     - +158.0
+     - -100 to 100
+     - extracted int_bal, **not met**
+   * - Start-up settling after a 10 us supply ramp (us)
+     - startup
+     - 20.3
+     - 21.7
+     - 30.1
+     - 50 or less
+     - extracted int_bal
+   * - Supply current (uA)
+     - startup, tt
+     -
+     - 148.0
+     -
+     - 150 or less
+     - extracted int_bal
+   * - Step overshoot, 0.2 uA step (%)
+     - step
+     - 11.2
+     - 12.3
+     - 14.2
+     - 16 or less
+     - extracted int_bal
+   * - Common-mode step overshoot of int_bal (%)
+     - cmstep
+     - 0.0000
+     - 0.0000
+     - 0.0002
+     - 20 or less
+     - extracted int_bal
+   * - Model cutoff against the transistors (%)
+     - model
+     - 0.066
+     - 0.184
+     - 0.362
+     - 5 or less
+     - model against extracted int_bal
+
+The cutoff is also held at the crossings of passives and temperature (high R
+and C at 125 C, low R and C at -40 C) and over the supply range: 14.45 to
+25.19 kHz over every corner at -40 and 125 C and 1.6 and 1.98 V (row
+cutoff_crossings of the same run). The rows that are judged at tt alone are
+the specification's choice (noise at 27 and 125 C, supply current, gain at
+2 kHz, offset).
+
+The output offset misses its limit. Its sigma of 56.6 nA comes in nearly equal
+shares from the mirrors (32.6 nA), the cores and subtractors (37.3 nA) and
+in_stage (36.2 nA), so each group would need about four times its gate area,
+and even then sigma would stay near 31 nA against the 29 nA that the limit
+allows (doc/attempts/offset.rst). The overload recovery of the project's own
+rows, 117.4 us at ss_cold against 100 us, is set by section B's own time
+constant (doc/attempts/overload.rst). Both stand in ``signoff/pending``.
+
+4. Typical curves
+=================
+
+The magnitude response at the three corners is plotted below against the
+Butterworth prototype at each corner's own cutoff. The curves come from
+``make plots`` (``signoff sim signoff/lowpass.toml ac --corner
+tt,ss_cold,ff_hot``), on the extracted int_bal.
+
+.. image:: plots/magnitude_corners.png
+
+The step response to a 0.2 uA input step at the three corners comes from the
+step bench of the same target.
+
+.. image:: plots/step_corners.png
+
+The output spectrum at tt for two tones of 1 uA peak at 5 and 5.5 kHz comes
+from the im3 bench of the same target. The worse product is 56.5 dBc below
+the nearer tone.
+
+.. image:: plots/two_tone_tt.png
+
+The input-referred noise density at tt comes from the noise bench of the
+same target. It is 12.4 pA/sqrt(Hz) at 1 kHz and 12.5 pA/sqrt(Hz) at
+10 kHz at 27 C.
+
+.. image:: plots/noise_tt.png
+
+IM3 and THD against the tone amplitude at the three corners come from the
+model, fitted at each corner by the model bench (``make dynamic-range``).
+Section 9 and doc/dynamic_range.rst give the method and the dynamic range.
+
+.. image:: plots/dynamic_range.png
+
+5. Theory of operation
+======================
+
+5.1 PSTI core
+-------------
+
+A PSTI core integrates a current with two transistors that share a gate
+voltage and a source node ("Proportional Source Transconductances Integrator
+(PSTI)", Section 2.2). The input device M2 works at the start of its linear
+region, so the input current sets its drain-source voltage,
+i_in = gms2 vDS2. A differential pair senses vDS2 and charges the
+integrating capacitor C1, whose voltage sets, through two level shifters,
+the common source of M1 and M2. M1 works in saturation, so its drain current
+is the output. Differentiating the output against time gives
+di_out/dt = -gms1 dvS/dt, while the capacitor current gives
+i_in = gms2 (C/Gm) dvS/dt. Both source transconductances move together with
+the source voltage, and their ratio gms2/gms1 is the ratio of the specific
+currents, (W2/L2)/(W1/L1), because the two devices see the same gate and
+source voltages (same section, equation 8). The relation between input and
+output is then that of a linear integrator, whatever the inversion level,
+and the internal voltage is a compressed (companded) image of the output.
+
+The integrator constant is w0 = (Gm/(n C)) (W1/L1)/(W2/L2) for one core
+("Companding Analog Filters in CMOS Technology", Section 2.2). The proportion
+holds only while M1 and M2 share their gate, so both gates are on VGG here,
+and M2 is two units of M1 on that gate. M2 then carries twice M1's class-A
+current (IF2 = 2 IA, 3.45 uA or more at every corner), which keeps its triode
+term, the main source of distortion, small. Each core has a series resistor
+RZ (73 kohm) with C1, whose zero cancels the pole of the sense pair's mirror
+load (about 1.7 Mrad/s); without it the excess phase raised section B's Q
+from the slow to the fast corner.
+
+The core schematic is drawn below in signal-flow order (``make
+schematic-figures``).
+
+.. image:: plots/psti_core_sch.png
+
+5.2 Balanced integrator
+-----------------------
+
+int_bal holds two matched cores driven by opposite input currents, +i into
+INP and -i into INN. A wide-swing cascode subtractor takes the difference
+of their output currents, OUT = IA - IB, which cancels the cores' DC level
+and their even-order distortion. w0 is the constant under this balanced
+drive, twice one core's when each core takes the whole copy. The regulated
+(flipped-follower) inputs of the subtractor hold IA and IB about 0.25 V under
+VDD at every corner, so M1 stays in saturation.
+
+The sum of the two core outputs has no signal of its own, so a common-mode
+loop in the subtractor compares it with its bias and returns correction
+currents (CMP, CMN) to both core inputs. It holds each core's output within
+132.7 nA under a 130 nA common-mode input error and settles within 55.5 us
+(rows cm_shift and cm_settle, worst at ss_cold).
+
+.. image:: plots/subtractor_sch.png
+
+5.3 Leapfrog and coefficients
+-----------------------------
+
+Each section is a loop of two damped integrators, w0/(s + w1). The first
+integrator of each section has a local feedback d1 or d3, and the second
+returns to the first through d2 or d4. With damping w1, each section's
+denominator is s^2 + (2 w1 + da w0) s + (w1^2 + da w0 w1 + db w0^2), so the
+ratios are computed for the fitted w0 and w1 ("Companding Analog Filters in
+CMOS Technology", Section 4.2). The built ratios are unit counts: d1 24/13,
+d2 1, d3 13/17 and d4 24/24 (doc/coefficients.rst). int_bal inverts, so the
+sign of each copy is set by which input of the pair it drives, and every
+loop closes negatively without an inverting stage.
+
+5.4 Constant-gm bias and its correction
+---------------------------------------
+
+bias_cgm is a beta multiplier (K = 8) on a res_high_po resistor of about
+150 kohm. In weak inversion its current is UT ln 8 / R, and the sense pair's
+transconductance, which follows its tail current over n UT, follows 1/R. w0
+therefore follows 1/(R C), which the MIM capacitor and the resistor set, and
+not the transistors' thresholds or mobility.
+
+res_high_po has a positive temperature coefficient, and the pair's slope
+factor and M1's class-A current move w0 further over temperature. The tail
+current is the sum of a share of the constant-gm current, which rises with
+temperature, and a CTAT share set by a weak follower over RT1 (800 um of
+res_high_po). w0 follows the tail current with a slope of about 0.5, and the
+share of RT1 was chosen so that core w0 stays within 2.6% from -40 to 125 C
+at tt (core bench at -40, 27 and 125 C). The class-A branches take their
+current from a separate reference (VBA), within 0.95 to 1.1 of 1 uA at every
+corner and crossing, so that the class-A margin and the supply current both
+hold. A weak pull-up and kick devices start both references and turn off
+once VGG is up (under 50 nA, row startup_branch).
+
+6. Application
+==============
+
+The front end is a current source whose own impedance is about 1 Mohm with
+2 pF, returned to VCM. VCM is a replica of the IIN level and carries no
+current of its own, so the source must return to VCM and not to a rail:
+returned to a rail, its 1 Mohm would draw about 0.5 uA of offset. IOUT drives
+the ADC input, a node held at VDD/2 through 10 kohm with 5 pF; every bench
+uses this load. The supply is 1.6 to 1.98 V, fed through 1 ohm in the
+benches.
+
+The filter starts by itself. After a supply ramp of 10 us from 0 V, the bias
+bus and IOUT settle within 30.1 us at every corner, and a 200 nA input step
+then reaches IOUT within 1 dB (rows startup and startup_step). The input
+stage's class-A current takes a 2 uA peak at IIN with a margin of 1.5; a
+burst of 10 uA peak clips the states, and the filter returns to its linear
+response within 117.4 us at ss_cold (the project's row overload_recovery,
+not met against 100 us).
+
+7. Layout
+=========
+
+int_bal is drawn by a short Magic script (layout/int_bal.tcl) from the kit's
+device generators, with wires on explicit coordinates. Its area is
+55,862 um2 (figure int_bal.area_um2 of ``signoff run
+signoff/integrator.toml``), against the plan's 30,000 um2, because the two
+banks of MIM units and the resistor row are side by side rather than
+stacked. The two cores are mirror images about the middle; each sense pair
+and the subtractor's mirror pairs sit side by side with dummies. DRC (the
+kit's KLayout deck and Magic's rules) finds no error, and netgen matches the
+extracted netlist to the schematic. The other cells are not drawn.
+
+.. image:: plots/int_bal_layout.png
+
+8. Verification
+===============
+
+CI runs ``.ci/run`` on a clean clone: pytest, then ``signoff run`` whole on
+``signoff/lowpass.toml`` and ``signoff/integrator.toml``, then prints
+``signoff/pending``. The lowpass configuration runs every bench of section 3
+at the three corners, the cutoff at every corner with -40 and 125 C and 1.6
+and 1.98 V, 30 fixed-seed mismatch samples for the offset at tt, and the
+model bench at each corner. The integrator configuration checks int_bal's
+DRC, LVS and w0 alone.
+
+Three planted faults run with the whole configurations. Each is a patch that
+the check applies to a copy of the project, and each must turn a passing row
+into a failing one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - coef3_unit_missing
+     - one unit dropped from coef3's d3 copies (section B's Q rises)
+     - row stability at ff_hot (16.2% against 16)
+   * - startup_pullup_off
+     - the start-up pull-up's gate on VDD, so the bias can stay off
+     - row startup at every corner (1000 us, the bench's ceiling)
+   * - layout fault of int_bal
+     - the sense pair's gates crossed in the layout
+     - LVS of ``signoff/integrator.toml``
+
+What was not run in CI is written down here. The crossings of each block's
+shortest bench (doc/crossings.rst) and the headroom of every stack
+(doc/headroom.rst) are make targets outside CI, as are the model's long
+amplitude sweeps (doc/dynamic_range.rst). The bias_cgm, in_stage and mirror
+cells are simulated as schematics, not as layouts. ngspice's devices are
+silent in transient, so noise is from .noise alone.
+
+The rows and targets that are not met stand in ``signoff/pending``: the
+output offset, the overload recovery, integrator w0 on the drawn bias (the
+bias is not drawn, so that row is judged on its schematic), and the plan's
+design targets for headroom, the IM3 of one int_bal, the supply budget of one
+int_bal, the class-A mismatch, the bias bus settling and the area.
+
+9. Behavioural model
+====================
+
+cayo/model.py is the leapfrog of section 5.3 as equations: four damped
+integrators w0/(s + w1), each with an output cubic a3, a cubic b3 of its own
+state returned to its input, and an excess delay; nine copies, each with its
+built ratio, a gain error, a pole and a cubic. Offsets and noise enter at the
+integrator inputs and at IOUT and reach the output through the model's own
+transfers.
+
+The model bench (``[[bench]] name = "model"``, cayo/fit.py) fits these
+parameters at the corner it runs at. Its stage benches hold each int_bal
+between the cells of its filter position: the cell that feeds it, the idle
+loop copies that load I1 and I3, and the mirror that reads it, whose copies
+return to the integrator input level. A twin of each stage's source delivers
+its copy into a fixed level, so that each integrator's transfer is taken
+against the current its copy delivers, and the loss to every drain on the
+node belongs to the integrator. The tones bench gives the cubic terms at the
+filter's own levels, and 20 mismatch samples at tt give the offset of each
+node. The filter's own ac deck runs on the same netlist. The model needs the
+copies' poles (4.6 to 5.6 Mrad/s at tt): without them the cutoff at tt is
+3.8% low, because their lag raises the Q of both sections.
+
+The model's cutoff against the transistors' is given below for each corner,
+from ``signoff sim signoff/lowpass.toml model --corner tt,ss_cold,ff_hot``
+(run by ``make dynamic-range``), on the extracted int_bal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Cutoff, transistors (kHz)
+     - 14.512
+     - 18.440
+     - 25.188
+   * - Cutoff, model (kHz)
+     - 14.564
+     - 18.474
+     - 25.204
+   * - Model against transistors (%)
+     - +0.36
+     - +0.18
+     - +0.07
+   * - IM3 at 1 uA per tone, model (dBc)
+     - -54.1
+     - -56.8
+     - -59.7
+   * - IM3 at 1 uA per tone, transistors (dBc)
+     - -55.2
+     - -56.5
+     - -60.1
+   * - Input noise, model (nA rms)
+     - 3.30
+     - 2.47
+     - 2.01
+   * - Output offset, model (nA, 3 sigma)
+     -
+     - 285
+     -
+
+The transistors' IM3 is that of the im3 bench (section 3). Their noise is
+2.14 nA at tt (noise row), so the model reads 15% high there; the noise bench
+runs at 27 and 125 C only, so the slow and fast corners at their own
+temperatures have no transistor figure to compare. Its offset, 285 nA
+against about 170 nA on the transistors, is an upper estimate: an error
+common to every copy of one state has no DC gain to IOUT in the leapfrog,
+while the stage benches draw each mirror instance on its own, so such errors
+add at the nodes instead of cancelling (doc/failures.rst, 57). The two-term
+cubic of I1 and I3 fits their products poorly (a residual about equal to the
+product); I2 and I4, which carry the full-scale level, fit within 19%.
+
+Over the amplitude sweeps the model gives the dynamic range of the filter
+(doc/dynamic_range.rst), which is too long a record for the transistors in
+CI.

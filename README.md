@@ -35,10 +35,14 @@ The filter is two two-integrator loops in cascade.
 
 ## 2. Results
 
+The datasheet, with the theory of operation, the typical curves and the
+behavioural model, is [doc/datasheet.rst](doc/datasheet.rst).
+
 The figures below come from `signoff run signoff/lowpass.toml` on this
 commit: int_bal is the capacitance-only extraction of its Magic layout in all
 four integrator positions, and bias_cgm, in_stage and coef1 to coef4 are
-schematics (xschem netlists). Nothing here comes from a model. The corners
+schematics (xschem netlists). Only the model_cutoff row compares the model
+with them. The corners
 are the locked ones (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and
 C; ff_hot: ff, 1.98 V, 125 C, low R and C), with the 30 fixed-seed mismatch
 samples at tt and tt at 27 C and 125 C for noise. The figures were read from
@@ -58,7 +62,7 @@ rounded; the offset cell gives mean - 3 sigma / mean + 3 sigma.
 | function_corners | dB | >= 40 | binding | 59.12 | 66.00 | 49.83 |  |  |  |
 | stability | % | <= 16 | binding | 12.27 | 11.21 | 14.17 |  |  |  |
 | cm_stability | % | <= 20 | binding | 0.0000 | 0.0000 | 0.0002 |  |  |  |
-| model_cutoff | % | <= 5 | binding | not built |  |  |  |  |  |
+| model_cutoff | % | <= 5 | binding | 0.184 | 0.362 | 0.066 |  |  |  |
 | im3_stretch | dBc | <= -46 | stretch | -56.54 | -55.20 | -60.14 |  |  |  |
 | cutoff_stretch | kHz | 17 to 23 | stretch | 18.44 | 14.51 | 25.19 |  |  |  |
 
@@ -80,21 +84,28 @@ has them).
 | startup_branch (start-up branches once started) | <= 50 nA | 20.5 nA | ss_cold |
 
 The verdict is SIGNOFF OPEN once the rows above that miss are listed in
-`signoff/pending` with their figures: the offset (`doc/attempts/offset.rst`),
-the overload recovery (`doc/attempts/overload.rst`), and the parts not built
-yet (the model bench and its row, the datasheet). The cutoff
-holds at every corner, temperature and supply after the integrators' excess
-phase was cancelled (`doc/attempts/cutoff.rst`, attempt 6). Two planted
-circuit faults run with the whole configuration: a unit dropped from coef3's
-d3 copies, which row stability catches at ff_hot (step overshoot 16.2%
-against 16), and a start-up pull-up that never conducts, which row startup
-catches at every corner (1000 us, the bench's ceiling). Both figures come
-from `signoff sim signoff/lowpass.toml step` and `startup` at the three
-corners on a copy with the patch applied (extracted int_bal, the patched
-cell's schematic); the fault check of the whole run repeats them. The headroom of
-every stack at the corners and crossings is in `doc/headroom.rst`, and each
-block's shortest bench at the crossings in `doc/crossings.rst`; both are
-runs outside CI (`make headroom`, `make crossings`).
+`signoff/pending` with their figures: the offset (`doc/attempts/offset.rst`)
+and the overload recovery (`doc/attempts/overload.rst`). The cutoff holds at
+every corner, temperature and supply after the integrators' excess phase was
+cancelled (`doc/attempts/cutoff.rst`, attempt 6). Two planted circuit faults
+run with the whole configuration: a unit dropped from coef3's d3 copies,
+which row stability catches at ff_hot (step overshoot 16.2% against 16), and
+a start-up pull-up that never conducts, which row startup catches at every
+corner (1000 us, the bench's ceiling). Both figures come from `signoff sim
+signoff/lowpass.toml step` and `startup` at the three corners on a copy with
+the patch applied (extracted int_bal, the patched cell's schematic); the
+fault check of the whole run repeats them. The headroom of every stack at
+the corners and crossings is in `doc/headroom.rst`, and each block's
+shortest bench at the crossings in `doc/crossings.rst`; both are runs
+outside CI (`make headroom`, `make crossings`).
+
+The model bench (`[[bench]] name = "model"`, `cayo/fit.py`) fits the
+behavioural model `cayo/model.py` at each corner from stage benches that
+hold each int_bal between the cells of its filter position, runs the
+filter's own ac deck on the same netlist, and prints both cutoffs (row
+model_cutoff). The model's long amplitude sweeps, IM3 and THD from 10 nA to
+4 uA per tone with the noise floor and the dynamic range, are in
+`doc/dynamic_range.rst` (`make dynamic-range`).
 
 int_bal is drawn by `layout/int_bal.tcl` (Magic, the kit's device
 generators, wires on explicit coordinates). `signoff run
@@ -108,15 +119,15 @@ six MIM units lie side by side above the devices.
 
 ![Layout of int_bal](doc/plots/int_bal_layout.png)
 
-The response at typical is plotted below against the Butterworth prototype
-at 18.44 kHz, and the response to a 0.2 uA input step. Both come from the
-extracted int_bal with the other cells as schematics, made by `make plots`,
-which runs `signoff sim signoff/lowpass.toml ac --corner tt` and
-`signoff sim signoff/lowpass.toml step --corner tt`.
+The response at the three corners is plotted below against the Butterworth
+prototype at each corner's cutoff, and the response to a 0.2 uA input step.
+Both come from the extracted int_bal with the other cells as schematics,
+made by `make plots`, which runs `signoff sim signoff/lowpass.toml ac
+--corner tt,ss_cold,ff_hot` and the same for step, im3 and noise.
 
-![Magnitude response at tt](doc/plots/ac_tt.png)
+![Magnitude response at the corners](doc/plots/magnitude_corners.png)
 
-![Step response at tt](doc/plots/step_tt.png)
+![Step response at the corners](doc/plots/step_corners.png)
 
 ## 3. Use
 
@@ -126,12 +137,17 @@ corner, then prints the results table. `make test` runs the tests: pytest,
 then `signoff run` whole on each configuration in `signoff/`, then prints
 `signoff/pending`. CI runs `.ci/run`, which installs the Python packages of
 `requirements.txt`, checks that the tools are on PATH and calls `make test`.
-`make coefficients` rewrites `doc/coefficients.rst` from the core bench, and
-`make plots` redraws the plots (it needs matplotlib, from
-`requirements-plots.txt`).
+`make coefficients` rewrites `doc/coefficients.rst` from the core bench,
+`make plots` redraws the plots of the benches at the three corners, `make
+dynamic-range` runs the model bench at the three corners and the model's
+sweeps into `doc/dynamic_range.rst`, and `make schematic-figures` redraws the
+schematic figures of psti_core and subtractor (xschem's SVG, drawn to PNG by
+`design/render.py` in KLayout). The plots and the sweep need matplotlib,
+from `requirements-plots.txt`.
 `python3 -m cayo.model PARAMS.toml` prints the behavioural model's cutoff,
-IM3 at 1 uA per tone, 3 sigma output offset and input-referred noise for one
-parameter file (`tests/cases/model_typ.toml` holds the typical figures).
+IM3 at 1 uA per tone, 3 sigma output offset (when the file has offsets) and
+input-referred noise for one parameter file; the model bench writes one,
+`model_params.toml`, in its run folder at each corner.
 
 The project needs these tools on PATH: `xschem`, `ngspice`, `magic`, `make`,
 Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
@@ -147,10 +163,10 @@ The folders are listed below.
 
 | Folder    | Contents                                                        |
 |-----------|-----------------------------------------------------------------|
-| design/   | xschem leaf cells (.sch, .sym), int_bal.spice, lpf4.spice       |
+| design/   | xschem leaf cells (.sch, .sym), int_bal.spice, lpf4.spice, render.py (schematic figures) |
 | layout/   | int_bal.tcl (Magic layout script), render.py (layout picture)   |
-| bench/    | ngspice decks, one for each bench                               |
-| cayo/     | spectrum.py (FFT), coefficients.py, results.py, model.py        |
+| bench/    | ngspice decks, one for each bench; model_stages.cir and the model bench's decks |
+| cayo/     | spectrum.py (FFT), coefficients.py, results.py, model.py, fit.py (model bench), dynamic_range.py, plots.py |
 | signoff/  | lowpass.toml, integrator.toml, the locked limits, pending       |
 | tests/    | pytest tests, their inputs (cases/), planted faults (faults/)   |
-| doc/      | design_review, failures, headroom, crossings, attempts/, plots/ |
+| doc/      | datasheet, dynamic_range, design_review, failures, headroom, crossings, coefficients, attempts/, plots/ |
