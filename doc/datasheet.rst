@@ -417,17 +417,59 @@ integrator inputs and at IOUT and reach the output through the model's own
 transfers.
 
 The model bench (``[[bench]] name = "model"``, cayo/fit.py) fits these
-parameters at the corner it runs at. Its stage benches hold each int_bal
-between the cells of its filter position: the cell that feeds it, the idle
-loop copies that load I1 and I3, and the mirror that reads it, whose copies
-return to the integrator input level. A twin of each stage's source delivers
-its copy into a fixed level, so that each integrator's transfer is taken
-against the current its copy delivers, and the loss to every drain on the
-node belongs to the integrator. The tones bench gives the cubic terms at the
-filter's own levels, and 20 mismatch samples at tt give the offset of each
-node. The filter's own ac deck runs on the same netlist. The model needs the
-copies' poles (4.6 to 5.6 Mrad/s at tt): without them the cutoff at tt is
-3.8% low, because their lag raises the Q of both sections.
+parameters at the corner it runs at. Its stage benches
+(bench/model_stages.cir) hold each int_bal between the cells of its filter
+position: the cell that feeds it, the idle loop copies that load I1 and I3,
+and the mirror that reads it, whose copies return to the integrator input
+level. A twin of each stage's source delivers its copy into a fixed level,
+so that each integrator's transfer is taken against the current its copy
+delivers, and the loss to every drain on the node belongs to the integrator.
+The filter's own ac deck runs beside them on the same netlist and gives only
+the transistors' cutoff. No parameter is fitted on it.
+
+The parameters and the stage bench that gives each are listed below. The
+parameter file that the bench writes (model_params.toml in its run folder)
+names the same source beside every value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Parameter
+     - Stage bench
+     - Measurement
+   * - w0, w1, excess delay of I1 to I4
+     - model_linear.spice, stage k
+     - ac of the integrator output against the current of the twin copy,
+       least squares on 1/T from 2 to 40 kHz
+   * - a3 and b3 of I1 to I4
+     - model_tones.spice, stage k
+     - IM3 phasors of the output and of the current into the input, two
+       tones at the level that the filter gives the integrator for 1 uA per
+       tone at IIN
+   * - copy ratio (d1 to d4, forward1, b, forward3, g)
+     - netlists of coef1 to coef4
+     - built unit counts (the input copy is unity)
+   * - copy gain error
+     - model_linear.spice, the stage that the copy reads
+     - copy current over the integrator output at 1 kHz, over the ratio
+   * - copy pole
+     - model_linear.spice, the stage that the copy reads
+     - phase of the copy from 2 to 40 kHz (its phase at 20 kHz is printed as
+       NAME_phase_20k_deg)
+   * - copy a3
+     - model_tones.spice, the stage that the copy reads
+     - IM3 products of the copy less those of its input
+   * - noise density and flicker corner of I1 to I4
+     - model_linear.spice, stage k
+     - .noise referred to each integrator input (I4 read at the ADC node,
+       so it holds coef4's output noise and the load's)
+   * - offset sigma of I1 to I4 and IOUT
+     - model_offset.spice, 12 mismatch samples at tt
+     - DC input that nulls each integrator, through its source copy
+
+The copies' poles matter. Without them the model's cutoff at tt is 3.8% low,
+because the copies' lag raises the Q of both sections.
 
 The model's cutoff against the transistors' is given below for each corner,
 from ``signoff sim signoff/lowpass.toml model --corner tt,ss_cold,ff_hot``

@@ -14,7 +14,10 @@ hand calculation against the specification and the kit's model files. No
 circuit was simulated in that review. Findings R12 to R18 come from a review
 of the first circuit (its locked run and decks made from its run folders),
 R19 to R23 from a review of the revised plan, and P1 to P4 from a second
-reading of the plan that simulated nothing. Each finding was worked as a concrete
+reading of the plan that simulated nothing. R24 to R30 come from a review of
+the corners and the drawn integrator, read on the netlists, the extracted
+int_bal, the layout script, the model and the run folders of a whole
+sign-off run. Each finding was worked as a concrete
 failing case, and the plan was changed before design work began. No limit of
 the specification was eased.
 
@@ -236,6 +239,72 @@ file; rows that are not met yet stand in ``signoff/pending``.
        the CTAT share holds w0 over temperature (doc/attempts/cutoff.rst,
        attempt 6).
      - rows ``cutoff`` and ``cutoff_crossings``
+   * - R24
+     - Over the 30 mismatch samples at tt the supply current is 146.5 uA
+       mean with a sigma of 13.9 uA, and 11 samples exceed 150 uA. Every
+       class-A unit follows bias_cgm's MA1 (W=1 L=0.18), and the supply row
+       reads the nominal die alone.
+     - Serious
+     - MA1 as an array of a long unit, and the supply current of each
+       mismatch sample held at mean + 3 sigma. Open: the offset bench
+       prints each sample's supply current (``offset.supply_ua``), and the
+       datasheet states its mean and 3 sigma; the fix and its row are not
+       built.
+     - open: offset bench ``supply_ua`` (figure only); datasheet section 3
+   * - R25
+     - The model fed with the lone core bench's w0 and w1 gives 14.29 /
+       17.82 / 23.39 kHz against 14.51 / 18.44 / 25.19 kHz on the
+       transistors (ss_cold / tt / ff_hot), so ff_hot misses the 5% row.
+     - Serious
+     - The model bench fits every parameter from stage benches that drive
+       and load each int_bal with the real coefficient cells of its filter
+       position. Each copy's gain and pole (its phase at 20 kHz is printed)
+       and each integrator's excess delay enter the model. No parameter is
+       fitted on lpf4, whose ac deck only gives the cutoff to compare.
+     - model bench, row ``model_cutoff`` at every corner;
+       ``tests/test_fit.py``
+   * - R26
+     - A linear gradient across int_bal. Core B is core A's mirror image and
+       each sense pair is two side-by-side blocks, so the pairs' gradient
+       offsets add at INP - INN.
+     - Serious
+     - Each sense pair interleaved about its centre with dummies, R1 and R2
+       beside their pair, M20 to M23 interleaved, and core B translated or
+       every matched pair common-centroid. Open.
+     - open: layout/int_bal.tcl and a placement test, not built
+   * - R27
+     - At ss_cold both gmin methods fail and source stepping finds the
+       operating point of the ac, noise, step, tran and im3 benches. No
+       bench but startup would notice a wrong point.
+     - Serious
+     - Each bench compares its bias nodes with a separately solved
+       bias_cgm and fails its main figure beyond 1%. Open.
+     - open: not built
+   * - R28
+     - coef4's pmos copies M5 and M20 (W=2 L=8) keep -15.1 mV of VDS - VDSAT
+       at ss_cold at the two-tone full scale.
+     - Serious
+     - pmos copies as W=8 L=8 units, and the mirrors' and in_stage's
+       headroom held as project rows. Open.
+     - open: ``doc/headroom.rst`` (``make headroom``, outside CI); listed
+       in ``signoff/pending`` as ``headroom``
+   * - R29
+     - Offset sigma 56.6 nA at tt (mirrors 32.6, int_bal 37.3, in_stage
+       36.2). Only the copy devices of the mirrors count, because an input
+       diode's error reaches the forward and feedback copies alike.
+     - Serious
+     - Gate area in order on in_stage's class-A units, M20 to M23, the copy
+       devices and the sense pairs, then IM3 margin if still short. Open.
+     - open: row ``offset`` (listed in ``signoff/pending``,
+       ``doc/attempts/offset.rst``)
+   * - R30
+     - ``make`` printed every project row as binding with no limit, and
+       every netlist as a schematic although int_bal is extracted.
+     - Minor
+     - The results table reads each row's kind and limit from the
+       configuration that ran (specification, project, stretch) and names
+       the extracted cells of each run.
+     - ``make table`` (cayo/results.py); ``tests/test_results.py``
    * - P1
      - A bias stuck in its zero state passes the start-up row (settling
        timed against its own final value) and the supply row (a maximum

@@ -130,6 +130,14 @@ def test_parameter_file_round_trip(tmp_path):
     with pytest.raises(model.ParameterError, match="offset"):
         loaded.offset_sigma()
 
+    # every value names its stage bench
+    values = [line for line in path.read_text().splitlines() if " = " in line and not line.startswith("#")]
+    assert len(values) == 4 * 5 + 9 * 4 + 5 * 2
+    assert all("  # model_" in line or "  # coef" in line or "  # unity" in line or "  # none" in line
+               for line in values)
+    assert any("w0" in line and "model_linear stage 3" in line for line in values)
+    assert any("a3" in line and "model_tones stage 4: coef4" in line for line in values)
+
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
