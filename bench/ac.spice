@@ -1,6 +1,6 @@
 ac bench of lpf4
 * ------------------------------------------------------------------------------
-* ac.spice : gain at 1 kHz and cutoff of lpf4
+* ac.spice : gain at 1 kHz, cutoff and stopband of lpf4
 * ------------------------------------------------------------------------------
 .include design/lpf4.spice
 
@@ -24,8 +24,14 @@ meas ac g1k find gain at=1e3
 let limit = g1k - 3
 meas ac fc when gain=$&limit fall=1
 let cutoff = fc / 1000
+* meas max leaves out the last point of the sweep, which is 1 MHz here, so
+* the stopband peak is taken from the gain vector with 100 kHz and up kept.
+let stopband_points = real(frequency) ge 99.99e3
+let leak = vecmax(gain * stopband_points - 1000 * (1 - stopband_points))
+let stopband = g1k - leak
 echo "gain_1k_db = $&g1k"
 echo "cutoff_khz = $&cutoff"
+echo "stopband_db = $&stopband"
 let magnitude = abs(i(vmout) / i(vmin))
 wrdata ac_response.txt magnitude
 .endc

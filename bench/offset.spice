@@ -1,6 +1,6 @@
 offset bench of lpf4
 * ------------------------------------------------------------------------------
-* offset.spice : output offset current of lpf4 with no input
+* offset.spice : output offset and supply current of lpf4
 * ------------------------------------------------------------------------------
 .include design/lpf4.spice
 
@@ -23,7 +23,10 @@ isig   vcm    srcn   dc 0
 .control
 tran 0.5u 400u 0 0.5u
 meas tran idle avg i(vmout) from=350u to=400u
+meas tran drawn avg i(vsup) from=350u to=400u
 let offset = idle * 1e9
+let supply = -drawn * 1e6
 echo "offset_na = $&offset"
+echo "supply_ua = $&supply"
 .endc
 .end

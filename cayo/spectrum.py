@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spectrum.py : coherent tone and IM3 measurement of transient records
+# spectrum.py : coherent tone, IM3 and product levels of records
 # ------------------------------------------------------------------------------
 """Tone amplitudes from coherently sampled transient records.
 
@@ -17,7 +17,7 @@ import numpy as np
 MIN_POINTS = 64
 STEP_TOLERANCE = 1e-3
 CYCLE_TOLERANCE = 1e-3
-PRESENCE = 0.01
+PRESENCE = 0.1
 
 
 class RecordError(ValueError):
@@ -110,6 +110,9 @@ def present_tone(time, value, frequency, name, floor=0.0):
     A dead output leaves a flat record, or one of rounding noise, whose tones
     would otherwise give an infinite or arbitrary ratio. The floor refuses a
     tone that is present but far below the amplitude the bench applied.
+
+    Each DFT bin of white noise holds about 2 / sqrt(N) of the record's level
+    (3% for 4000 points), so a tone must carry a tenth of it to count.
     """
     amplitude = tone(time, value, frequency)
     own = level(value)
@@ -143,6 +146,50 @@ def im3(time, value, first, second, floor=0.0):
     return worst
 
 
+def product_plan(first, second):
+    """Name and frequency of each product up to third order, in the given tone order."""
+    if first <= 0 or second <= 0 or first == second:
+        raise RecordError("the two tones must be positive and unequal")
+    difference = "im2_f2_minus_f1" if second > first else "im2_f1_minus_f2"
+    return [
+        (difference, abs(second - first)),
+        ("im3_2f1_minus_f2", abs(2 * first - second)),
+        ("im3_2f2_minus_f1", abs(2 * second - first)),
+        ("hd2_f1", 2 * first),
+        ("im2_f1_plus_f2", first + second),
+        ("hd2_f2", 2 * second),
+        ("hd3_f1", 3 * first),
+        ("im3_2f1_plus_f2", 2 * first + second),
+        ("im3_f1_plus_2f2", first + 2 * second),
+        ("hd3_f2", 3 * second),
+    ]
+
+
+def products(time, value, first, second, floor=0.0, edge=20e3):
+    """Every product up to third order in dBc against the larger tone.
+
+    Returns a list of (name, level) in the order of product_plan. A product
+    that lands on a tone, on another product or above the band edge would
+    be read wrongly or not at all, so such tone pairs are refused.
+    """
+    plan = product_plan(first, second)
+    step = check_record(time, value)
+    resolution = 1 / (len(time) * step)
+    places = [first, second] + [frequency for _, frequency in plan]
+    for index, place in enumerate(places):
+        if any(abs(place - other) < 0.5 * resolution for other in places[index + 1:]):
+            raise RecordError(f"{place:g} Hz holds a tone and a product, or two products")
+        if place < 0.5 * resolution:
+            raise RecordError("a product falls at DC")
+    for name, frequency in plan:
+        if frequency > edge:
+            raise RecordError(f"{name} at {frequency:g} Hz lies above the band edge of {edge:g} Hz")
+
+    reference = max(present_tone(time, value, first, "two-tone", floor),
+                    present_tone(time, value, second, "two-tone", floor))
+    return [(name, decibels(tone(time, value, frequency) / reference)) for name, frequency in plan]
+
+
 def gain(time, source, response, frequency, passband=True):
     """Gain in dB of one tone from the source record to the response record.
 
@@ -173,6 +220,15 @@ def main(argv=None):
     two_tone.add_argument("--floor", type=float, default=0.0,
                           help="least amplitude of each tone at the output")
 
+    every = commands.add_parser("products", help="every product to third order of a two-tone record")
+    every.add_argument("record")
+    every.add_argument("--f1", type=float, required=True)
+    every.add_argument("--f2", type=float, required=True)
+    every.add_argument("--column", type=int, default=1)
+    every.add_argument("--edge", type=float, default=20e3, help="band edge in Hz")
+    every.add_argument("--floor", type=float, default=0.0,
+                       help="least amplitude of each tone at the output")
+
     tones = commands.add_parser("gain", help="gain and rejection of tones, input to output")
     tones.add_argument("record", help="columns: time, input, output (wrdata, wr_singlescale)")
     tones.add_argument("--pass", dest="passband", type=float, required=True)
@@ -186,6 +242,13 @@ def main(argv=None):
             time, value = read_record(arguments.record, arguments.column)
             level = im3(time, value, arguments.f1, arguments.f2, arguments.floor)
             print(f"{arguments.name} = {level:.3f}")
+        elif arguments.command == "products":
+            time, value = read_record(arguments.record, arguments.column)
+            levels = products(time, value, arguments.f1, arguments.f2,
+                              arguments.floor, arguments.edge)
+            for name, level in levels:
+                print(f"{name}_dbc = {level:.3f}")
+            print(f"products_worst_dbc = {max(level for _, level in levels):.3f}")
         else:
             time, source = read_record(arguments.record, 1)
             _, response = read_record(arguments.record, 2)

@@ -218,3 +218,175 @@ def test_gain_refuses_dead_source():
     response = 1e-6 * np.sin(2 * math.pi * 2e3 * time)
     with pytest.raises(spectrum.RecordError, match="source record is flat"):
         spectrum.gain(time, np.zeros_like(time), response, 2e3)
+
+
+# ------------------------------------------------------------------------------
+# Every product to third order
+# ------------------------------------------------------------------------------
+# The 5 kHz tone is the larger, so every product is read against it in either
+# tone order. Each product has its own level, so a swapped pair reads wrong.
+LOUD = 1e-6
+SOFT = 0.7e-6
+PRODUCT_LEVELS = {
+    500.0: -71.0,
+    4.5e3: -47.0,
+    6e3: -52.0,
+    10e3: -58.0,
+    10.5e3: -63.0,
+    11e3: -66.0,
+    15e3: -74.0,
+    15.5e3: -77.0,
+    16e3: -80.0,
+    16.5e3: -83.0,
+}
+
+NAMES_LOW_FIRST = {
+    "im2_f2_minus_f1": 500.0,
+    "im3_2f1_minus_f2": 4.5e3,
+    "im3_2f2_minus_f1": 6e3,
+    "hd2_f1": 10e3,
+    "im2_f1_plus_f2": 10.5e3,
+    "hd2_f2": 11e3,
+    "hd3_f1": 15e3,
+    "im3_2f1_plus_f2": 15.5e3,
+    "im3_f1_plus_2f2": 16e3,
+    "hd3_f2": 16.5e3,
+}
+
+NAMES_HIGH_FIRST = {
+    "im2_f1_minus_f2": 500.0,
+    "im3_2f1_minus_f2": 6e3,
+    "im3_2f2_minus_f1": 4.5e3,
+    "hd2_f1": 11e3,
+    "im2_f1_plus_f2": 10.5e3,
+    "hd2_f2": 10e3,
+    "hd3_f1": 16.5e3,
+    "im3_2f1_plus_f2": 16e3,
+    "im3_f1_plus_2f2": 15.5e3,
+    "hd3_f2": 15e3,
+}
+
+ORDERS = [(5e3, 5.5e3, NAMES_LOW_FIRST), (5.5e3, 5e3, NAMES_HIGH_FIRST)]
+
+
+def product_record(levels=None, count=4000, length=2e-3, offset=-4e-6):
+    """The im3 bench's grid: 2 ms on 0.5 us, tones at 5 and 5.5 kHz."""
+    levels = PRODUCT_LEVELS if levels is None else levels
+    time = np.arange(count) * (length / count)
+    value = (offset
+             + LOUD * np.sin(2 * math.pi * 5e3 * time)
+             + SOFT * np.sin(2 * math.pi * 5.5e3 * time + 0.9))
+    for index, (frequency, dbc) in enumerate(sorted(levels.items())):
+        value = value + LOUD * 10 ** (dbc / 20) * np.sin(2 * math.pi * frequency * time + 0.3 * index)
+    return time, value
+
+
+@pytest.mark.parametrize("first, second, names", ORDERS)
+def test_products_known_levels(first, second, names):
+    time, value = product_record()
+    measured = dict(spectrum.products(time, value, first, second))
+    assert set(measured) == set(names)
+    for name, frequency in names.items():
+        assert measured[name] == pytest.approx(PRODUCT_LEVELS[frequency], abs=0.01), name
+
+
+@pytest.mark.parametrize("first, second, names", ORDERS)
+def test_products_double_amplitude_moves_six_db(first, second, names):
+    levels = dict(PRODUCT_LEVELS)
+    levels[15e3] += 20 * math.log10(2)
+    time, value = product_record(levels)
+    measured = dict(spectrum.products(time, value, first, second))
+    name = next(name for name, frequency in names.items() if frequency == 15e3)
+    assert measured[name] == pytest.approx(-74.0 + 6.0206, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second, names", ORDERS)
+@pytest.mark.parametrize("loudest, dbc", [(4.5e3, -47.0), (16.5e3, -41.5)])
+def test_products_worst(first, second, names, loudest, dbc, tmp_path, capsys):
+    levels = dict(PRODUCT_LEVELS)
+    levels[loudest] = dbc
+    time, value = product_record(levels)
+    path = tmp_path / "im3_record.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    assert spectrum.main(["products", str(path), "--f1", f"{first:g}", "--f2", f"{second:g}",
+                          "--floor", "0.1e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert len(printed) == 11
+    assert float(printed["products_worst_dbc"]) == pytest.approx(dbc, abs=0.01)
+    worst = next(name for name, frequency in names.items() if frequency == loudest)
+    assert float(printed[f"{worst}_dbc"]) == pytest.approx(dbc, abs=0.01)
+
+
+def test_products_short_record_fails():
+    time, value = product_record(count=40, length=2e-3)
+    with pytest.raises(spectrum.RecordError, match="short"):
+        spectrum.products(time, value, 5e3, 5.5e3)
+
+
+def test_products_non_coherent_record_fails():
+    time, value = product_record(length=2.05e-3)
+    with pytest.raises(spectrum.RecordError, match="coherent"):
+        spectrum.products(time, value, 5e3, 5.5e3)
+
+
+def test_products_non_uniform_record_fails():
+    time, value = product_record()
+    time[200] += 0.4 * (time[1] - time[0])
+    with pytest.raises(spectrum.RecordError, match="uniform"):
+        spectrum.products(time, value, 5e3, 5.5e3)
+
+
+def test_products_non_finite_record_fails():
+    time, value = product_record()
+    value[300] = math.inf
+    with pytest.raises(spectrum.RecordError, match="finite"):
+        spectrum.products(time, value, 5e3, 5.5e3)
+
+
+@pytest.mark.parametrize("name", ["garbled_record.txt", "ragged_record.txt", "empty_record.txt"])
+def test_products_command_refuses_bad_files(name, capsys):
+    assert spectrum.main(["products", str(CASES / name), "--f1", "5e3", "--f2", "5.5e3"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "spectrum:" in captured.err
+
+
+def test_products_command_refuses_short_record(tmp_path, capsys):
+    time, value = product_record(count=40, length=2e-3)
+    path = tmp_path / "short.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    assert spectrum.main(["products", str(path), "--f1", "5e3", "--f2", "5.5e3"]) == 1
+    assert "short" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kind", ["flat", "near_zero"])
+def test_products_refuse_dead_record(kind):
+    time, records = dead_records(count=4000, length=2e-3)
+    with pytest.raises(spectrum.RecordError, match="flat|no 5"):
+        spectrum.products(time, records[kind], 5e3, 5.5e3)
+
+
+def test_products_refuse_one_missing_tone():
+    time = np.arange(4000) * (2e-3 / 4000)
+    value = 1e-6 * np.sin(2 * math.pi * 5e3 * time) + 1e-9 * np.sin(2 * math.pi * 10e3 * time)
+    with pytest.raises(spectrum.RecordError, match="no 5500 Hz"):
+        spectrum.products(time, value, 5e3, 5.5e3)
+
+
+def test_products_floor_refuses_faint_tones():
+    time, value = product_record()
+    with pytest.raises(spectrum.RecordError, match="floor"):
+        spectrum.products(time, value * 1e-6, 5e3, 5.5e3, floor=0.1e-6)
+
+
+def test_products_above_band_edge_fail():
+    time, value = product_record()
+    with pytest.raises(spectrum.RecordError, match="band edge"):
+        spectrum.products(time, value, 5e3, 5.5e3, edge=16e3)
+
+
+def test_products_on_a_tone_fail():
+    time = np.arange(4000) * (2e-3 / 4000)
+    value = 1e-6 * (np.sin(2 * math.pi * 5e3 * time) + np.sin(2 * math.pi * 10e3 * time))
+    with pytest.raises(spectrum.RecordError, match="holds a tone"):
+        spectrum.products(time, value, 5e3, 10e3)
