@@ -10,7 +10,7 @@ JOBS       ?= $(shell nproc)
 
 LEAVES     := psti_core subtractor bias_cgm in_stage coef1 coef2 coef3 coef4
 CELLS      := bias_cgm in_stage int_bal coef1 coef2 coef3 coef4
-BENCHES    := ac step tran im3 offset noise startup cmstep core
+BENCHES    := ac step tran im3 offset noise startup cmstep core model
 FC         := 18.44e3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -27,7 +27,8 @@ The features are the following:
 * Fourth-order Butterworth response from two leapfrog sections (Q 0.541 and
   1.307), with a 0 dB passband gain.
 * Current input and output, 1 uA peak per tone of two-tone full scale.
-* One supply of 1.6 to 1.98 V, -40 to 125 C, 148 uA at typical.
+* One supply of 1.6 to 1.98 V, -40 to 125 C, 148 uA at typical on the
+  nominal die.
 * Self-biased: a constant-gm reference with its own start-up, and a class-A
   reference nearly flat over corners.
 * Only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the kit.
@@ -84,24 +85,29 @@ The pins of lpf4 are listed below.
 3. Electrical characteristics
 =============================
 
-The table below gives every row of the specification. The figures come from
-``signoff run signoff/lowpass.toml`` on the commit of this datasheet, with
-int_bal extracted from its layout (capacitance only) in all four positions
-and the other cells as schematics (xschem netlists with junction areas and
-20 fF of estimated wire load on each net between cells). The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff,
-1.98 V, 125 C, low R and C). Min and max are over the three corners; a row
-judged at tt alone gives its typical figure only.
+The table below gives every row of the specification and the stopband. The
+figures come from ``signoff run signoff/lowpass.toml`` on the commit of this
+datasheet, with int_bal extracted from its layout (capacitance only) in all
+four positions and the other cells as schematics (xschem netlists with
+junction areas and 20 fF of estimated wire load on each net between cells).
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 125 C, low R and C). Min and max are over the three
+corners, and a row judged at tt alone gives its typical figure only. The
+crossings column gives the range over the four crossings of
+doc/crossings.rst (``make crossings``), and for the cutoff and the stopband
+over every corner at -40 and 125 C and 1.6 and 1.98 V (row
+cutoff_crossings).
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 12 10 10 10 14 18
+   :widths: 24 10 9 9 9 13 11 15
 
    * - Parameter
-     - Condition
+     - Bench
      - Min
      - Typ (tt)
      - Max
+     - Crossings
      - Limit
      - Source
    * - Gain at 1 kHz (dB)
@@ -109,6 +115,7 @@ judged at tt alone gives its typical figure only.
      - -0.018
      - 0.066
      - 0.160
+     - -0.08 to 0.17
      - -1 to 1
      - extracted int_bal
    * - Cutoff, -3 dB (kHz)
@@ -116,41 +123,55 @@ judged at tt alone gives its typical figure only.
      - 14.51
      - 18.44
      - 25.19
+     - 14.45 to 25.19
      - 14 to 26
      - extracted int_bal
    * - Gain at 2 kHz, 1 uA peak (dB)
-     - tran, tt
+     - tran
      -
      - 0.086
      -
+     -
      - -1 to 1
      - extracted int_bal
-   * - Rejection at 100 kHz (dB)
-     - tran, 1 uA peak
+   * - Rejection at 100 kHz, 1 uA peak (dB)
+     - tran
      - 49.8
      - 59.1
      - 66.0
+     -
      - 40 or more
+     - extracted int_bal
+   * - Stopband, 100 kHz to 1 MHz (dB)
+     - ac
+     - 49.75
+     - 59.13
+     - 59.13
+     - 49.45 or more
+     -
      - extracted int_bal
    * - IM3, two tones of 1 uA peak at 5 and 5.5 kHz (dBc)
      - im3
      - -60.1
      - -56.5
      - -55.2
+     -
      - -40 or less
      - extracted int_bal
    * - Input noise, 100 Hz to 20 kHz (nA rms)
-     - noise, tt at 27 and 125 C
+     - noise
      -
      - 2.14 (27 C), 2.07 (125 C)
+     -
      -
      - 2.5 or less
      - extracted int_bal
    * - Output offset, 3 sigma about the mean (nA)
-     - 30 samples at tt
+     - offset, 30 samples at tt
      - -181.5
      -
      - +158.0
+     -
      - -100 to 100
      - extracted int_bal, **not met**
    * - Start-up settling after a 10 us supply ramp (us)
@@ -158,20 +179,31 @@ judged at tt alone gives its typical figure only.
      - 20.3
      - 21.7
      - 30.1
+     - 4.0 to 35.6
      - 50 or less
      - extracted int_bal
-   * - Supply current (uA)
+   * - Supply current, nominal die (uA)
      - startup, tt
      -
      - 148.0
      -
+     - 149 to 158
      - 150 or less
+     - extracted int_bal
+   * - Supply current over 30 mismatch samples (uA)
+     - offset, tt
+     - 124.2
+     - 146.5 (mean)
+     - 174.2
+     -
+     -
      - extracted int_bal
    * - Step overshoot, 0.2 uA step (%)
      - step
      - 11.2
      - 12.3
      - 14.2
+     -
      - 16 or less
      - extracted int_bal
    * - Common-mode step overshoot of int_bal (%)
@@ -179,6 +211,7 @@ judged at tt alone gives its typical figure only.
      - 0.0000
      - 0.0000
      - 0.0002
+     -
      - 20 or less
      - extracted int_bal
    * - Model cutoff against the transistors (%)
@@ -186,15 +219,27 @@ judged at tt alone gives its typical figure only.
      - 0.066
      - 0.184
      - 0.362
+     -
      - 5 or less
      - model against extracted int_bal
 
-The cutoff is also held at the crossings of passives and temperature (high R
-and C at 125 C, low R and C at -40 C) and over the supply range: 14.45 to
-25.19 kHz over every corner at -40 and 125 C and 1.6 and 1.98 V (row
-cutoff_crossings of the same run). The rows that are judged at tt alone are
-the specification's choice (noise at 27 and 125 C, supply current, gain at
-2 kHz, offset).
+The rows that are judged at tt alone are the specification's choice (noise at
+27 and 125 C, supply current, gain at 2 kHz, offset). The stopband is the
+least rejection from 100 kHz to 1 MHz against the gain at 1 kHz (figure
+ac.stopband_db). It is least at 100 kHz at tt and ff_hot, and at 1 MHz at
+ss_cold, where the response rises again from a floor of 75 to 79 dB between
+200 and 300 kHz. The supply current over the mismatch samples comes from the
+offset bench (figure offset.supply_ua, ``signoff sim signoff/lowpass.toml
+offset --corner tt --samples 30``).
+
+The supply current meets its limit on the nominal die only. Over the 30
+mismatch samples at tt its mean is 146.5 uA with a sigma of 13.9 uA, so mean
++ 3 sigma is 188.2 uA, and 11 of the 30 samples draw more than 150 uA. Every
+class-A unit follows one minimum-size device in bias_cgm (MA1), whose
+mismatch moves the whole class-A bias from die to die. No row of the
+specification judges the supply over mismatch, and the fix is not built. At
+the crossings the nominal die draws 149 to 158 uA, over 150 uA at -40 C on
+1.98 V.
 
 The output offset misses its limit. Its sigma of 56.6 nA comes in nearly equal
 shares from the mirrors (32.6 nA), the cores and subtractors (37.3 nA) and
@@ -203,6 +248,79 @@ and even then sigma would stay near 31 nA against the 29 nA that the limit
 allows (doc/attempts/offset.rst). The overload recovery of the project's own
 rows, 117.4 us at ss_cold against 100 us, is set by section B's own time
 constant (doc/attempts/overload.rst). Both stand in ``signoff/pending``.
+
+Every in-band product of the two-tone test is listed below, in dBc against
+the larger tone, for two tones of 1 uA peak at f1 = 5 kHz and f2 = 5.5 kHz.
+The figures come from the im3 bench's record (``python3 -m cayo.spectrum
+products``, run after the IM3 measurement by ``signoff sim
+signoff/lowpass.toml im3 --corner tt,ss_cold,ff_hot``), on the extracted
+int_bal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Product
+     - Frequency (kHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f2 - f1
+     - 0.5
+     - -58.95
+     - -53.68
+     - -65.76
+   * - 2 f1 - f2 (IM3)
+     - 4.5
+     - -56.54
+     - -55.20
+     - -60.15
+   * - 2 f2 - f1 (IM3)
+     - 6.0
+     - -58.48
+     - -56.27
+     - -62.22
+   * - 2 f1
+     - 10.0
+     - -58.80
+     - -55.33
+     - -61.07
+   * - f1 + f2
+     - 10.5
+     - -52.49
+     - -49.18
+     - -54.71
+   * - 2 f2
+     - 11.0
+     - -57.58
+     - -54.76
+     - -59.59
+   * - 3 f1
+     - 15.0
+     - -55.60
+     - -58.93
+     - -58.19
+   * - 2 f1 + f2
+     - 15.5
+     - -45.73
+     - -49.27
+     - -47.79
+   * - f1 + 2 f2
+     - 16.0
+     - -45.31
+     - -49.14
+     - -47.20
+   * - 3 f2
+     - 16.5
+     - -54.30
+     - -58.51
+     - -56.36
+
+The specification's IM3 row judges the difference products at 4.5 and 6 kHz.
+The sum products at 15.5 and 16 kHz are the largest in the band at every
+corner (-45.3 dBc at tt), about 10 dB above the third harmonics at tt, near
+the 9.5 dB that a memoryless cubic gives. They meet the binding -40 dBc and sit above the -46 dBc stretch
+level, which no row applies to them.
 
 4. Typical curves
 =================
@@ -393,6 +511,14 @@ into a failing one.
      - the sense pair's gates crossed in the layout
      - LVS of ``signoff/integrator.toml``
 
+The coef3 fault also moves the model. The model bench reads every copy's
+built ratio from the netlists it simulates, so the patched coef3 gives d3 =
+12/17 = 0.706 in place of 13/17 = 0.765. Fed with that ratio and the other
+fitted parameters of tt, the model's cutoff rises from 18.47 to 19.11 kHz and
+its passband peak from 0.14 to 0.41 dB (cayo.model on the model bench's tt
+parameter file with d3 edited; the model bench itself was not run on the
+patched copy).
+
 What was not run in CI is written down here. The crossings of each block's
 shortest bench (doc/crossings.rst) and the headroom of every stack
 (doc/headroom.rst) are make targets outside CI, as are the model's long
@@ -400,11 +526,29 @@ amplitude sweeps (doc/dynamic_range.rst). The bias_cgm, in_stage and mirror
 cells are simulated as schematics, not as layouts. ngspice's devices are
 silent in transient, so noise is from .noise alone.
 
-The rows and targets that are not met stand in ``signoff/pending``: the
-output offset, the overload recovery, integrator w0 on the drawn bias (the
-bias is not drawn, so that row is judged on its schematic), and the plan's
-design targets for headroom, the IM3 of one int_bal, the supply budget of one
-int_bal, the class-A mismatch, the bias bus settling and the area.
+The rows and targets that are not met stand in ``signoff/pending``, which
+CI prints. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Entry
+     - State
+   * - offset (specification)
+     - -181.5 / +158.0 nA at 3 sigma against 100 nA, four attempts recorded
+   * - overload_recovery (project)
+     - 117.4 us at ss_cold against 100 us, three attempts recorded
+   * - integrator w0
+     - judged with bias_cgm's schematic, because bias_cgm is not drawn
+   * - headroom, core_im3, supply_budget, class_a_mismatch,
+       bias_bus_settling, area
+     - design targets of the plan, not rows of the specification
+   * - model_offset, model_cubic_i1_i3
+     - the model's offset reads high and the cubic fit of I1 and I3 is poor
+       (section 9)
+   * - supply over mismatch
+     - mean + 3 sigma of 188.2 uA at tt (section 3), with no row yet
 
 9. Behavioural model
 ====================
@@ -468,12 +612,15 @@ names the same source beside every value.
      - model_offset.spice, 12 mismatch samples at tt
      - DC input that nulls each integrator, through its source copy
 
-The copies' poles matter. Without them the model's cutoff at tt is 3.8% low,
-because the copies' lag raises the Q of both sections.
+The copies' poles matter. Taking the poles and the integrators' delays out
+of the tt parameter file of the run below lowers the model's cutoff by 4.2%
+(by 0.3% for the delays alone, cayo.model on the edited file), because the
+copies' lag raises the Q of both sections.
 
-The model's cutoff against the transistors' is given below for each corner,
-from ``signoff sim signoff/lowpass.toml model --corner tt,ss_cold,ff_hot``
-(run by ``make dynamic-range``), on the extracted int_bal.
+The model's figures against the transistors' are given below for each
+corner, from ``signoff sim signoff/lowpass.toml model --corner
+tt,ss_cold,ff_hot`` on the extracted int_bal. The same bench runs in CI at
+each corner for row model_cutoff.
 
 .. list-table::
    :header-rows: 1
@@ -490,11 +637,11 @@ from ``signoff sim signoff/lowpass.toml model --corner tt,ss_cold,ff_hot``
    * - Cutoff, model (kHz)
      - 14.564
      - 18.474
-     - 25.204
+     - 25.198
    * - Model against transistors (%)
      - +0.36
      - +0.18
-     - +0.07
+     - +0.04
    * - IM3 at 1 uA per tone, model (dBc)
      - -54.1
      - -56.8
@@ -511,6 +658,57 @@ from ``signoff sim signoff/lowpass.toml model --corner tt,ss_cold,ff_hot``
      -
      - 285
      -
+
+The copies' gain errors and phases at 20 kHz from the same run are listed
+below. Each coefficient cell's forward copy has the gain and phase of its
+feedback copy (d1 and forward1, d2 and b, d3 and forward3), so one column
+serves both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Copy
+     - Gain error, tt
+     - Phase at 20 kHz, ss_cold (deg)
+     - tt (deg)
+     - ff_hot (deg)
+   * - input (in_stage)
+     - 1.029
+     - -0.53
+     - -0.58
+     - -0.66
+   * - d1, forward1 (coef1)
+     - 1.006
+     - -1.46
+     - -1.55
+     - -1.68
+   * - d2, b (coef2)
+     - 1.006
+     - -1.46
+     - -1.52
+     - -1.63
+   * - d3, forward3 (coef3)
+     - 1.006
+     - -1.36
+     - -1.40
+     - -1.49
+   * - d4 (coef4)
+     - 1.006
+     - -1.20
+     - -1.30
+     - -1.41
+   * - g (coef4 to IOUT)
+     - 1.000
+     - -0.61
+     - -0.66
+     - -0.72
+
+Every corner is within 0.4% of the transistors, inside the 2% that was aimed
+at, so no term is known to be missing from the cutoff. The integrators'
+excess delay changes sign across the corners (-74 to -89 ns at ss_cold, +9
+to +22 ns at tt, +104 to +117 ns at ff_hot), which the fit takes together with
+w1.
 
 The transistors' IM3 is that of the im3 bench (section 3). Their noise is
 2.14 nA at tt (noise row), so the model reads 15% high there; the noise bench

@@ -400,3 +400,19 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - Not mended. The model's offset stands as an upper estimate; per-cell
        error sources with their common and own parts would be needed
        (listed in ``signoff/pending``).
+   * - 58
+     - The model bench did not finish within its 20 minutes at tt and at
+       ss_cold while other simulations shared the machine (``signoff sim
+       signoff/lowpass.toml model --corner tt``, and the same at three
+       corners).
+     - Every op of the stage benches began with gmin stepping, which
+       fails on this netlist (dynamic at every corner, true as well at
+       ss_cold), so each op and each .noise took minutes before source
+       stepping found the point. The 12 offset samples ran one after
+       another.
+     - The stage benches go to source stepping at once (``.options
+       gminsteps=0``), which reaches the same node voltages within 10 uV at
+       tt and ss_cold and cuts the linear bench at ss_cold from 9.5 to
+       4 minutes. The offset samples run three at a time beside the tones
+       deck, the filter's ac deck runs beside the stage benches, and the
+       bench has 30 minutes.

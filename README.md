@@ -132,8 +132,12 @@ made by `make plots`, which runs `signoff sim signoff/lowpass.toml ac
 ## 3. Use
 
 On a fresh machine two commands do all the set-up and work. `make` builds the
-netlists from the xschem sources and runs every bench once at the typical
-corner, then prints the results table. `make test` runs the tests: pytest,
+netlists from the xschem sources and the layout of int_bal, runs the benches
+of the specification's rows once at the typical corner (the model bench
+among them), then prints the results table. Each row of that table has its
+kind (specification, project, stretch) and limit as `signoff/lowpass.toml`
+and its included limits file give them, and the netlists that its run used
+(int_bal extracted, the other cells schematic). `make test` runs the tests: pytest,
 then `signoff run` whole on each configuration in `signoff/`, then prints
 `signoff/pending`. CI runs `.ci/run`, which installs the Python packages of
 `requirements.txt`, checks that the tools are on PATH and calls `make test`.
