@@ -317,29 +317,31 @@ def test_products_worst(first, second, names, loudest, dbc, tmp_path, capsys):
     assert float(printed[f"{worst}_dbc"]) == pytest.approx(dbc, abs=0.01)
 
 
-def test_products_short_record_fails():
-    time, value = product_record(count=40, length=2e-3)
-    with pytest.raises(spectrum.RecordError, match="short"):
-        spectrum.products(time, value, 5e3, 5.5e3)
+def shortened(time, value):
+    return time[:40], value[:40]
 
 
-def test_products_non_coherent_record_fails():
-    time, value = product_record(length=2.05e-3)
-    with pytest.raises(spectrum.RecordError, match="coherent"):
-        spectrum.products(time, value, 5e3, 5.5e3)
+def stretched(time, value):
+    return product_record(length=2.05e-3)
 
 
-def test_products_non_uniform_record_fails():
-    time, value = product_record()
+def uneven(time, value):
+    time = time.copy()
     time[200] += 0.4 * (time[1] - time[0])
-    with pytest.raises(spectrum.RecordError, match="uniform"):
-        spectrum.products(time, value, 5e3, 5.5e3)
+    return time, value
 
 
-def test_products_non_finite_record_fails():
-    time, value = product_record()
+def unbounded(time, value):
+    value = value.copy()
     value[300] = math.inf
-    with pytest.raises(spectrum.RecordError, match="finite"):
+    return time, value
+
+
+@pytest.mark.parametrize("damage, match", [(shortened, "short"), (stretched, "coherent"),
+                                           (uneven, "uniform"), (unbounded, "finite")])
+def test_products_broken_record_fails(damage, match):
+    time, value = damage(*product_record())
+    with pytest.raises(spectrum.RecordError, match=match):
         spectrum.products(time, value, 5e3, 5.5e3)
 
 
