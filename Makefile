@@ -129,20 +129,34 @@ crossings: netlists layout
 # The model bench writes one fitted parameter file per corner. Those of an
 # earlier run are removed first, so a corner that fails now is never swept
 # from stale figures. The sweep needs matplotlib (requirements-plots.txt).
+# At tt the model bench runs two ngspice at once (tones deck beside the
+# offset samples), so MODEL_JOBS=2 keeps the corners to three in all.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_OUT     := build/signoff/model_corners
 MODEL_PARAMS  := $(MODEL_CORNERS:%=$(MODEL_OUT)/spec/model/%/model_params.toml)
-MODEL_JOBS    ?= 3
+MODEL_JOBS    ?= 2
 MODEL_SIM     := signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT)
+
+# Transistor-level points beside the model at tt are the im3 bench with its
+# tone peak (.param tone, 1 uA for row im3) set by --at. Row im3 misses at
+# 2 uA and signoff sim exits 1, which must not stop the sweep. The sweep
+# refuses a values.csv that lacks any of the tones instead.
+POINT_TONES   := 0.25u,1u,2u
+POINT_OUT     := build/signoff/im3_tones
+POINT_VALUES  := $(POINT_OUT)/spec/values.csv
+POINT_SIM     := signoff sim $(CONFIG) im3 --corner tt --at tone=$(POINT_TONES) -j 3 --out $(POINT_OUT)
 
 dynamic-range: netlists layout
 	@mkdir -p build
-	rm -f $(MODEL_PARAMS)
+	rm -f $(MODEL_PARAMS) $(POINT_VALUES)
 	-$(MODEL_SIM) | tee build/model_corners.log
 	@missing=0; for params in $(MODEL_PARAMS); do \
 	  [ -s $$params ] || { echo "dynamic-range: no parameter file $$params (build/model_corners.log)"; missing=1; }; \
 	done; exit $$missing
+	-$(POINT_SIM) | tee build/im3_tones.log
 	$(PYTHON) -m cayo.dynamic_range $(MODEL_PARAMS) --names $(MODEL_CORNERS) --source "$(MODEL_SIM)" \
+	  --transistor-points $(POINT_VALUES) --transistor-tones $(POINT_TONES) \
+	  --transistor-source "$(POINT_SIM)" \
 	  --out doc/dynamic_range.rst --plot doc/plots/dynamic_range.png
 
 # ------------------------------------------------------------------------------

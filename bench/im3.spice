@@ -4,14 +4,18 @@ im3 bench of lpf4
 * ------------------------------------------------------------------------------
 .include design/lpf4.spice
 
+* Peak of each tone. Row im3 is judged at 1 uA, the specification's full
+* scale, and make dynamic-range sets other peaks with --at tone=...
+.param tone = 1u
+
 * ------------------------------------------------------------------------------
 * Supply, front end and ADC load
 * ------------------------------------------------------------------------------
 vsup   vsrc   0      {vdd}
 rsup   vsrc   vdd    1
 vhalf  half   0      {vdd/2}
-itone1 vcm    srcn   sin(0 1u 5k 200u)
-itone2 vcm    srcn   sin(0 1u 5.5k 200u)
+itone1 vcm    srcn   sin(0 {tone} 5k 200u)
+itone2 vcm    srcn   sin(0 {tone} 5.5k 200u)
 .include bench/fixture.spice
 
 * ------------------------------------------------------------------------------

@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 """IM3, THD and noise of the behavioural model over tone amplitude, per corner.
 
-Writes doc/dynamic_range.rst whole and one PNG plot. Every figure comes from
-cayo.model on the parameter files given, never from a transistor-level run.
+Writes doc/dynamic_range.rst whole and one PNG plot. Every swept figure comes
+from cayo.model on the parameter files given. The only transistor-level
+figures are the im3 bench's, read from the values.csv of a signoff sim run and
+set beside the model's IM3 at the same corner and amplitudes.
 """
 
 import argparse
+import csv
 import math
 import os
 import pathlib
@@ -29,6 +32,11 @@ IM3_LIMIT         = -40.0
 THD_LIMIT         = -40.0
 PLOT_SIZE_LIMIT   = 150_000
 TITLE             = "Cayo-Lowpass dynamic range (model)"
+POINTS_ROW        = "im3"
+POINTS_UNIT       = "dBc"
+POINTS_PARAMETER  = "tone"
+SPICE_SCALES      = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+                     "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 # ------------------------------------------------------------------------------
@@ -112,6 +120,159 @@ def dynamic_range(amplitude, noise):
 
 
 # ------------------------------------------------------------------------------
+# Transistor-level points
+# ------------------------------------------------------------------------------
+
+class PointsError(ValueError):
+    """The transistor-level values cannot be used."""
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    tone: float
+    im3: float
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale (0.25u, 1meg, 2e-6)."""
+    lowered = text.strip().lower()
+    for suffix in sorted(SPICE_SCALES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            mantissa, scale = lowered[:-len(suffix)], SPICE_SCALES[suffix]
+            break
+    else:
+        mantissa, scale = lowered, 1.0
+    try:
+        value = float(mantissa) * scale
+    except ValueError:
+        raise PointsError(f"'{text}' is not a SPICE number")
+    if not math.isfinite(value):
+        raise PointsError(f"'{text}' is not finite")
+    return value
+
+
+def tone_list(text):
+    """Tone amplitudes as --at takes them (0.25u,1u,2u)."""
+    tones = [spice_number(word) for word in text.split(",")]
+    if any(tone <= 0 for tone in tones):
+        raise PointsError(f"'{text}': every tone must be positive")
+    if len({round(math.log10(tone), 9) for tone in tones}) != len(tones):
+        raise PointsError(f"'{text}': a tone is given twice")
+    return tones
+
+
+def place(where, path, number):
+    """Corner and tone of one 'where' cell (tt tone=0.25u)."""
+    words = where.split()
+    if not words:
+        raise PointsError(f"{path}:{number}: no corner in the where cell")
+    settings = {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value:
+            raise PointsError(f"{path}:{number}: '{word}' is not NAME=VALUE")
+        settings[name] = value
+    if set(settings) != {POINTS_PARAMETER}:
+        raise PointsError(f"{path}:{number}: '{where}' must set {POINTS_PARAMETER} and nothing else")
+    try:
+        return words[0], spice_number(settings[POINTS_PARAMETER])
+    except PointsError as error:
+        raise PointsError(f"{path}:{number}: {error}")
+
+
+def read_points(path, tones):
+    """IM3 of the im3 bench at each tone, from signoff's values.csv.
+
+    Every tone must appear exactly once, at one corner, with a finite figure
+    in dBc. Any other im3 row, or a row that cannot be read, refuses the file.
+    """
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise PointsError(f"cannot read {path}: {error.strerror}")
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise PointsError(f"{path}: not a CSV file ({error})")
+    if not rows:
+        raise PointsError(f"{path}: empty file")
+    header = rows[0]
+    needed = ("row", "where", "value", "unit")
+    if any(name not in header for name in needed):
+        raise PointsError(f"{path}: header {','.join(header)} lacks one of {','.join(needed)}")
+    index = {name: header.index(name) for name in needed}
+
+    points = []
+    for number, cells in enumerate(rows[1:], 2):
+        if len(cells) != len(header):
+            raise PointsError(f"{path}:{number}: {len(cells)} cells, {len(header)} in the header")
+        if cells[index["row"]] != POINTS_ROW:
+            continue
+        corner, tone = place(cells[index["where"]], path, number)
+        unit = cells[index["unit"]]
+        if unit != POINTS_UNIT:
+            raise PointsError(f"{path}:{number}: unit '{unit}', {POINTS_UNIT} expected")
+        try:
+            level = float(cells[index["value"]])
+        except ValueError:
+            raise PointsError(f"{path}:{number}: value '{cells[index['value']]}' is not a number")
+        if not math.isfinite(level):
+            raise PointsError(f"{path}:{number}: value {level} is not finite")
+        points.append(Point(corner, tone, level))
+
+    # the file must hold exactly the run that was asked for
+    corners = sorted({point.corner for point in points})
+    if len(corners) > 1:
+        raise PointsError(f"{path}: {POINTS_ROW} rows at more than one corner ({', '.join(corners)})")
+    found = []
+    for tone in tones:
+        matches = [point for point in points if math.isclose(point.tone, tone, rel_tol=1e-9)]
+        if not matches:
+            raise PointsError(f"{path}: no {POINTS_ROW} row at {POINTS_PARAMETER}={current(tone)}")
+        if len(matches) > 1:
+            raise PointsError(f"{path}: {len(matches)} {POINTS_ROW} rows at {POINTS_PARAMETER}={current(tone)}")
+        found.append(matches[0])
+    extra = [point for point in points if point not in found]
+    if extra:
+        raise PointsError(f"{path}: {POINTS_ROW} row at {POINTS_PARAMETER}={current(extra[0].tone)}, "
+                          f"which was not asked for")
+    return sorted(found, key=lambda point: point.tone)
+
+
+@dataclass
+class Comparison:
+    points: list
+    corner: "Corner"
+    model: list
+    source: str
+
+
+def compare(points, corners, source):
+    """The points beside the model's IM3 at their corner and amplitudes."""
+    name = points[0].corner
+    matches = [corner for corner in corners if corner.name == name]
+    if not matches:
+        raise PointsError(f"the transistor-level points are at {name}, which no parameter file is named")
+    corner = matches[0]
+    levels = [attempt(corner.filter.im3, point.tone, *IM3_TONES) for point in points]
+    return Comparison(points, corner, levels, source)
+
+
+def slope_cell(points, index):
+    """Rise of IM3 per doubling of amplitude from the point below."""
+    if index == 0:
+        return ""
+    below, point = points[index - 1], points[index]
+    return f"{(point.im3 - below.im3) / math.log2(point.tone / below.tone):.1f}"
+
+
+def difference_cell(point, level):
+    if isinstance(level, Failure):
+        return level.kind
+    return f"{level - point.im3:+.1f}"
+
+
+# ------------------------------------------------------------------------------
 # Formatting
 # ------------------------------------------------------------------------------
 
@@ -137,7 +298,7 @@ def list_table(widths, header, rows):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return lines + [""]
 
 
@@ -150,13 +311,22 @@ def paragraph(text):
 
 
 def command_block(command, width=74):
-    """A literal block of the command, broken between words with backslashes."""
-    lines, line = [], "   "
+    """A literal block of the command, broken between words with backslashes.
+
+    An option is kept on one line with its value (-j 3).
+    """
+    units = []
     for word in map(shlex.quote, command):
-        if len(line) + len(word) > width and line.strip():
+        if units and units[-1].startswith("-") and " " not in units[-1] and not word.startswith("-"):
+            units[-1] += " " + word
+        else:
+            units.append(word)
+    lines, line = [], "   "
+    for unit in units:
+        if len(line) + len(unit) > width and line.strip():
             lines.append(line + " \\")
             line = "     "
-        line += ("" if not line.strip() else " ") + word
+        line += ("" if not line.strip() else " ") + unit
     return ["::", "", *lines, line, ""]
 
 
@@ -185,7 +355,7 @@ def full_scale_cell(corner):
     return "not in the sweep"
 
 
-def document(corners, command, source, plot):
+def document(corners, command, source, plot, comparison=None):
     grid = corners[0].amplitudes
     lines = [
         ".. ----------------------------------------------------------------------------",
@@ -201,10 +371,14 @@ def document(corners, command, source, plot):
 
     # model and parameters
     lines += heading("1. Model and parameters")
-    lines += paragraph("""
-        The figures of this document come from the behavioural model of the
-        filter (cayo/model.py), not from a transistor-level simulation. The
-        model is the leapfrog of four damped integrators, each w0 / (s + w1),
+    if comparison:
+        origin = """The figures of this document come from the behavioural model of the
+            filter (cayo/model.py), except the transistor-level points of section 5."""
+    else:
+        origin = """The figures of this document come from the behavioural model of the
+            filter (cayo/model.py), not from a transistor-level simulation."""
+    lines += paragraph(f"""
+        {origin} The model is the leapfrog of four damped integrators, each w0 / (s + w1),
         joined by mirror copies (the input copy, d1 to d4, forward1, b,
         forward3 and the output copy g), each copy at its built ratio times a
         gain error. Every integrator output and every copy input carries a
@@ -287,19 +461,32 @@ def document(corners, command, source, plot):
     lines += list_table((11, 13, 14, 16, 15, 16, 15), header, rows)
 
     if plot:
+        markers = ""
+        if comparison:
+            markers = f"""The diamonds on the {comparison.corner.name} IM3 curve are the
+                transistor-level points of section 5."""
         lines += paragraph(f"""
             The figure below plots IM3 and THD of the model against the tone
             amplitude at every corner. The dashed lines are the noise rms over
             the rms of one tone, and a cross on the top edge marks a run that
-            gave no level.""")
+            gave no level. {markers}""")
         lines += [f".. figure:: {plot}", "   :width: 100%", ""]
-        lines += ["   " + line if line else "" for line in paragraph(f"""
-            IM3 and THD of the behavioural model against tone amplitude, from the
+        caption = f"""IM3 and THD of the behavioural model against tone amplitude, from the
             run of section 2 on the parameter files of section 1
-            ({', '.join(corner.name for corner in corners)}).""")]
+            ({', '.join(corner.name for corner in corners)})."""
+        if comparison:
+            caption += f""" The diamonds are the im3 bench on the transistors at
+                {comparison.corner.name} (section 5)."""
+        lines += ["   " + line if line else "" for line in paragraph(caption)]
+
+    # transistor-level points
+    section = 5
+    if comparison:
+        lines += points_section(section, comparison)
+        section += 1
 
     # exclusions
-    lines += heading("5. What the figures do not include")
+    lines += heading(f"{section}. What the figures do not include")
     lines += paragraph("""
         The model holds only the effects listed in section 1, so the figures
         leave out the following:""")
@@ -319,17 +506,62 @@ def document(corners, command, source, plot):
     return "\n".join(lines)
 
 
+def schematic_only(source):
+    return "--schematic" in shlex.split(source)
+
+
+def netlist_sentence(source):
+    if schematic_only(source):
+        return "Every cell of these runs is a schematic (xschem netlist)."
+    return """In these runs int_bal is the capacitance-only extraction of its Magic
+        layout in all four integrator positions, and bias_cgm, in_stage and coef1
+        to coef4 are schematics."""
+
+
+def points_section(number, comparison):
+    name = comparison.corner.name
+    points = comparison.points
+    tones = ",".join(f"{point.tone * 1e6:g}u" for point in points)
+    lines = heading(f"{number}. Transistor-level points at {name}")
+    lines += paragraph(f"""
+        The im3 bench (bench/im3.spice) was run on the transistors at {name}
+        with the peak of each tone set by its parameter {POINTS_PARAMETER}
+        ({POINTS_PARAMETER}={tones}), so the two tones at
+        {IM3_TONES[0] / 1e3:g} and {IM3_TONES[1] / 1e3:g} kHz and the measurement
+        are those of the model's IM3 in section 2. {netlist_sentence(comparison.source)}
+        Each record is measured by python3 -m cayo.spectrum im3, the bench's own
+        post-processing, and the figures are read from the run's values.csv
+        (row {POINTS_ROW}). The runs were made by the command below.""")
+    lines += command_block(shlex.split(comparison.source))
+    lines += paragraph(f"""
+        The table sets each transistor-level figure beside the model's IM3 at
+        {name} at the same amplitude, computed from the parameter file of
+        section 1 at that amplitude and not read off the grid of section 3. The
+        slope is the rise of the transistor-level IM3 per doubling of the tone
+        from the point above it in the table, which is 12 dB for a cubic
+        term. A steeper rise marks the end of the cubic range in the
+        transistors, which the model does not hold (section {number + 1}).""")
+    rows = [(f"{point.tone * 1e6:g}", f"{point.im3:.2f}", level_cell(level),
+             difference_cell(point, level), slope_cell(points, index))
+            for index, (point, level) in enumerate(zip(points, comparison.model))]
+    header = ("Tone (uA peak)", "Transistors, IM3 (dBc)", "Model, IM3 (dBc)",
+              "Model minus transistors (dB)", "Slope (dB per doubling)")
+    lines += list_table((16, 22, 20, 22, 20), header, rows)
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------------------
 
-def draw(corners, path, command):
+def draw(corners, path, command, comparison=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot, ticker, transforms
 
     figure, panels = pyplot.subplots(2, 1, figsize=(7, 7.6), dpi=90, sharex=True)
     colours = pyplot.rcParams["axes.prop_cycle"].by_key()["color"]
+    diamonds = []
     measures = (("im3", f"IM3 at {IM3_TONES[0] / 1e3:g} and {IM3_TONES[1] / 1e3:g} kHz (dBc)", IM3_LIMIT),
                 ("thd", f"THD at {THD_TONE / 1e3:g} kHz, harmonics 2 to 5 (dB)", THD_LIMIT))
     for axes, (field, label, limit) in zip(panels, measures):
@@ -350,21 +582,44 @@ def draw(corners, path, command):
             axes.semilogx(tones, floor, "--", color=colour, linewidth=1,
                           label=f"{corner.name}, noise rms / tone rms")
 
+        # transistor-level points on their corner's IM3 curve
+        if comparison and field == "im3":
+            colour = colours[corners.index(comparison.corner)]
+            diamonds += axes.semilogx([point.tone * 1e9 for point in comparison.points],
+                          [point.im3 for point in comparison.points], "D", color=colour,
+                          markeredgecolor="black", markersize=7, zorder=5,
+                          label=f"{comparison.corner.name}, transistors (im3 bench)")
+
         # limit and full scale
         axes.axhline(limit, color="grey", linewidth=0.8)
         axes.axvline(model.FULL_SCALE_TONE * 1e9, color="grey", linewidth=0.8, linestyle=":")
         axes.set_ylabel(label)
         axes.xaxis.set_major_formatter(ticker.FuncFormatter(lambda value, _: f"{value:g}"))
         axes.grid(True, which="both", alpha=0.3)
-    panels[0].legend(fontsize=7, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
-    figure.suptitle("Behavioural model (cayo/model.py), not a transistor-level run", fontsize=9)
+    # points inside the IM3 panel, corners above it
+    handles, labels = panels[0].get_legend_handles_labels()
+    lines = [(handle, label) for handle, label in zip(handles, labels) if handle not in diamonds]
+    if diamonds:
+        panels[0].add_artist(panels[0].legend(handles=diamonds, fontsize=7, loc="lower right"))
+    panels[0].legend(*zip(*lines), fontsize=7, ncol=3, loc="lower center",
+                     bbox_to_anchor=(0.5, 1.0), frameon=False)
+    if comparison:
+        netlist = ("every cell as schematic" if schematic_only(comparison.source)
+                   else "extracted int_bal, other cells as schematics")
+        title = (f"Lines: behavioural model (cayo/model.py). Diamonds: transistors at "
+                 f"{comparison.corner.name}\n(im3 bench, {netlist})")
+    else:
+        title = "Behavioural model (cayo/model.py), not a transistor-level run"
+    figure.suptitle(title, fontsize=9)
     panels[1].set_xlabel("tone amplitude (nA peak, per tone)")
 
-    # the run, printed under the panels
+    # the runs, printed under the panels
     names = ", ".join(corner.name for corner in corners)
     footer = textwrap.fill(f"Run ({names}): {shlex.join(command)}", 130)
+    if comparison:
+        footer += "\n" + textwrap.fill(f"Diamonds ({comparison.corner.name}): {comparison.source}", 130)
     figure.text(0.01, 0.005, footer, fontsize=5.5, va="bottom", family="monospace")
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    figure.tight_layout(rect=(0, 0.09 if comparison else 0.07, 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, pil_kwargs={"optimize": True})
     pyplot.close(figure)
@@ -385,16 +640,31 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="reST document, written whole")
     parser.add_argument("--plot", help="PNG plot (matplotlib)")
     parser.add_argument("--source", help="command that wrote the parameter files, for the document")
+    parser.add_argument("--transistor-points", metavar="CSV",
+                        help="values.csv of signoff sim ... im3 --at tone=...")
+    parser.add_argument("--transistor-tones", metavar="LIST",
+                        help="tone amplitudes that file must hold, as --at takes them (0.25u,1u,2u)")
+    parser.add_argument("--transistor-source", metavar="COMMAND",
+                        help="command that wrote the transistor-level values, for the document")
     arguments = parser.parse_args(argv)
     if len(arguments.names) != len(arguments.parameters):
         parser.error(f"{len(arguments.parameters)} parameter files but {len(arguments.names)} names")
+    point_options = (arguments.transistor_points, arguments.transistor_tones, arguments.transistor_source)
+    if any(point_options) and not all(point_options):
+        parser.error("--transistor-points, --transistor-tones and --transistor-source go together")
     command = ["python3", "-m", "cayo.dynamic_range", *argv]
 
     # every file is read before any sweep, so a missing one stops the run at once
+    points = None
     try:
         for path in arguments.parameters:
             model.load(path)
-    except model.ParameterError as error:
+        if arguments.transistor_points:
+            points = read_points(arguments.transistor_points, tone_list(arguments.transistor_tones))
+            if points[0].corner not in arguments.names:
+                raise PointsError(f"the transistor-level points are at {points[0].corner}, "
+                                  f"which no parameter file is named")
+    except (model.ParameterError, PointsError) as error:
         print(f"dynamic_range: {error}", file=sys.stderr)
         return 1
 
@@ -406,15 +676,26 @@ def main(argv=None):
               f"noise {corner.noise * 1e9:.3f} nA rms, {failures} runs without a level")
         corners.append(corner)
 
+    comparison = None
+    if points:
+        try:
+            comparison = compare(points, corners, arguments.transistor_source)
+        except PointsError as error:
+            print(f"dynamic_range: {error}", file=sys.stderr)
+            return 1
+        for point, level in zip(comparison.points, comparison.model):
+            print(f"{point.corner}: im3 at {current(point.tone)}, transistors {point.im3:.2f} dBc, "
+                  f"model {level_cell(level)}")
+
     out = pathlib.Path(arguments.out)
     plot = None
     try:
         if arguments.plot:
             plot_path = pathlib.Path(arguments.plot)
-            draw(corners, plot_path, command)
+            draw(corners, plot_path, command, comparison)
             plot = os.path.relpath(plot_path, out.parent)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(document(corners, command, arguments.source, plot))
+        out.write_text(document(corners, command, arguments.source, plot, comparison))
     except (OSError, ValueError) as error:
         print(f"dynamic_range: {error}", file=sys.stderr)
         return 1
