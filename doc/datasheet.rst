@@ -351,7 +351,11 @@ same target. It is 12.4 pA/sqrt(Hz) at 1 kHz and 12.5 pA/sqrt(Hz) at
 
 IM3 and THD against the tone amplitude at the three corners come from the
 model, fitted at each corner by the model bench (``make dynamic-range``).
-Section 9 and doc/dynamic_range.rst give the method and the dynamic range.
+The diamonds on the tt IM3 curve are the im3 bench on the transistors at
+0.25, 1 and 2 uA per tone (extracted int_bal, same target). The model holds
+within 2.4 dB up to 1 uA and is 15.8 dB optimistic at 2 uA, where the
+transistors leave the cubic range (27.9 dB per doubling). Section 9 and
+doc/dynamic_range.rst give the method and the dynamic range.
 
 .. image:: plots/dynamic_range.png
 

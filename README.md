@@ -143,8 +143,9 @@ then `signoff run` whole on each configuration in `signoff/`, then prints
 `requirements.txt`, checks that the tools are on PATH and calls `make test`.
 `make coefficients` rewrites `doc/coefficients.rst` from the core bench,
 `make plots` redraws the plots of the benches at the three corners, `make
-dynamic-range` runs the model bench at the three corners and the model's
-sweeps into `doc/dynamic_range.rst`, and `make schematic-figures` redraws the
+dynamic-range` runs the model bench at the three corners, the im3 bench at
+tt at 0.25, 1 and 2 uA per tone, and the model's sweeps into
+`doc/dynamic_range.rst` with the transistor points beside the model, and `make schematic-figures` redraws the
 schematic figures of psti_core and subtractor (xschem's SVG, drawn to PNG by
 `design/render.py` in KLayout). The plots and the sweep need matplotlib,
 from `requirements-plots.txt`.
