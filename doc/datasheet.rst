@@ -216,7 +216,7 @@ cutoff_crossings).
      - extracted int_bal
    * - Model cutoff against the transistors (%)
      - model
-     - 0.066
+     - 0.040
      - 0.184
      - 0.362
      -

@@ -51,24 +51,32 @@ rounded; the offset cell gives mean - 3 sigma / mean + 3 sigma.
 
 | Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt 27 C | tt 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_1k | dB | -1 to 1 | binding | 0.0664 | 0.1598 | -0.0180 |  |  |  |
-| cutoff | kHz | 14 to 26 | binding | 18.44 | 14.51 | 25.19 |  |  |  |
-| im3 | dBc | <= -40 | binding | -56.54 | -55.20 | -60.14 |  |  |  |
-| offset | nA | -100 to 100 | binding |  |  |  | -181.5 / 158.0 |  |  |
-| noise | nA | <= 2.5 | binding |  |  |  |  | 2.141 | 2.074 |
-| startup | us | <= 50 | binding | 20.25 | 21.69 | 30.05 |  |  |  |
-| supply_current | uA | <= 150 | binding | 148.0 |  |  |  |  |  |
-| function_typ | dB | -1 to 1 | binding | 0.0856 |  |  |  |  |  |
-| function_corners | dB | >= 40 | binding | 59.12 | 66.00 | 49.83 |  |  |  |
-| stability | % | <= 16 | binding | 12.27 | 11.21 | 14.17 |  |  |  |
-| cm_stability | % | <= 20 | binding | 0.0000 | 0.0000 | 0.0002 |  |  |  |
-| model_cutoff | % | <= 5 | binding | 0.184 | 0.362 | 0.066 |  |  |  |
-| im3_stretch | dBc | <= -46 | stretch | -56.54 | -55.20 | -60.14 |  |  |  |
-| cutoff_stretch | kHz | 17 to 23 | stretch | 18.44 | 14.51 | 25.19 |  |  |  |
+| gain_1k | dB | -1 to 1 | specification | 0.0664 | 0.1598 | -0.0180 |  |  |  |
+| cutoff | kHz | 14 to 26 | specification | 18.44 | 14.51 | 25.19 |  |  |  |
+| im3 | dBc | <= -40 | specification | -56.54 | -55.20 | -60.14 |  |  |  |
+| offset | nA | -100 to 100 | specification |  |  |  | -181.5 / 158.0 |  |  |
+| noise | nA | <= 2.5 | specification |  |  |  |  | 2.141 | 2.074 |
+| startup | us | <= 50 | specification | 20.25 | 21.69 | 30.05 |  |  |  |
+| supply_current | uA | <= 150 | specification | 148.0 |  |  |  |  |  |
+| function_typ | dB | -1 to 1 | specification | 0.0856 |  |  |  |  |  |
+| function_corners | dB | >= 40 | specification | 59.12 | 66.00 | 49.83 |  |  |  |
+| stability | % | <= 16 | specification | 12.27 | 11.21 | 14.17 |  |  |  |
+| cm_stability | % | <= 20 | specification | 0.0000 | 0.0000 | 0.0002 |  |  |  |
+| model_cutoff | % | <= 5 | specification | 0.184 | 0.362 | 0.040 |  |  |  |
+| im3_stretch | dBc | <= -46 | specification, stretch | -56.54 | -55.20 | -60.14 |  |  |  |
+| cutoff_stretch | kHz | 17 to 23 | specification, stretch | 18.44 | 14.51 | 25.19 |  |  |  |
 
-The project's own rows of the same run are listed below with their worst
-value over the corners (and the temperature and supply sweeps where a row
-has them).
+The supply current row reads the nominal die. Over the same 30 mismatch
+samples at tt (figure offset.supply_ua) it is 146.5 uA mean, 188.2 uA at
+mean + 3 sigma, and 11 samples exceed 150 uA; this stands in
+`signoff/pending` (supply_mismatch). The two-tone sum products at 15.5 and
+16 kHz reach -45.3 dBc at tt, above the IM3 products that the im3 row judges
+(datasheet section 3).
+
+The project's own rows of the same run (kind project in
+`signoff/lowpass.toml`, core_im3 a project stretch row) are listed below
+with their worst value over the corners (and the temperature and supply
+sweeps where a row has them).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
