@@ -546,11 +546,9 @@ def run(folder, header, netlist, corner):
         filter_run[0].wait()
         filter_run[1].close()
         raise
-    log = finish(filter_deck, folder, filter_run)
-    transistors = printed(log, "cutoff_khz")
-    figures = {"cutoff_khz": transistors, "model_cutoff_khz": figures["model_cutoff_khz"],
-               "cutoff_err_pct": abs(figures["model_cutoff_khz"] / transistors - 1) * 100, **figures}
-    return figures
+    transistors = printed(finish(filter_deck, folder, filter_run), "cutoff_khz")
+    error = abs(figures["model_cutoff_khz"] / transistors - 1) * 100
+    return {"cutoff_khz": transistors, "cutoff_err_pct": error, **figures}
 
 
 def fit(folder, header, netlist, corner):

@@ -27,13 +27,12 @@ def read_toml(path):
         raise ConfigurationError(f"{path}: {error}")
 
 
-def rows(config):
+def rows(config, top):
     """Every [[spec]] row of a configuration and its includes, with its kind.
 
     A row of an included limits file is the specification's, a row of the
     configuration itself is the project's; either may be a stretch row.
     """
-    top = read_toml(config)
     included = top.get("include", [])
     included = [included] if isinstance(included, str) else included
     found = {}
@@ -140,8 +139,9 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true", help="read the last signoff run")
     arguments = parser.parse_args(argv)
     try:
-        table = rows(arguments.config)
-        layouts = [cell["name"] for cell in read_toml(arguments.config).get("cell", []) if "layout" in cell]
+        top = read_toml(arguments.config)
+        table = rows(arguments.config, top)
+        layouts = [cell["name"] for cell in top.get("cell", []) if "layout" in cell]
     except ConfigurationError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -229,8 +229,10 @@ least rejection from 100 kHz to 1 MHz against the gain at 1 kHz (figure
 ac.stopband_db). It is least at 100 kHz at tt and ff_hot, and at 1 MHz at
 ss_cold, where the response rises again from a floor of 75 to 79 dB between
 200 and 300 kHz. The supply current over the mismatch samples comes from the
-offset bench (figure offset.supply_ua, ``signoff sim signoff/lowpass.toml
-offset --corner tt --samples 30``).
+offset bench (figure offset.supply_ua of each of the 30 samples). Both were
+read from the whole run above and agree to the digits shown with ``signoff
+sim signoff/lowpass.toml ac --corner tt,ss_cold,ff_hot`` and ``signoff sim
+signoff/lowpass.toml offset --corner tt --samples 30``.
 
 The supply current meets its limit on the nominal die only. Over the 30
 mismatch samples at tt its mean is 146.5 uA with a sigma of 13.9 uA, so mean
@@ -252,9 +254,9 @@ constant (doc/attempts/overload.rst). Both stand in ``signoff/pending``.
 Every in-band product of the two-tone test is listed below, in dBc against
 the larger tone, for two tones of 1 uA peak at f1 = 5 kHz and f2 = 5.5 kHz.
 The figures come from the im3 bench's record (``python3 -m cayo.spectrum
-products``, run after the IM3 measurement by ``signoff sim
-signoff/lowpass.toml im3 --corner tt,ss_cold,ff_hot``), on the extracted
-int_bal.
+products``, the bench's post step after the IM3 measurement) in the whole run
+above, on the extracted int_bal. ``signoff sim signoff/lowpass.toml im3
+--corner tt,ss_cold,ff_hot`` gives the same figures.
 
 .. list-table::
    :header-rows: 1

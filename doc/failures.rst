@@ -416,3 +416,21 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        4 minutes. The offset samples run three at a time beside the tones
        deck, the filter's ac deck runs beside the stage benches, and the
        bench has 30 minutes.
+   * - 59
+     - The stopband read 57.56 dB at ss_cold from 100 kHz to 1 MHz, 1.1 dB
+       better than the response itself (``signoff sim signoff/lowpass.toml
+       ac --corner ss_cold``).
+     - ngspice's ``meas ac ... max`` leaves out the last point of the sweep
+       (seen on a small RC deck, whose maximum came from 955 kHz), and at
+       ss_cold the least rejection lies at 1 MHz.
+     - The bench takes the maximum of the gain vector over a mask that keeps
+       every point from 100 kHz up: 56.44 dB.
+   * - 60
+     - A record of rounding noise with no tones passed the tone-presence
+       check in 64.5% of 200 random draws; the near-zero test passed only
+       because of its seed.
+     - A tone had to carry 1% of the record's level, while one DFT bin of
+       white noise holds about 2 / sqrt(N) of it (3% at 4000 points).
+     - A tone must carry a tenth of the record's level. The tones of the
+       core, coef and tran records at tt carry 0.67 to 1.0 of it, and their
+       figures did not move.

@@ -26,7 +26,7 @@ def run_folder(base, name, extracted, lines):
 
 
 def test_kinds_and_limits():
-    table = results.rows(CONFIG)
+    table = results.rows(CONFIG, results.read_toml(CONFIG))
     assert table["cutoff"]["kind"] == "specification"
     assert table["im3_stretch"]["kind"] == "specification, stretch"
     assert table["cm_shift"]["kind"] == "project"

@@ -66,12 +66,12 @@ rounded; the offset cell gives mean - 3 sigma / mean + 3 sigma.
 | im3_stretch | dBc | <= -46 | specification, stretch | -56.54 | -55.20 | -60.14 |  |  |  |
 | cutoff_stretch | kHz | 17 to 23 | specification, stretch | 18.44 | 14.51 | 25.19 |  |  |  |
 
-The supply current row reads the nominal die. Over the same 30 mismatch
-samples at tt (figure offset.supply_ua) it is 146.5 uA mean, 188.2 uA at
+The supply current row reads the nominal die. Over the 30 mismatch samples
+of the same run at tt (figure offset.supply_ua of each sample) it is 146.5 uA mean, 188.2 uA at
 mean + 3 sigma, and 11 samples exceed 150 uA; this stands in
 `signoff/pending` (supply_mismatch). The two-tone sum products at 15.5 and
-16 kHz reach -45.3 dBc at tt, above the IM3 products that the im3 row judges
-(datasheet section 3).
+16 kHz reach -45.3 dBc at tt in the same run (figure im3.products_worst_dbc),
+above the IM3 products that the im3 row judges (datasheet section 3).
 
 The project's own rows of the same run (kind project in
 `signoff/lowpass.toml`, core_im3 a project stretch row) are listed below
