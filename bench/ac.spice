@@ -12,6 +12,7 @@ rsup   vsrc   vdd    1
 vhalf  half   0      {vdd/2}
 isig   vcm    srcn   dc 0 ac 1
 .include bench/fixture.spice
+.include bench/bias_check.spice
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -29,6 +30,11 @@ let cutoff = fc / 1000
 let stopband_points = real(frequency) ge 99.99e3
 let leak = vecmax(gain * stopband_points - 1000 * (1 - stopband_points))
 let stopband = g1k - leak
+if $bias_fail
+  let g1k = 100
+  let cutoff = 0
+  let stopband = 0
+end
 echo "gain_1k_db = $&g1k"
 echo "cutoff_khz = $&cutoff"
 echo "stopband_db = $&stopband"

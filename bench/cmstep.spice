@@ -12,6 +12,12 @@ VGND VSS 0 0
 xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
 xint VDD VSS INP INN OUT VBN VBNC VBP VBPC VGG VBA int_bal
 
+.control
+set bias = xbias
+set bus = ""
+.endc
+.include bench/bias_check.spice
+
 *-------------------------------------------------------------------------------
 * Common-mode error into both inputs, 20 Mohm source impedance
 *-------------------------------------------------------------------------------
@@ -67,6 +73,9 @@ let overshoot_pct = 100 * peak / abs(change)
 if overshoot_pct < 0
   let overshoot_pct = 0
 end
+if $bias_fail
+  let overshoot_pct = 100
+end
 echo "overshoot_pct = $&overshoot_pct"
 
 * Remaining shift of each core's output current (M1 drain)
@@ -77,6 +86,9 @@ meas tran bafter avg coreb from=550u to=600u
 let shifta = abs(aafter - abefore)
 let shiftb = abs(bafter - bbefore)
 let shift_na = 1e9 * (shifta > shiftb ? shifta : shiftb)
+if $bias_fail
+  let shift_na = 1e6
+end
 echo "shift_na = $&shift_na"
 
 * Settling: both outputs within 10 nA of their final values, from the step
@@ -85,6 +97,9 @@ let missb = abs(coreb - bafter)
 let miss = (missa + missb + abs(missa - missb)) / 2 - 10n
 meas tran last when miss=0 cross=last
 let settle_us = (last - 200u) * 1e6
+if $bias_fail
+  let settle_us = 1e4
+end
 echo "settle_us = $&settle_us"
 .endc
 

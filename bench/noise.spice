@@ -12,6 +12,7 @@ rsup   vsrc   vdd    1
 vhalf  half   0      {vdd/2}
 isig   vcm    srcn   dc 0 ac 1
 .include bench/fixture.spice
+.include bench/bias_check.spice
 
 
 * ------------------------------------------------------------------------------
@@ -21,10 +22,14 @@ isig   vcm    srcn   dc 0 ac 1
 .control
 op
 noise v(adc, half) isig dec 50 100 20k
-* input-referred spectrum for the plots (A/sqrt(Hz))
-wrdata noise_density.txt noise1.inoise_spectrum
-setplot noise2
+* The integrated plot comes last; plot numbers count the bias check's ops
 let total = inoise_total * 1e9
+if $bias_fail
+  let total = 1000
+end
 echo "in_rms_na = $&total"
+* input-referred spectrum for the plots (A/sqrt(Hz))
+setplot previous
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

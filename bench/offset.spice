@@ -12,6 +12,7 @@ rsup   vsrc   vdd    1
 vhalf  half   0      {vdd/2}
 isig   vcm    srcn   dc 0
 .include bench/fixture.spice
+.include bench/bias_check.spice
 
 
 * ------------------------------------------------------------------------------
@@ -26,6 +27,10 @@ meas tran idle avg i(vmout) from=350u to=400u
 meas tran drawn avg i(vsup) from=350u to=400u
 let offset = idle * 1e9
 let supply = -drawn * 1e6
+if $bias_fail
+  let offset = 1e6
+  let supply = 1e6
+end
 echo "offset_na = $&offset"
 echo "supply_ua = $&supply"
 .endc

@@ -13,6 +13,7 @@ vhalf  half   0      {vdd/2}
 .param burst=10u
 bburst vcm    srcn   I = (time > 300u && time < 700u) ? burst*sin(2*pi*5k*(time-300u)) : 0
 .include bench/fixture.spice
+.include bench/bias_check.spice
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -31,16 +32,20 @@ tran 0.5u 1.2m 0 0.5u
 linearize i(vmout)
 meas tran idle1 avg i(vmout) from=200u to=300u
 let linear = 10 * (i(vmout) - idle1)
+set linear_plot = $curplot
 alterparam burst=10u
 reset
 tran 0.5u 1.2m 0 0.5u
 linearize i(vmout)
 meas tran idle avg i(vmout) from=200u to=300u
-let miss = abs(i(vmout) - idle - tran2.linear) - 100n
+let miss = abs(i(vmout) - idle - {$linear_plot}.linear) - 100n
 meas tran last when miss=0 cross=last
 let recovery_us = (last - 700u) * 1e6
+if $bias_fail
+  let recovery_us = 1e4
+end
 echo "recovery_us = $&recovery_us"
-let error = i(vmout) - idle - tran2.linear
+let error = i(vmout) - idle - {$linear_plot}.linear
 wrdata overload_error.txt error
 .endc
 .end

@@ -12,6 +12,7 @@ rsup   vsrc   vdd    1
 vhalf  half   0      {vdd/2}
 isig   vcm    srcn   pwl(0 0 300u 0 301u 0.2u)
 .include bench/fixture.spice
+.include bench/bias_check.spice
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -30,6 +31,9 @@ if change > 0
   let overshoot = 100 * (peak - after) / change
 else
   let overshoot = 100 * (trough - after) / change
+end
+if $bias_fail
+  let overshoot = 100
 end
 echo "overshoot_pct = $&overshoot"
 linearize iout

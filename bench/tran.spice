@@ -13,6 +13,7 @@ vhalf  half   0      {vdd/2}
 ipass  vcm    srcn   sin(0 1u 2k 200u)
 istop  vcm    srcn   sin(0 1u 100k 200u)
 .include bench/fixture.spice
+.include bench/bias_check.spice
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -25,7 +26,10 @@ tran 0.1u 949.9u 450u 0.1u
 linearize i(vmin) i(vmout)
 let source = i(vmin)
 let response = i(vmout)
-set wr_singlescale
-wrdata tran_record.txt source response
+* With a wrong bias no record is written, so the spectrum step fails
+if $bias_fail = 0
+  set wr_singlescale
+  wrdata tran_record.txt source response
+end
 .endc
 .end
