@@ -69,4 +69,5 @@ if (bias_error_pct > bias_bound_pct) | ($reference_gm < 0.02) | ($reference_clas
   set bias_fail = 1
 end
 echo "bias_error_pct = $&bias_error_pct"
+echo "bias_bound_pct = $&bias_bound_pct"
 .endc

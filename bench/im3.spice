@@ -17,6 +17,7 @@ vhalf  half   0      {vdd/2}
 itone1 vcm    srcn   sin(0 {tone} 5k 200u)
 itone2 vcm    srcn   sin(0 {tone} 5.5k 200u)
 .include bench/fixture.spice
+.include bench/bias_check.spice
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -28,7 +29,10 @@ itone2 vcm    srcn   sin(0 {tone} 5.5k 200u)
 tran 0.5u 2499.5u 500u 0.5u
 linearize i(vmout)
 let response = i(vmout)
-set wr_singlescale
-wrdata im3_record.txt response
+* With a wrong bias no record is written, so the spectrum step fails
+if $bias_fail = 0
+  set wr_singlescale
+  wrdata im3_record.txt response
+end
 .endc
 .end

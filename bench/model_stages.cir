@@ -21,6 +21,12 @@ rsup   sup    vdd    1
 vgnd   vss    0      0
 xbias  vdd vss vbn vbnc vbp vbpc vgg vba                  bias_cgm
 
+.control
+set bias = xbias
+set bus = ""
+.endc
+.include bench/bias_check.spice
+
 vload  load   vss    {level}
 vhalf  half   vss    {vdd/2}
 

@@ -107,6 +107,10 @@ def finish(deck, folder, running):
     if status != 0 or errors:
         detail = errors[0].strip() if errors else f"exit status {status}"
         raise BenchError(f"{deck.name}: ngspice failed ({detail}); see {log}")
+    error, bound = printed(text, "bias_error_pct"), printed(text, "bias_bound_pct")
+    if error > bound:
+        raise BenchError(f"{deck.name}: bias {error:.3g}% off the reference bias_cgm "
+                         f"(at most {bound:g}%); see {log}")
     return text
 
 
