@@ -17,7 +17,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout benches table coefficients plots schematic-figures headroom crossings dynamic-range test pytest signoff pending clean
+.PHONY: all netlists layout benches table coefficients plots schematic-figures headroom crossings dynamic-range offset-breakdown test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -122,6 +122,21 @@ crossings: netlists layout
 	  signoff sim $(CONFIG) ac startup cmstep core coef --corner $$crossing -j $(JOBS) \
 	    --out build/signoff/crossing_$$(echo $$crossing | tr -c 'a-z0-9' '_'); \
 	done | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Offset by device group (doc/attempts/offset.rst)
+# ------------------------------------------------------------------------------
+# The offset bench's 30 samples at tt, then each group of devices alone with
+# the same seeds. signoff sim exits 1 on the missed offset row; cayo.breakdown
+# refuses a run with a sample missing or different from signoff's figure.
+BREAKDOWN  := build/breakdown
+
+offset-breakdown: netlists layout
+	rm -rf $(BREAKDOWN)
+	-signoff sim $(CONFIG) offset --corner tt --samples 30 -j $(JOBS) --out $(BREAKDOWN)/signoff \
+	  | tee $(BREAKDOWN).log
+	$(PYTHON) -m cayo.breakdown $(BREAKDOWN)/signoff --work $(BREAKDOWN)/groups -j $(JOBS) \
+	  --table $(BREAKDOWN)/groups.rst
 
 # ------------------------------------------------------------------------------
 # Dynamic range of the model over the corners (doc/dynamic_range.rst)
