@@ -21,19 +21,21 @@ isig   vcm    srcn   dc 0 ac 1
 op
 ac dec 50 100 1meg
 let gain = db(i(vmout) / i(vmin))
-meas ac g1k find gain at=1e3
-let limit = g1k - 3
-meas ac fc when gain=$&limit fall=1
-let cutoff = fc / 1000
-* meas max leaves out the last point of the sweep, which is 1 MHz here, so
-* the stopband peak is taken from the gain vector with 100 kHz and up kept.
-let stopband_points = real(frequency) ge 99.99e3
-let leak = vecmax(gain * stopband_points - 1000 * (1 - stopband_points))
-let stopband = g1k - leak
+* A wrong bias gives failing figures, and no measure that could fail
 if $bias_fail
   let g1k = 100
   let cutoff = 0
   let stopband = 0
+else
+  meas ac g1k find gain at=1e3
+  let limit = g1k - 3
+  meas ac fc when gain=$&limit fall=1
+  let cutoff = fc / 1000
+* meas max leaves out the last point of the sweep, which is 1 MHz here, so
+* the stopband peak is taken from the gain vector with 100 kHz and up kept.
+  let stopband_points = real(frequency) ge 99.99e3
+  let leak = vecmax(gain * stopband_points - 1000 * (1 - stopband_points))
+  let stopband = g1k - leak
 end
 echo "gain_1k_db = $&g1k"
 echo "cutoff_khz = $&cutoff"
