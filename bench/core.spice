@@ -39,13 +39,15 @@ BFSP CM INP I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-10
 BFSN INN CM I = time > 100u ? v(fsa)*min(1, (time-100u)/1u)*cos(2*pi*5k*(time-100u)) : 0
 
 *-------------------------------------------------------------------------------
-* Replicas of M1 and the followers
+* Replicas of M1, the followers, the sense pair and the tail
 *-------------------------------------------------------------------------------
 * Device parameters cannot be read from an extracted netlist, so every device
 * of the margin group has a replica here, with psti_core's W and L, whose
 * terminal voltages are copied from the probed nets. The copies load nothing
-* inside int_bal. Sizes must follow psti_core
+* inside int_bal, and the supply side of each is a copy of VDDI so that
+* idd_ua leaves them out. Sizes must follow psti_core
 * (tests/test_replicas.py compares them).
+BVD   VDR  VSS V = v(vddi)
 * core A
 BAS1  AS1  VSS V = v(xint.xa.s1)
 BAS2  AS2  VSS V = v(xint.xa.s2)
@@ -54,6 +56,11 @@ BAD4  AD4  VSS V = v(xint.xa.d4)
 BAVC  AVC  VSS V = v(xint.xa.vc)
 BAG5  AG5  VSS V = v(xint.xa.g5)
 BAG6  AG6  VSS V = v(xint.xa.g6)
+BASA  ASA  VSS V = v(xint.xa.sa)
+BASB  ASB  VSS V = v(xint.xa.sb)
+BAPD  APD  VSS V = v(xint.xa.pd)
+BATL  ATL  VSS V = v(xint.xa.tail)
+BAIN  AIN  VSS V = v(inp)
 BAO   AO   VSS V = v(xint.ia)
 VAM1  AO   AOM  0
 XRAM1   AOM   VGG   AS1   VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -61,10 +68,13 @@ XRAM3   AD3   AVC   AS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.
 XRAM4   AD4   AVC   AS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAM5   AS1   AG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRAM6   AS2   AG6   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRAM15  VDDI  AD3   AG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRAM16  VDDI  AD4   AG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRAM15  VDR   AD3   AG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRAM16  VDR   AD4   AG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAM17  AG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRAM18  AG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAM7    APD   AIN   ASA   ASA  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRAM8    AVC   AS2   ASB   ASB  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRAM14   ATL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.7 L=8 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98
 * core B
 BBS1  BS1  VSS V = v(xint.xb.s1)
 BBS2  BS2  VSS V = v(xint.xb.s2)
@@ -73,6 +83,11 @@ BBD4  BD4  VSS V = v(xint.xb.d4)
 BBVC  BVC  VSS V = v(xint.xb.vc)
 BBG5  BG5  VSS V = v(xint.xb.g5)
 BBG6  BG6  VSS V = v(xint.xb.g6)
+BBSA  BSA  VSS V = v(xint.xb.sa)
+BBSB  BSB  VSS V = v(xint.xb.sb)
+BBPD  BPD  VSS V = v(xint.xb.pd)
+BBTL  BTL  VSS V = v(xint.xb.tail)
+BBIN  BIN  VSS V = v(inn)
 BBO   BO   VSS V = v(xint.ib)
 VBM1  BO   BOM  0
 XRBM1   BOM   VGG   BS1   VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -80,10 +95,13 @@ XRBM3   BD3   BVC   BS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.
 XRBM4   BD4   BVC   BS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBM5   BS1   BG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBM6   BS2   BG6   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRBM15  VDDI  BD3   BG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRBM16  VDDI  BD4   BG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM15  VDR   BD3   BG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM16  VDR   BD4   BG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBM17  BG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBM18  BG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBM7    BPD   BIN   BSA   BSA  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRBM8    BVC   BS2   BSB   BSB  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRBM14   BTL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.7 L=8 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98
 
 *-------------------------------------------------------------------------------
 * Load: coefficient-mirror input replica
@@ -135,11 +153,15 @@ alter VFS dc = $&fs_amp
 alter VTONE dc = 0
 
 * Headroom at full scale over one period from 100 us: the least VDS - VDSAT
-* of core M1 and the followers (M3 to M6, shifters M15 to M18) of both cores
+* of core M1, the followers (M3 to M6, shifters M15 to M18), the sense pair
+* M7 M8 and the tail M14 of both cores
 save all
 save i(vam1)
 foreach device xram1 xram3 xram4 xram5 xram6 xram15 xram16 xram17 xram18 xrbm1 xrbm3 xrbm4 xrbm5 xrbm6 xrbm15 xrbm16 xrbm17 xrbm18
   save @m.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach device xram7 xram8 xram14 xrbm7 xrbm8 xrbm14
+  save @m.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
 end
 tran 0.25u 302u 102u 0.25u
 let i1_min_ua = 1e6 * vecmin(i(vam1))
@@ -155,6 +177,28 @@ foreach device xram1 xram3 xram4 xram5 xram6 xram15 xram16 xram17 xram18 xrbm1 x
     let margin_mv = margin
   end
 end
+let pair_margin_mv = 1e6
+foreach device xram7 xram8 xrbm7 xrbm8
+  let margin = 1000 * vecmin(abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+  if margin < pair_margin_mv
+    let pair_margin_mv = margin
+  end
+end
+let tail_margin_mv = 1e6
+foreach device xram14 xrbm14
+  let margin = 1000 * vecmin(abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+  if margin < tail_margin_mv
+    let tail_margin_mv = margin
+  end
+end
+if pair_margin_mv < margin_mv
+  let margin_mv = pair_margin_mv
+end
+if tail_margin_mv < margin_mv
+  let margin_mv = tail_margin_mv
+end
+echo "pair_margin_mv = $&pair_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
 echo "margin_mv = $&margin_mv"
 destroy all
 

@@ -2,9 +2,9 @@
 # test_replicas.py : copies of device sizes agree with the schematics
 # ------------------------------------------------------------------------------
 """Some device sizes are written twice: the layout script's size tables copy
-psti_core and subtractor, the core and cmstep benches hold replicas of M1
-and the followers (device parameters cannot be read from an extracted
-netlist), and bias_cgm's VGG replica MN6 copies M1. Each copy is read back
+psti_core and subtractor, the core and cmstep benches hold replicas of M1,
+the followers, the sense pair and the tail (device parameters cannot be read
+from an extracted netlist), and bias_cgm's VGG replica MN6 copies M1. Each copy is read back
 here and compared with the schematic it copies."""
 import pathlib
 import re
