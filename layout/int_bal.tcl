@@ -377,12 +377,12 @@ set core_nets {
     P   S2    5     {M8/g M13/d}
     P   D3    9     {M11/d}
     P   D4    8     {M12/d}
-    P   TAIL  7     {M14/d R1/n R2/n}
-    P   SA    1     {M7/s M7/rail R1/p}
-    P   SB    4     {M8/s M8/rail R2/p}
+    P   TAIL  7     {M14/d}
+    P   SA    1     {M7/s M7/rail}
+    P   SB    4     {M8/s M8/rail}
     P   IN    2     {M7/g}
     P   VDD   rail  {M11/s M12/s M13/s M14/s DPI/s DPI/d DPI/g DPO/s DPO/d DPO/g}
-    P   VDDO  10    {DPI/rail DPO/rail}
+    P   VDDO  0     {DPI/rail DPO/rail}
     N1  S1    7     {M1/s M3/s M5/d}
     N1  S2    5     {M2/s M4/s M6/d}
     N1  D3    9     {M3/d}
@@ -409,10 +409,13 @@ set core_nets {
     R   VC    5     {RZ/n}
     R   VZ    6     {RZ/p}
     R   VSS   rail  {R3/p R4/p MC3/d MC3/s MC4/d MC4/s}
+    P   SA    1     {M7/s R1/p}
+    P   SB    4     {M8/s R2/p}
+    P   TAIL  7     {M14/d R1/n R2/n}
 }
 
 set top_nets {
-    P   VBP   0     {A_M11/g A_M12/g A_M13/g A_M14/g B_M11/g B_M12/g B_M13/g B_M14/g}
+    P   VBP   10    {A_M11/g A_M12/g A_M13/g A_M14/g B_M11/g B_M12/g B_M13/g B_M14/g}
     P   VDD   rail  {S_MA1/s S_M13/s S_M14/s S_M1/s S_M5/s S_M3/s S_M7/s S_M20/s S_M21/s S_M19/s S_D1/s S_D1/d S_D1/g S_D5/s S_D5/d S_D5/g}
     P   NA    3     {S_MA1/d}
     P   VBA   6     {S_MA1/g}
