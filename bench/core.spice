@@ -15,6 +15,12 @@ xbias VDD VSS VBN VBNC VBP VBPC VGG VBA bias_cgm
 VMEAS VDD VDDI 0
 xint VDDI VSS INP INN OUT VBN VBNC VBP VBPC VGG VBA int_bal
 
+.control
+set bias = xbias
+set bus = ""
+.endc
+.include bench/bias_check.spice
+
 *-------------------------------------------------------------------------------
 * Balanced input, 20 Mohm source impedance
 *-------------------------------------------------------------------------------
@@ -123,6 +129,9 @@ let w0fit = -(omega[18] - omega[0]) / (imag(hinv[18]) - imag(hinv[0]))
 let w1fit = -w0fit * (real(hinv[0]) + real(hinv[18])) / 2
 let w0_krad = w0fit / 1000
 let w1_ratio = w1fit / w0fit
+if $bias_fail
+  let w0_krad = 0
+end
 echo "w0_krad = $&w0_krad"
 echo "w1_ratio = $&w1_ratio"
 
@@ -139,6 +148,9 @@ op
 let ia_idle_ua = 1e6 * i(vam1)
 let if2_ua = 2 * ia_idle_ua
 echo "ia_idle_ua = $&ia_idle_ua"
+if $bias_fail
+  let if2_ua = 0
+end
 echo "if2_ua = $&if2_ua"
 
 * Input offset of core A's sense pair: at DC the integrator nulls the pair
@@ -199,6 +211,9 @@ if tail_margin_mv < margin_mv
 end
 echo "pair_margin_mv = $&pair_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
+if $bias_fail
+  let margin_mv = -1000
+end
 echo "margin_mv = $&margin_mv"
 destroy all
 
@@ -214,7 +229,10 @@ echo "idd_ua = $&idd_ua"
 tran 0.25u 2.99975m 1m 0.25u
 linearize i(vout)
 let response = i(vout)
-wrdata core_im3.txt response
+* With a wrong bias no record is written, so the spectrum step fails
+if $bias_fail = 0
+  wrdata core_im3.txt response
+end
 .endc
 
 .end
