@@ -106,6 +106,10 @@ foreach device xmpi xmpic xmpm xmpmc xmpn xmpnc xmpp xmppc
     set where_input = "xdut.xin.{$device}"
   end
 end
+if $bias_fail
+  let least_mirrors = -1000
+  let least_input = -1000
+end
 echo "mirrors_mv = $&least_mirrors"
 echo "input_mv = $&least_input"
 echo "least at: mirrors $where_mirrors, input $where_input"
