@@ -347,7 +347,7 @@ C {lab_pin.sym} 360 2070 0 1 {name=l134 lab=VDD}
 C {lab_pin.sym} 360 2130 0 1 {name=l135 lab=VBP}
 T {1 pF} 400 2145 0 0 0.15 0.15 {}
 T {Class-A reference} 0 2200 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2300 0 0 {name=MP8 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 2300 0 0 {name=MP8 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 80 2270 0 1 {name=lMP8d lab=VDD}
 C {lab_pin.sym} 40 2300 0 0 {name=lMP8g lab=VBA}
 C {lab_pin.sym} 80 2330 0 1 {name=lMP8s lab=pc8}
 C {lab_pin.sym} 80 2300 0 1 {name=lMP8b lab=VDD}
-T {class-A unit, defines VBA} 100 2345 0 0 0.15 0.15 {}
+T {class-A unit of in_stage, defines VBA} 100 2345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 2300 0 0 {name=MPC8 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -365,7 +365,7 @@ C {lab_pin.sym} 340 2300 0 0 {name=lMPC8g lab=VBPC}
 C {lab_pin.sym} 380 2330 0 1 {name=lMPC8s lab=VBA}
 C {lab_pin.sym} 380 2300 0 1 {name=lMPC8b lab=VDD}
 T {cascode, wide-swing diode} 400 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2300 0 0 {name=MA2 L=1 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 660 2300 0 0 {name=MA2 L=1 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -373,13 +373,13 @@ C {lab_pin.sym} 680 2270 0 1 {name=lMA2d lab=VBA}
 C {lab_pin.sym} 640 2300 0 0 {name=lMA2g lab=GA}
 C {lab_pin.sym} 680 2330 0 1 {name=lMA2s lab=sa}
 C {lab_pin.sym} 680 2300 0 1 {name=lMA2b lab=VSS}
-T {wide, weak inversion} 700 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=122 model=res_high_po spiceprefix=X mult=1}
+T {wide, weak inversion: PTAT share of delta VGS} 700 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=158 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 2270 0 1 {name=lRAa lab=sa}
 C {lab_pin.sym} 960 2330 0 1 {name=lRAb lab=VSS}
 C {lab_pin.sym} 940 2300 0 0 {name=lRAw lab=VSS}
 T {delta VGS over RA sets 1 uA} 1000 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2500 0 0 {name=MP9 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 2500 0 0 {name=MP9 L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 80 2470 0 1 {name=lMP9d lab=VDD}
 C {lab_pin.sym} 40 2500 0 0 {name=lMP9g lab=VBA}
 C {lab_pin.sym} 80 2530 0 1 {name=lMP9s lab=pc9}
 C {lab_pin.sym} 80 2500 0 1 {name=lMP9b lab=VDD}
-T {half unit, MA1 at 0.5 uA saves supply} 100 2545 0 0 0.15 0.15 {}
+T {half unit at the unit's L, MA1 at 0.5 uA saves supply} 100 2545 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 2500 0 0 {name=MPC9 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -397,62 +397,125 @@ C {lab_pin.sym} 340 2500 0 0 {name=lMPC9g lab=VBPC}
 C {lab_pin.sym} 380 2530 0 1 {name=lMPC9s lab=GA}
 C {lab_pin.sym} 380 2500 0 1 {name=lMPC9b lab=VDD}
 T {cascode} 400 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MA1 L=0.18 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MA1A L=0.18 W=1 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 2470 0 1 {name=lMA1d lab=GA}
-C {lab_pin.sym} 640 2500 0 0 {name=lMA1g lab=GA}
-C {lab_pin.sym} 680 2530 0 1 {name=lMA1s lab=VSS}
-C {lab_pin.sym} 680 2500 0 1 {name=lMA1b lab=VSS}
-T {short and narrow, its corner shift offsets RA} 700 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2500 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 2470 0 1 {name=lC3a lab=VDD}
-C {lab_pin.sym} 960 2530 0 1 {name=lC3b lab=VBA}
-T {1 pF} 1000 2545 0 0 0.15 0.15 {}
-T {Class-A start-up} 0 2650 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2750 0 0 {name=MS7 L=20 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 680 2470 0 1 {name=lMA1Ad lab=GA}
+C {lab_pin.sym} 640 2500 0 0 {name=lMA1Ag lab=GA}
+C {lab_pin.sym} 680 2530 0 1 {name=lMA1As lab=a1}
+C {lab_pin.sym} 680 2500 0 1 {name=lMA1Ab lab=VSS}
+T {8 x 8 units W=1 L=0.18: the short unit's corner shift offsets RA, 64 units cut its mismatch 8 times} 700 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2500 0 0 {name=MA1B L=0.18 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2470 0 1 {name=lMA1Bd lab=a1}
+C {lab_pin.sym} 940 2500 0 0 {name=lMA1Bg lab=GA}
+C {lab_pin.sym} 980 2530 0 1 {name=lMA1Bs lab=a2}
+C {lab_pin.sym} 980 2500 0 1 {name=lMA1Bb lab=VSS}
+T {series unit} 1000 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2500 0 0 {name=MA1C L=0.18 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2470 0 1 {name=lMA1Cd lab=a2}
+C {lab_pin.sym} 1240 2500 0 0 {name=lMA1Cg lab=GA}
+C {lab_pin.sym} 1280 2530 0 1 {name=lMA1Cs lab=a3}
+C {lab_pin.sym} 1280 2500 0 1 {name=lMA1Cb lab=VSS}
+T {series unit} 1300 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2500 0 0 {name=MA1D L=0.18 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2470 0 1 {name=lMA1Dd lab=a3}
+C {lab_pin.sym} 1540 2500 0 0 {name=lMA1Dg lab=GA}
+C {lab_pin.sym} 1580 2530 0 1 {name=lMA1Ds lab=a4}
+C {lab_pin.sym} 1580 2500 0 1 {name=lMA1Db lab=VSS}
+T {series unit} 1600 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2800 0 0 {name=MA1E L=0.18 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 2770 0 1 {name=lMA1Ed lab=a4}
+C {lab_pin.sym} 640 2800 0 0 {name=lMA1Eg lab=GA}
+C {lab_pin.sym} 680 2830 0 1 {name=lMA1Es lab=a5}
+C {lab_pin.sym} 680 2800 0 1 {name=lMA1Eb lab=VSS}
+T {series unit} 700 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2800 0 0 {name=MA1F L=0.18 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2770 0 1 {name=lMA1Fd lab=a5}
+C {lab_pin.sym} 940 2800 0 0 {name=lMA1Fg lab=GA}
+C {lab_pin.sym} 980 2830 0 1 {name=lMA1Fs lab=a6}
+C {lab_pin.sym} 980 2800 0 1 {name=lMA1Fb lab=VSS}
+T {series unit} 1000 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2800 0 0 {name=MA1G L=0.18 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2770 0 1 {name=lMA1Gd lab=a6}
+C {lab_pin.sym} 1240 2800 0 0 {name=lMA1Gg lab=GA}
+C {lab_pin.sym} 1280 2830 0 1 {name=lMA1Gs lab=a7}
+C {lab_pin.sym} 1280 2800 0 1 {name=lMA1Gb lab=VSS}
+T {series unit} 1300 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2800 0 0 {name=MA1H L=0.18 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2770 0 1 {name=lMA1Hd lab=a7}
+C {lab_pin.sym} 1540 2800 0 0 {name=lMA1Hg lab=GA}
+C {lab_pin.sym} 1580 2830 0 1 {name=lMA1Hs lab=VSS}
+C {lab_pin.sym} 1580 2800 0 1 {name=lMA1Hb lab=VSS}
+T {series unit} 1600 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 2500 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1860 2470 0 1 {name=lC3a lab=VDD}
+C {lab_pin.sym} 1860 2530 0 1 {name=lC3b lab=VBA}
+T {1 pF} 1900 2545 0 0 0.15 0.15 {}
+T {Class-A start-up} 0 2950 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 3050 0 0 {name=MS7 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 2720 0 1 {name=lMS7d lab=VDD}
-C {lab_pin.sym} 40 2750 0 0 {name=lMS7g lab=VBP}
-C {lab_pin.sym} 80 2780 0 1 {name=lMS7s lab=st1}
-C {lab_pin.sym} 80 2750 0 1 {name=lMS7b lab=VDD}
-T {weak pull-up from VBP} 100 2795 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2750 0 0 {name=MS8 L=1 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 80 3020 0 1 {name=lMS7d lab=VDD}
+C {lab_pin.sym} 40 3050 0 0 {name=lMS7g lab=VBP}
+C {lab_pin.sym} 80 3080 0 1 {name=lMS7s lab=st1}
+C {lab_pin.sym} 80 3050 0 1 {name=lMS7b lab=VDD}
+T {weak pull-up from VBP} 100 3095 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 3050 0 0 {name=MS8 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 2720 0 1 {name=lMS8d lab=sta}
-C {lab_pin.sym} 340 2750 0 0 {name=lMS8g lab=GA}
-C {lab_pin.sym} 380 2780 0 1 {name=lMS8s lab=VSS}
-C {lab_pin.sym} 380 2750 0 1 {name=lMS8b lab=VSS}
-T {releases the kick once GA is up} 400 2795 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2750 0 0 {name=MS9 L=1 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 380 3020 0 1 {name=lMS8d lab=sta}
+C {lab_pin.sym} 340 3050 0 0 {name=lMS8g lab=GA}
+C {lab_pin.sym} 380 3080 0 1 {name=lMS8s lab=VSS}
+C {lab_pin.sym} 380 3050 0 1 {name=lMS8b lab=VSS}
+T {releases the kick once GA is up} 400 3095 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 3050 0 0 {name=MS9 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 2720 0 1 {name=lMS9d lab=VBA}
-C {lab_pin.sym} 640 2750 0 0 {name=lMS9g lab=sta}
-C {lab_pin.sym} 680 2780 0 1 {name=lMS9s lab=VSS}
-C {lab_pin.sym} 680 2750 0 1 {name=lMS9b lab=VSS}
-T {kick, class-A diode} 700 2795 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 2750 0 0 {name=MS10 L=20 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 680 3020 0 1 {name=lMS9d lab=VBA}
+C {lab_pin.sym} 640 3050 0 0 {name=lMS9g lab=sta}
+C {lab_pin.sym} 680 3080 0 1 {name=lMS9s lab=VSS}
+C {lab_pin.sym} 680 3050 0 1 {name=lMS9b lab=VSS}
+T {kick, class-A diode} 700 3095 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 3050 0 0 {name=MS10 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 2720 0 1 {name=lMS10d lab=st1}
-C {lab_pin.sym} 940 2750 0 0 {name=lMS10g lab=VBP}
-C {lab_pin.sym} 980 2780 0 1 {name=lMS10s lab=sta}
-C {lab_pin.sym} 980 2750 0 1 {name=lMS10b lab=VDD}
-T {in series, start-up current under 50 nA} 1000 2795 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2750 0 0 {name=MS11 L=1 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 980 3020 0 1 {name=lMS10d lab=st1}
+C {lab_pin.sym} 940 3050 0 0 {name=lMS10g lab=VBP}
+C {lab_pin.sym} 980 3080 0 1 {name=lMS10s lab=sta}
+C {lab_pin.sym} 980 3050 0 1 {name=lMS10b lab=VDD}
+T {in series, start-up current under 50 nA} 1000 3095 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3050 0 0 {name=MS11 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2720 0 1 {name=lMS11t lab=VBP}
-C {lab_pin.sym} 1240 2750 0 0 {name=lMS11g lab=st}
-C {lab_pin.sym} 1280 2780 0 1 {name=lMS11b lab=VSS}
-C {lab_pin.sym} 1280 2750 0 1 {name=lMS11w lab=VSS}
-T {kick, VBP bus, until VGG is up} 1300 2795 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 3020 0 1 {name=lMS11t lab=VBP}
+C {lab_pin.sym} 1240 3050 0 0 {name=lMS11g lab=st}
+C {lab_pin.sym} 1280 3080 0 1 {name=lMS11b lab=VSS}
+C {lab_pin.sym} 1280 3050 0 1 {name=lMS11w lab=VSS}
+T {kick, VBP bus, until VGG is up} 1300 3095 0 0 0.15 0.15 {}
