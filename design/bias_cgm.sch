@@ -347,7 +347,7 @@ C {lab_pin.sym} 360 2070 0 1 {name=l134 lab=VDD}
 C {lab_pin.sym} 360 2130 0 1 {name=l135 lab=VBP}
 T {1 pF} 400 2145 0 0 0.15 0.15 {}
 T {Class-A reference} 0 2200 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2300 0 0 {name=MP8 L=4 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 2300 0 0 {name=MP8 L=4 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 80 2270 0 1 {name=lMP8d lab=VDD}
 C {lab_pin.sym} 40 2300 0 0 {name=lMP8g lab=VBA}
 C {lab_pin.sym} 80 2330 0 1 {name=lMP8s lab=pc8}
 C {lab_pin.sym} 80 2300 0 1 {name=lMP8b lab=VDD}
-T {class-A unit of in_stage, defines VBA} 100 2345 0 0 0.15 0.15 {}
+T {class-A unit of in_stage, defines VBA; W=19 gives the long copies their old VSG} 100 2345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 2300 0 0 {name=MPC8 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -379,7 +379,7 @@ C {lab_pin.sym} 960 2270 0 1 {name=lRAa lab=sa}
 C {lab_pin.sym} 960 2330 0 1 {name=lRAb lab=VSS}
 C {lab_pin.sym} 940 2300 0 0 {name=lRAw lab=VSS}
 T {delta VGS over RA sets 1 uA} 1000 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2500 0 0 {name=MP9 L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 2500 0 0 {name=MP9 L=4 W=9.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

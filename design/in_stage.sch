@@ -23,7 +23,7 @@ C {iopin.sym} -300 10 0 0 {name=p8 lab=VBNC}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=VBP}
 C {iopin.sym} -300 70 0 0 {name=p10 lab=VBPC}
 C {iopin.sym} -300 100 0 0 {name=p11 lab=VBA}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MPI L=4 W=16 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MPI L=4 W=19 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 80 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 40 0 0 0 {name=l2 lab=VBA}
 C {lab_pin.sym} 80 30 0 1 {name=l3 lab=pi}
 C {lab_pin.sym} 80 0 0 1 {name=l4 lab=VDD}
-T {three VBA units (W=16 L=4, as MP8), 1.5 x 2 uA peak} 100 45 0 0 0.15 0.15 {}
+T {three VBA units (W=19 L=4, as MP8), 1.5 x 2 uA peak} 100 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPIC L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=CI model=cap_mim_m3_1 W=32 L=
 C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=AI}
 C {lab_pin.sym} 1260 30 0 1 {name=l18 lab=VSS}
 T {2 pF, phase margin with 2 pF source} 1300 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 340 0 0 {name=MPM L=4 W=16 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 60 340 0 0 {name=MPM L=4 W=19 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 80 310 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 40 340 0 0 {name=l20 lab=VBA}
 C {lab_pin.sym} 80 370 0 1 {name=l21 lab=pm}
 C {lab_pin.sym} 80 340 0 1 {name=l22 lab=VDD}
-T {three VBA units (W=16 L=4, as MP8), 1.5 x 2 uA peak} 100 385 0 0 0.15 0.15 {}
+T {three VBA units (W=19 L=4, as MP8), 1.5 x 2 uA peak} 100 385 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 340 0 0 {name=MPMC L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 340 0 0 {name=CM model=cap_mim_m3_1 W=32 
 C {lab_pin.sym} 1260 310 0 1 {name=l35 lab=AM}
 C {lab_pin.sym} 1260 370 0 1 {name=l36 lab=VSS}
 T {2 pF, phase margin with 2 pF source} 1300 385 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 680 0 0 {name=MPN L=4 W=16 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 60 680 0 0 {name=MPN L=4 W=19 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 940 680 0 0 {name=l50 lab=AI}
 C {lab_pin.sym} 980 710 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 980 680 0 1 {name=l52 lab=VSS}
 T {copy of the sink, no cascode: IN of I1 is too low for one} 1000 725 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1020 0 0 {name=MPP L=4 W=16 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 60 1020 0 0 {name=MPP L=4 W=19 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
