@@ -355,7 +355,7 @@ C {lab_pin.sym} 80 2270 0 1 {name=lMP8d lab=VDD}
 C {lab_pin.sym} 40 2300 0 0 {name=lMP8g lab=VBA}
 C {lab_pin.sym} 80 2330 0 1 {name=lMP8s lab=pc8}
 C {lab_pin.sym} 80 2300 0 1 {name=lMP8b lab=VDD}
-T {class-A unit of in_stage, defines VBA; W=19 gives the long copies their old VSG} 100 2345 0 0 0.15 0.15 {}
+T {class-A unit of in_stage, defines VBA; W=19 gives the VSG that the long VBA copies are sized for} 100 2345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 2300 0 0 {name=MPC8 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
