@@ -434,3 +434,97 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - A tone must carry a tenth of the record's level. The tones of the
        core, coef and tran records at tt carry 0.67 to 1.0 of it, and their
        figures did not move.
+   * - 61
+     - Sense pairs of W=20 L=4 x10 with RZ unchanged (65 um): w1_ratio
+       went to -0.024 at ss_cold and the tail M14 kept 18 mV of VDS - VDSAT
+       (core bench, schematic).
+     - Four times the pair's gate capacitance on IN, with the same VSG.
+     - Pairs of W=20 L=2 x20 (four times the W/L as well as the area),
+       followers M3/M4 x24, R1/R2 305 um and RZ 130 um: w1_ratio 0.019 /
+       0.004 / -0.006 and the least core margin 62.5 mV (core bench,
+       extracted int_bal, ss_cold / tt / ff_hot).
+   * - 62
+     - The first LVS of int_bal with core B translated did not match: VBP
+       was shorted to the dummy rail on track 0 and core B's pfets had no
+       VDD.
+     - The mirrored core had shared its rails with core A; the translated
+       copy kept core A's track order.
+     - VBP moved to its own track (10), and core B's dummy rail climbs to
+       VDD through a new spine slot (``signoff run
+       signoff/integrator.toml``: DRC clean, LVS match).
+   * - 63
+     - pmos copies as W=8 L=8 units failed at ff_hot: cutoff 26.15 kHz
+       and step overshoot 16.8% (``signoff sim signoff/lowpass.toml step ac
+       --corner ff_hot``); with the nmos copies at W=1.27 L=20 as well,
+       27.33 kHz and 20.8%.
+     - Each mirror's pole moved down: its phase at 20 kHz went from -1.5
+       to -2.7 degrees (-4.1 with both), and at ff_hot the cutoff and
+       stability rows leave about 0.6 degree.
+     - pmos units of W=3.5 L=7 (W/L 0.5, 1.5 times the area) with W=16 L=2
+       cascodes; the area went to the class-A sources on VBA (W=13.9 L=20),
+       which carry no signal.
+   * - 64
+     - pmos copies of W=2.5 L=10 with W=8 L=2 cascodes kept 13.4 mV at
+       ss_cold (coef4 M20, headroom bench, schematic).
+     - A VDSAT of 0.14 V at the peak current.
+     - W/L 0.5 units and W=16 cascodes: 59.4 mV at ss_cold.
+   * - 65
+     - in_stage's class-A units and the VBA reference at W=16 L=4: supply
+       165.3 uA at tt (startup bench).
+     - The reference's VSG rose, and the long class-A copies on VBA in the
+       coefficient mirrors and the subtractor (L=8 to L=20) ran 17% high.
+     - The unit is W=19 L=4, which puts the long copies within 2% of
+       their former current at tt, ss_cold and ff_hot.
+   * - 66
+     - MA1 of bias_cgm built from long units (W=0.42 L=8 x16 or x36, W=2
+       L=4 x4, W=1 L=1) set the class-A unit to 0.68 to 1.36 of its value
+       over the corners (scratch op of bias_cgm with a cascoded unit).
+     - The kit shifts the threshold of a short device more over the
+       corners; that shift was what cancelled RA's +-14% between ss with
+       high R and ff with low R.
+     - MA1 stays a W=1 L=0.18 unit, as 8 in series by 8 in parallel (64
+       units): the class-A spread drops from 10.7% to 1.5% sigma (20
+       seeds, bias_cgm alone), with the corner shift kept.
+   * - 67
+     - A 4 x 4 array for MA1 gave a class-A unit of 1.105 at ff_hot, -40 C,
+       1.98 V (scratch op).
+     - Too little PTAT share from MA2 for the lower ratio.
+     - MA2 W=80 and RA 158 um: 0.9935 to 1.0841 over the corners and
+       crossings (startup bench).
+   * - 68
+     - in_stage's MSM kept 37.8 mV at ss_cold with the new pfet units
+       (headroom bench, schematic).
+     - The nfet sinks at W=8 L=8 needed more VDSAT than the room left.
+     - Sinks at W=16 L=8: input_mv 59.8 / 82.4 / 119.8 mV at ss_cold /
+       tt / ff_hot.
+   * - 69
+     - With the bias check the noise bench found no plot noise1 and the
+       overload bench no vector tran2.linear (``signoff sim
+       signoff/lowpass.toml noise --corner tt``).
+     - ngspice numbers plots across all analyses, and the bias check's two
+       operating points come first.
+     - The noise bench reads the integrated plot as the current plot and
+       the spectrum as the one before it; the overload bench keeps the name
+       of its first plot in a variable.
+   * - 70
+     - On every offset sample the bias check failed (``signoff sim
+       signoff/lowpass.toml offset --corner tt``): the class-A drop was up
+       to 19% and the bus up to 1.9% of VDD away from the reference.
+     - The reference is the nominal die, and each sample's bias carries its
+       own mismatch.
+     - On a mismatch sample only the six bus voltages are compared, within
+       5% of VDD. Without mismatch the bus and both drops are held within
+       1%.
+   * - 71
+     - The start-up pull-up's gate tied to VDD (``startup_pullup_off``
+       applied by hand to a copy) failed no row of the ac, step, tran, im3,
+       noise, cmstep or overload benches at ss_cold, tt or ff_hot, and their
+       bias check read 0.002% to 0.01% (``signoff sim signoff/lowpass.toml
+       ac step tran im3 noise cmstep overload --corner ss_cold,tt,ff_hot``).
+     - Their operating point is solved without a start-up transient, and
+       gmin or source stepping reaches the working point with the pull-up
+       off. Only the startup bench, which ramps the supply, sees the kick
+       missing (its fault run).
+     - Nothing to mend. The bias check is proved on the planted fault
+       ``bias_zero_state`` (bias bus held at the zero state), which fails
+       the cutoff with a bias error of 100%.
