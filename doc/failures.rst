@@ -517,10 +517,15 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        1%.
    * - 71
      - The start-up pull-up's gate tied to VDD (``startup_pullup_off``
-       applied by hand to a copy) failed no row of the ac, step, tran, im3,
-       noise, cmstep or overload benches at ss_cold, tt or ff_hot, and their
-       bias check read 0.002% to 0.01% (``signoff sim signoff/lowpass.toml
-       ac step tran im3 noise cmstep overload --corner ss_cold,tt,ff_hot``).
+       applied by hand to a copy of the design before the sizes of offset
+       attempts 5 to 7) failed no row of the ac, step, tran, im3, noise,
+       cmstep or overload benches that the unpatched design meets, at
+       ss_cold, tt or ff_hot, and their bias check read 0.002% to 0.01%
+       (``signoff sim signoff/lowpass.toml ac step tran im3 noise cmstep
+       overload --corner ss_cold,tt,ff_hot``). Missed were
+       overload_recovery at ss_cold and tt (117.4 and 104.9 us, as without
+       the patch) and noise and cutoff_stretch at corners where the
+       command ran rows that are judged at tt alone.
      - Their operating point is solved without a start-up transient, and
        gmin or source stepping reaches the working point with the pull-up
        off. Only the startup bench, which ramps the supply, sees the kick
