@@ -78,8 +78,8 @@ XRAM15  VDR   AD3   AG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.
 XRAM16  VDR   AD4   AG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAM17  AG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRAM18  AG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRAM7    APD   AIN   ASA   ASA  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRAM8    AVC   AS2   ASB   ASB  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRAM7    APD   AIN   ASA   ASA  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRAM8    AVC   AS2   ASB   ASB  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRAM14   ATL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.7 L=8 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98
 * core B
 BBS1  BS1  VSS V = v(xint.xb.s1)
@@ -105,8 +105,8 @@ XRBM15  VDR   BD3   BG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.
 XRBM16  VDR   BD4   BG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBM17  BG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBM18  BG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRBM7    BPD   BIN   BSA   BSA  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRBM8    BVC   BS2   BSB   BSB  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRBM7    BPD   BIN   BSA   BSA  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRBM8    BVC   BS2   BSB   BSB  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRBM14   BTL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.7 L=8 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98
 
 *-------------------------------------------------------------------------------

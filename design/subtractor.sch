@@ -116,14 +116,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {class-A reference 0.2 IA
 unit from VBA (unit W=8 L=2
 made 4x longer)} 2560 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 540 0 0 {name=MA2 L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2460 540 0 0 {name=MA2 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {reference diode W=4 L=8, four times
-the old area with M22 M23; matches
+T {reference diode, matches
 M15 M22 M23 units} 2560 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 540 0 0 {name=M15 L=8 W=4 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} 1680 540 0 0 {name=M15 L=4 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -141,33 +140,33 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {matches M17} 2280 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M19 L=16 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M19 L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {low density, W=16 L=16
-like M20 M21 units} 2280 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 100 0 0 {name=M20 L=16 W=16 nf=1 mult=2
+T {low density,
+matches M20 M21} 2280 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 100 0 0 {name=M20 L=8 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {x2 sets loop gain 0.5 per input;
-W=16 L=16 units, 4x area: half the
-injected mismatch} 2860 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3060 100 0 0 {name=M21 L=16 W=16 nf=1 mult=2
+T {x2 sets loop gain 0.5 per
+input} 2860 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 100 0 0 {name=M21 L=8 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {matches M20} 3160 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 540 0 0 {name=M22 L=8 W=4 nf=1 mult=2
+T {x2 sets loop gain 0.5 per
+input} 3160 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 540 0 0 {name=M22 L=4 W=2 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {cancels idle of M20:
 2 units of MA2, sets the
 loop range (130 nA at
-3 sigma); 4x area} 2860 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 540 0 0 {name=M23 L=8 W=4 nf=1 mult=2
+3 sigma)} 2860 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 540 0 0 {name=M23 L=4 W=2 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
