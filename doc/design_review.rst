@@ -245,12 +245,13 @@ file; rows that are not met yet stand in ``signoff/pending``.
        class-A unit follows bias_cgm's MA1 (W=1 L=0.18), and the supply row
        reads the nominal die alone.
      - Serious
-     - MA1 as an array of a long unit, and the supply current of each
-       mismatch sample held at mean + 3 sigma. Open: the offset bench
-       prints each sample's supply current (``offset.supply_ua``), and the
-       datasheet states its mean and 3 sigma; the fix and its row are not
-       built.
-     - open: offset bench ``supply_ua`` (figure only); datasheet section 3
+     - MA1 as an array of 64 units (8 in series by 8 in parallel). A long
+       unit lost the corner shift that cancels RA's spread (failure 66),
+       so the unit stays W=1 L=0.18; the class-A spread fell from 10.7% to
+       1.5% sigma. The supply's mean + 3 sigma over the samples is a
+       project row. Not met yet: the constant-gm current's own spread now
+       sets it (signoff/pending).
+     - row ``supply_mismatch`` (offset bench, 30 samples at tt)
    * - R25
      - The model fed with the lone core bench's w0 and w1 gives 14.29 /
        17.82 / 23.39 kHz against 14.51 / 18.44 / 25.19 kHz on the
@@ -270,31 +271,44 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Serious
      - Each sense pair interleaved about its centre with dummies, R1 and R2
        beside their pair, M20 to M23 interleaved, and core B translated or
-       every matched pair common-centroid. Open.
-     - open: layout/int_bal.tcl and a placement test, not built
+       every matched pair common-centroid. Drawn once with the larger pairs
+       of offset attempt 6, which was not kept because the filter
+       oscillated (doc/attempts/offset.rst); open.
+     - open: listed in ``signoff/pending`` as ``layout_matching``
    * - R27
      - At ss_cold both gmin methods fail and source stepping finds the
        operating point of the ac, noise, step, tran and im3 benches. No
        bench but startup would notice a wrong point.
      - Serious
-     - Each bench compares its bias nodes with a separately solved
-       bias_cgm and fails its main figure beyond 1%. Open.
-     - open: not built
+     - Every bench that starts from an operating point includes
+       bench/bias_check.spice: a nominal bias_cgm is solved alone with the
+       bench's supply at 0 V, then the bench's own bias is compared on the
+       six bus voltages and the two reference drops. Beyond 1% (5% of VDD
+       on the bus alone on a mismatch sample, failure 70) the bench prints
+       a failing main figure, or writes no record for its spectrum step;
+       the model bench refuses such a stage run.
+     - ``bias_error_pct`` of every bench; fault ``bias_zero_state``
+       (cutoff fails); failure 71 (startup_pullup_off by hand)
    * - R28
      - coef4's pmos copies M5 and M20 (W=2 L=8) keep -15.1 mV of VDS - VDSAT
        at ss_cold at the two-tone full scale.
      - Serious
-     - pmos copies as W=8 L=8 units, and the mirrors' and in_stage's
-       headroom held as project rows. Open.
-     - open: ``doc/headroom.rst`` (``make headroom``, outside CI); listed
-       in ``signoff/pending`` as ``headroom``
+     - pmos copies of W/L 0.5 (W=3.5 L=7) with W=16 cascodes: W=8 L=8
+       moved each mirror's pole so far that the cutoff and the step failed
+       at ff_hot (failure 63). The mirrors' and in_stage's headroom are
+       project rows read by the im3 bench, and the core's sense pair and
+       tail are read by the core bench's replicas.
+     - rows ``mirror_margin``, ``input_margin`` and ``core_margin`` at
+       every corner
    * - R29
      - Offset sigma 56.6 nA at tt (mirrors 32.6, int_bal 37.3, in_stage
        36.2). Only the copy devices of the mirrors count, because an input
        diode's error reaches the forward and feedback copies alike.
      - Serious
      - Gate area in order on in_stage's class-A units, M20 to M23, the copy
-       devices and the sense pairs, then IM3 margin if still short. Open.
+       devices and the sense pairs, then IM3 margin if still short.
+       Attempts 5 to 7 of doc/attempts/offset.rst; the row is still
+       missed.
      - open: row ``offset`` (listed in ``signoff/pending``,
        ``doc/attempts/offset.rst``)
    * - R30
