@@ -29,8 +29,44 @@ limit the tail M14 and the pair M7 and M8 of the core it enters (group
 2. Results
 ==========
 
-The table gives the least margin of each group in mV, from ``make headroom``
-on the netlists of this commit (schematic). The device named is the one with
+Three project rows now hold the rule in every ``signoff run`` at ss_cold, tt
+and ff_hot: ``mirror_margin`` and ``input_margin`` (im3 bench, every
+saturated device of coef1 to coef4 and of in_stage over the two-tone
+record) and ``core_margin`` (core bench, replicas of M1, the followers, the
+sense pair M7/M8 and the tail M14 of one int_bal at its full scale). The
+table gives them in mV from ``signoff sim signoff/lowpass.toml im3 core
+--corner ss_cold,tt,ff_hot`` on the netlists of offset attempts 5 and 7
+(int_bal extracted, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - Corner
+     - Mirrors (mV)
+     - in_stage (mV)
+     - Core (mV)
+     - Least in the core
+   * - ss_cold
+     - 60.8
+     - 59.7
+     - 22.0
+     - tail M14
+   * - tt
+     - 94.0
+     - 82.3
+     - 179.7
+     - sense pair
+   * - ff_hot
+     - 65.9
+     - 119.8
+     - 44.6
+     - sense pair M8
+
+The table below is the earlier sweep of every group over the corners and
+crossings, from ``make headroom`` on the netlists before those attempts
+(schematic); ``make headroom`` was not rerun on the new sizes. It gives the
+least margin of each group in mV. The device named is the one with
 the least margin.
 
 .. list-table::
@@ -89,19 +125,14 @@ the least margin.
 3. Open
 =======
 
-The 50 mV rule is not met everywhere. The tail M14 of the fourth
-integrator's cores keeps 27 mV at ss_cold (49 mV before the CTAT share was
-re-tuned for a flat w0; the cause was not separated further), and the
-sense pair M8 keeps 45 mV at ff_hot: the integrator input has a narrow
-window between the mirror sinks and the pfet pair, and the source level
-that suits ss_cold squeezes the pair at ff_hot. A pair of W=10 L=1 times 20
-(same gate area, four times W/L) gave the tail 71 mV at ss_cold but took
-M8 out of saturation at ff_hot (-21.5 mV; ``signoff sim signoff/lowpass.toml
-headroom --schematic --corner ss_cold,ff_hot`` with the pair edited), and
-was not kept. The pmos
-copies of coef4 (M5 on the pmos diode path, M20 on FBN) fall short at
-ss_cold and at ss_cold, 1.98 V, where the cascode bias VBPC leaves them too
-little VDS, and in_stage's replica sink MSM keeps 35 to 54 mV at the slow
-corners. These are listed in ``signoff/pending``. The project row
-``core_margin`` (core bench, M1 and the followers of one int_bal at its full scale) is met at every
-corner.
+The mirrors (pmos copies of W/L 0.5 with W=16 cascodes, failure 64) and
+in_stage (sinks W=16 L=8, failure 68) now keep 50 mV at every corner. The
+core does not: the tail M14 of the fourth integrator keeps 22 mV at ss_cold
+and the sense pair M8 45 mV at ff_hot, so row ``core_margin`` is missed and
+stands in ``signoff/pending``. The integrator input has a narrow window
+between the mirror sinks and the pfet pair, and the source level that suits
+ss_cold squeezes the pair at ff_hot. Wider pairs with more W/L (offset
+attempt 6, W=20 L=2 x20 with followers x24) kept 80.6 and 62.5 mV, but the
+filter oscillated with them and they were not kept. A pair of W=10 L=1
+times 20 had given the tail 71 mV at ss_cold but took M8 out of saturation
+at ff_hot (-21.5 mV).

@@ -60,6 +60,44 @@ The attempts are listed below with the netlist each was run on.
        --corner tt`` and ``startup --corner ss_cold,tt,ff_hot`` (for (a),
        the whole ``signoff run``)
      - extracted int_bal, schematic in_stage
+   * - 5
+     - in_stage's class-A pfets at W=19 L=4 x3 (4.75 times the area) and
+       its nfet sinks at W=16 L=8, with bias_cgm's VBA reference MP8 drawn
+       as the same unit (MP9 a half unit, W=9.5 L=4). MA1 as 8 x 8 units
+       of W=1 L=0.18, MA2 W=80, RA 158 um (failures 65 to 68).
+     - -197.3 / +166.5 nA, sigma 60.6 nA; in_stage alone 22.3 nA (36.2
+       before). class_a_ratio 0.9935 to 1.0841 over the corners and
+       crossings
+     - extracted int_bal, schematic in_stage and bias_cgm
+   * - 6
+     - int_bal: sense pairs W=20 L=2 x20 (four times the area), followers
+       M3/M4 x24, M19 to M21 W=16 L=16 and MA2, M15, M22, M23 W=4 L=8
+       (four times), R1/R2 305 um and RZ 130 um; layout with interleaved
+       pairs and core B translated. Not kept.
+     - -182.5 / +176.8 nA, sigma 59.9 nA; int_bal alone 14.3 nA (37.3
+       before). With attempts 5 and 7 the filter oscillated near 830 kHz
+       (step overshoot 387% at tt, 247% at ss_cold); followers x8 and x12
+       oscillated too, and x4 left 78% overshoot at ss_cold and -11 mV of
+       core margin at ff_hot (``signoff sim signoff/lowpass.toml step core
+       --corner ss_cold,tt,ff_hot``)
+     - extracted int_bal (schematic for the x8 and x12 trials)
+   * - 7
+     - Coefficient mirrors: class-A sources W=13.9 L=20 (2.9 times the
+       area; coef3 W=14.7), their cascodes W=8 L=4, nmos units W=0.8
+       L=12.6 (1.3 times), pmos units W=3.5 L=7 (1.5 times, W/L 0.5) with
+       W=16 L=2 cascodes, nref diode and sinks W=4 L=20 (failures 63 and
+       64). Unit counts unchanged.
+     - -180.0 / +150.8 nA, sigma 55.1 nA; the mirrors alone 27.7 nA (32.6
+       before)
+     - extracted int_bal, schematic mirrors
+
+Each row of attempts 5 to 7 was run with that attempt's change alone on the
+netlists of attempt 3 (``signoff sim signoff/lowpass.toml offset --corner
+tt --samples 30``), and the group figure with mismatch switched off in every
+other cell. A sample's draws follow the order of the devices in the netlist,
+so adding devices to one cell gives the cells after it other draws under the
+same seed: whole rows of different attempts are not sample-by-sample
+comparisons, and a 30-sample sigma is itself uncertain by about 13%.
 
 3. Where the offset comes from
 ==============================
