@@ -180,7 +180,8 @@ def samples(run):
 
 
 def init_folder(run):
-    found = sorted(path.parent for path in run.glob("**/spice/.spiceinit"))
+    found = sorted((path.parent for path in run.glob("**/spice/.spiceinit")),
+                   key=lambda path: (len(path.parts), str(path)))
     if not found:
         raise BreakdownError(f"{run}: no .spiceinit written by signoff")
     return found[0]
