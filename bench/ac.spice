@@ -18,7 +18,6 @@ isig   vcm    srcn   dc 0 ac 1
 * Analysis
 * ------------------------------------------------------------------------------
 .control
-op
 ac dec 50 100 1meg
 let gain = db(i(vmout) / i(vmin))
 * A wrong bias gives failing figures, and no measure that could fail

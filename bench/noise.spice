@@ -20,7 +20,6 @@ isig   vcm    srcn   dc 0 ac 1
 * ------------------------------------------------------------------------------
 * The input source is a current source, so the input-referred total is in A.
 .control
-op
 noise v(adc, half) isig dec 50 100 20k
 * The integrated plot comes last; plot numbers count the bias check's ops
 let total = inoise_total * 1e9

@@ -21,7 +21,7 @@ C {iopin.sym} -400 -120 0 0 {name=p11 lab=VBPC}
 C {iopin.sym} -400 -90 0 0 {name=p12 lab=VBA}
 T {input} 0 -440 0 0 0.3 0.3 {}
 L 4 0 -405 320 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=M1 L=20 W=13.9 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=M1 L=12 W=8 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 -330 0 0 {name=l2 lab=VBA}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=in_p}
 C {lab_pin.sym} 20 -330 0 1 {name=l4 lab=VDD}
 T {13 units, 1.8 uA, 1.5 x peak of x1 at 0.95 VBA} 60 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=M2 L=4 W=8 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=M2 L=4 W=4 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 -240 0 1 {name=l5 lab=in_p}
 C {lab_pin.sym} -20 -210 0 0 {name=l6 lab=VBPC}
 C {lab_pin.sym} 20 -180 0 1 {name=l7 lab=IN}
 C {lab_pin.sym} 20 -210 0 1 {name=l8 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 60 -225 0 0 0.18 0.18 {}
+T {VBPC cascode} 60 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 30 0 0 {name=M3 L=1 W=12 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} -20 30 0 0 {name=l10 lab=VBNC}
 C {lab_pin.sym} 20 60 0 1 {name=l11 lab=in_n}
 C {lab_pin.sym} 20 30 0 1 {name=l12 lab=VSS}
 T {wide, lifts the diode VDS to the output level} 60 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=12.6 W=0.8 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=11 W=0.7 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,10 +56,10 @@ C {lab_pin.sym} 20 120 0 1 {name=l13 lab=in_n}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l16 lab=VSS}
-T {diode, 10 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
+T {diode, 7.7 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
 T {pmos side} 400 -440 0 0 0.3 0.3 {}
 L 4 400 -405 720 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=7 W=3.5 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=8 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -67,8 +67,8 @@ C {lab_pin.sym} 420 -360 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -330 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 420 -300 0 1 {name=l19 lab=copy_p}
 C {lab_pin.sym} 420 -330 0 1 {name=l20 lab=VDD}
-T {13 units of 24.5 um2, W/L 0.5 for VDSAT} 460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=2 W=16 nf=1 mult=13
+T {13 units of 16 um2, strong inversion} 460 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=2 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 420 -240 0 1 {name=l21 lab=copy_p}
 C {lab_pin.sym} 380 -210 0 0 {name=l22 lab=VBPC}
 C {lab_pin.sym} 420 -180 0 1 {name=l23 lab=pgate}
 C {lab_pin.sym} 420 -210 0 1 {name=l24 lab=VDD}
-T {VBPC cascode, W/L 8 leaves the copy its VDS} 460 -225 0 0 0.18 0.18 {}
+T {VBPC cascode} 460 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 30 0 0 {name=M7 L=1 W=12 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 380 30 0 0 {name=l26 lab=VBNC}
 C {lab_pin.sym} 420 60 0 1 {name=l27 lab=copy_n}
 C {lab_pin.sym} 420 30 0 1 {name=l28 lab=VSS}
 T {matches input cascode} 460 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=12.6 W=0.8 nf=1 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=11 W=0.7 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 420 150 0 1 {name=l32 lab=VSS}
 T {copy of the input for the pmos side} 460 135 0 0 0.18 0.18 {}
 T {bias replica} 800 -440 0 0 0.3 0.3 {}
 L 4 800 -405 1120 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -330 0 0 {name=M9 L=20 W=13.9 nf=1 mult=6
+C {sky130_fd_pr/pfet_01v8.sym} 800 -330 0 0 {name=M9 L=12 W=8 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 780 -330 0 0 {name=l34 lab=VBA}
 C {lab_pin.sym} 820 -300 0 1 {name=l35 lab=ref_p}
 C {lab_pin.sym} 820 -330 0 1 {name=l36 lab=VDD}
 T {6 units of the input bias} 860 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=4 W=8 nf=1 mult=6
+C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=4 W=4 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 820 -240 0 1 {name=l37 lab=ref_p}
 C {lab_pin.sym} 780 -210 0 0 {name=l38 lab=VBPC}
 C {lab_pin.sym} 820 -180 0 1 {name=l39 lab=nref}
 C {lab_pin.sym} 820 -210 0 1 {name=l40 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 860 -225 0 0 0.18 0.18 {}
+T {VBPC cascode} 860 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 30 0 0 {name=M11 L=1 W=12 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 780 30 0 0 {name=l42 lab=VBNC}
 C {lab_pin.sym} 820 60 0 1 {name=l43 lab=ref_n}
 C {lab_pin.sym} 820 30 0 1 {name=l44 lab=VSS}
 T {matches input cascode} 860 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M12 L=20 W=4 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M12 L=20 W=2 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,10 +132,10 @@ C {lab_pin.sym} 820 120 0 1 {name=l45 lab=ref_n}
 C {lab_pin.sym} 780 150 0 0 {name=l46 lab=nref}
 C {lab_pin.sym} 820 180 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 150 0 1 {name=l48 lab=VSS}
-T {80 um2 unit, bias node only} 860 135 0 0 0.18 0.18 {}
+T {40 um2 unit, bias node only} 860 135 0 0 0.18 0.18 {}
 T {FWDP  +13/13} 1200 -440 0 0 0.3 0.3 {}
 L 4 1200 -405 1520 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=7 W=3.5 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=8 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1180 -330 0 0 {name=l50 lab=pgate}
 C {lab_pin.sym} 1220 -300 0 1 {name=l51 lab=fwdp_p}
 C {lab_pin.sym} 1220 -330 0 1 {name=l52 lab=VDD}
 T {13 units, +13/13 of x} 1260 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=2 W=16 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=2 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -152,8 +152,8 @@ C {lab_pin.sym} 1220 -240 0 1 {name=l53 lab=fwdp_p}
 C {lab_pin.sym} 1180 -210 0 0 {name=l54 lab=VBPC}
 C {lab_pin.sym} 1220 -180 0 1 {name=l55 lab=FWDP}
 C {lab_pin.sym} 1220 -210 0 1 {name=l56 lab=VDD}
-T {VBPC cascode, W/L 8 leaves the copy its VDS} 1260 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M15 L=20 W=4 nf=1 mult=13
+T {VBPC cascode} 1260 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M15 L=20 W=2 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1220 150 0 1 {name=l60 lab=VSS}
 T {13 units, cancels the bias, no cascode} 1260 135 0 0 0.18 0.18 {}
 T {FWDN  -13/13} 1600 -440 0 0 0.3 0.3 {}
 L 4 1600 -405 1920 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M16 L=20 W=13.9 nf=1 mult=13
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M16 L=12 W=8 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -172,8 +172,8 @@ C {lab_pin.sym} 1620 -360 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1580 -330 0 0 {name=l62 lab=VBA}
 C {lab_pin.sym} 1620 -300 0 1 {name=l63 lab=fwdn_p}
 C {lab_pin.sym} 1620 -330 0 1 {name=l64 lab=VDD}
-T {13 units, cancels the bias, L=20 for matching} 1660 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M17 L=4 W=8 nf=1 mult=13
+T {13 units, cancels the bias} 1660 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M17 L=4 W=4 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -181,8 +181,8 @@ C {lab_pin.sym} 1620 -240 0 1 {name=l65 lab=fwdn_p}
 C {lab_pin.sym} 1580 -210 0 0 {name=l66 lab=VBPC}
 C {lab_pin.sym} 1620 -180 0 1 {name=l67 lab=FWDN}
 C {lab_pin.sym} 1620 -210 0 1 {name=l68 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 1660 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M18 L=12.6 W=0.8 nf=1 mult=13
+T {VBPC cascode} 1660 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M18 L=11 W=0.7 nf=1 mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1620 150 0 1 {name=l72 lab=VSS}
 T {-13/13 of x, no cascode for compliance} 1660 135 0 0 0.18 0.18 {}
 T {FBP  +24/13} 2000 -440 0 0 0.3 0.3 {}
 L 4 2000 -405 2320 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M19 L=7 W=3.5 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M19 L=8 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1980 -330 0 0 {name=l74 lab=pgate}
 C {lab_pin.sym} 2020 -300 0 1 {name=l75 lab=fbp_p}
 C {lab_pin.sym} 2020 -330 0 1 {name=l76 lab=VDD}
 T {24 units, +24/13 of x} 2060 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M20 L=2 W=16 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M20 L=2 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -210,8 +210,8 @@ C {lab_pin.sym} 2020 -240 0 1 {name=l77 lab=fbp_p}
 C {lab_pin.sym} 1980 -210 0 0 {name=l78 lab=VBPC}
 C {lab_pin.sym} 2020 -180 0 1 {name=l79 lab=FBP}
 C {lab_pin.sym} 2020 -210 0 1 {name=l80 lab=VDD}
-T {VBPC cascode, W/L 8 leaves the copy its VDS} 2060 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M21 L=20 W=4 nf=1 mult=24
+T {VBPC cascode} 2060 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M21 L=20 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 2020 150 0 1 {name=l84 lab=VSS}
 T {24 units, cancels the bias, no cascode} 2060 135 0 0 0.18 0.18 {}
 T {FBN  -24/13} 2400 -440 0 0 0.3 0.3 {}
 L 4 2400 -405 2720 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -330 0 0 {name=M22 L=20 W=13.9 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -330 0 0 {name=M22 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -230,8 +230,8 @@ C {lab_pin.sym} 2420 -360 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 2380 -330 0 0 {name=l86 lab=VBA}
 C {lab_pin.sym} 2420 -300 0 1 {name=l87 lab=fbn_p}
 C {lab_pin.sym} 2420 -330 0 1 {name=l88 lab=VDD}
-T {24 units, cancels the bias, L=20 for matching} 2460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M23 L=4 W=8 nf=1 mult=24
+T {24 units, cancels the bias} 2460 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M23 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -239,8 +239,8 @@ C {lab_pin.sym} 2420 -240 0 1 {name=l89 lab=fbn_p}
 C {lab_pin.sym} 2380 -210 0 0 {name=l90 lab=VBPC}
 C {lab_pin.sym} 2420 -180 0 1 {name=l91 lab=FBN}
 C {lab_pin.sym} 2420 -210 0 1 {name=l92 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 2460 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M24 L=12.6 W=0.8 nf=1 mult=24
+T {VBPC cascode} 2460 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M24 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

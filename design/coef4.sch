@@ -20,7 +20,7 @@ C {iopin.sym} -400 -150 0 0 {name=p10 lab=VBPC}
 C {iopin.sym} -400 -120 0 0 {name=p11 lab=VBA}
 T {input} 0 -440 0 0 0.3 0.3 {}
 L 4 0 -405 320 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=M1 L=20 W=13.9 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=M1 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -29,7 +29,7 @@ C {lab_pin.sym} -20 -330 0 0 {name=l2 lab=VBA}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=in_p}
 C {lab_pin.sym} 20 -330 0 1 {name=l4 lab=VDD}
 T {24 units, 3.3 uA, 1.5 x peak of x4 at 0.95 VBA} 60 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=M2 L=4 W=8 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=M2 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 -240 0 1 {name=l5 lab=in_p}
 C {lab_pin.sym} -20 -210 0 0 {name=l6 lab=VBPC}
 C {lab_pin.sym} 20 -180 0 1 {name=l7 lab=IN}
 C {lab_pin.sym} 20 -210 0 1 {name=l8 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 60 -225 0 0 0.18 0.18 {}
+T {VBPC cascode} 60 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 30 0 0 {name=M3 L=1 W=12 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ C {lab_pin.sym} -20 30 0 0 {name=l10 lab=VBNC}
 C {lab_pin.sym} 20 60 0 1 {name=l11 lab=in_n}
 C {lab_pin.sym} 20 30 0 1 {name=l12 lab=VSS}
 T {wide, lifts the diode VDS to the output level} 60 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=12.6 W=0.8 nf=1 mult=24
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,10 +55,10 @@ C {lab_pin.sym} 20 120 0 1 {name=l13 lab=in_n}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l16 lab=VSS}
-T {diode, 10 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
+T {diode, 7.7 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
 T {pmos side} 400 -440 0 0 0.3 0.3 {}
 L 4 400 -405 720 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=7 W=3.5 nf=1 mult=8
+C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=8 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 420 -360 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -330 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 420 -300 0 1 {name=l19 lab=copy_p}
 C {lab_pin.sym} 420 -330 0 1 {name=l20 lab=VDD}
-T {8 units of 24.5 um2, W/L 0.5 for VDSAT} 460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=2 W=16 nf=1 mult=8
+T {8 units of 16 um2, strong inversion} 460 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=2 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 420 -240 0 1 {name=l21 lab=copy_p}
 C {lab_pin.sym} 380 -210 0 0 {name=l22 lab=VBPC}
 C {lab_pin.sym} 420 -180 0 1 {name=l23 lab=pgate}
 C {lab_pin.sym} 420 -210 0 1 {name=l24 lab=VDD}
-T {VBPC cascode, W/L 8 leaves the copy its VDS} 460 -225 0 0 0.18 0.18 {}
+T {VBPC cascode} 460 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 30 0 0 {name=M7 L=1 W=12 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -85,7 +85,7 @@ C {lab_pin.sym} 380 30 0 0 {name=l26 lab=VBNC}
 C {lab_pin.sym} 420 60 0 1 {name=l27 lab=copy_n}
 C {lab_pin.sym} 420 30 0 1 {name=l28 lab=VSS}
 T {matches input cascode} 460 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=12.6 W=0.8 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8 L=11 W=0.7 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 420 150 0 1 {name=l32 lab=VSS}
 T {8/24 of the input, saves current} 460 135 0 0 0.18 0.18 {}
 T {bias replica} 800 -440 0 0 0.3 0.3 {}
 L 4 800 -405 1120 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -330 0 0 {name=M9 L=20 W=13.9 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 800 -330 0 0 {name=M9 L=12 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 780 -330 0 0 {name=l34 lab=VBA}
 C {lab_pin.sym} 820 -300 0 1 {name=l35 lab=ref_p}
 C {lab_pin.sym} 820 -330 0 1 {name=l36 lab=VDD}
 T {3 units of the input bias} 860 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=4 W=8 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=4 W=4 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 820 -240 0 1 {name=l37 lab=ref_p}
 C {lab_pin.sym} 780 -210 0 0 {name=l38 lab=VBPC}
 C {lab_pin.sym} 820 -180 0 1 {name=l39 lab=nref}
 C {lab_pin.sym} 820 -210 0 1 {name=l40 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 860 -225 0 0 0.18 0.18 {}
+T {VBPC cascode} 860 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 30 0 0 {name=M11 L=1 W=12 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,7 +123,7 @@ C {lab_pin.sym} 780 30 0 0 {name=l42 lab=VBNC}
 C {lab_pin.sym} 820 60 0 1 {name=l43 lab=ref_n}
 C {lab_pin.sym} 820 30 0 1 {name=l44 lab=VSS}
 T {matches input cascode} 860 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M12 L=20 W=4 nf=1 mult=3
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M12 L=20 W=2 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -131,10 +131,10 @@ C {lab_pin.sym} 820 120 0 1 {name=l45 lab=ref_n}
 C {lab_pin.sym} 780 150 0 0 {name=l46 lab=nref}
 C {lab_pin.sym} 820 180 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 150 0 1 {name=l48 lab=VSS}
-T {80 um2 unit, bias node only} 860 135 0 0 0.18 0.18 {}
+T {40 um2 unit, bias node only} 860 135 0 0 0.18 0.18 {}
 T {IOUT  -24/24} 1200 -440 0 0 0.3 0.3 {}
 L 4 1200 -405 1520 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=20 W=13.9 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -142,8 +142,8 @@ C {lab_pin.sym} 1220 -360 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1180 -330 0 0 {name=l50 lab=VBA}
 C {lab_pin.sym} 1220 -300 0 1 {name=l51 lab=iout_p}
 C {lab_pin.sym} 1220 -330 0 1 {name=l52 lab=VDD}
-T {24 units, cancels the bias, L=20 for matching} 1260 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=4 W=8 nf=1 mult=24
+T {24 units, cancels the bias} 1260 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1220 -240 0 1 {name=l53 lab=iout_p}
 C {lab_pin.sym} 1180 -210 0 0 {name=l54 lab=VBPC}
 C {lab_pin.sym} 1220 -180 0 1 {name=l55 lab=IOUT}
 C {lab_pin.sym} 1220 -210 0 1 {name=l56 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 1260 -225 0 0 0.18 0.18 {}
+T {VBPC cascode} 1260 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=M15 L=1 W=12 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1180 30 0 0 {name=l58 lab=VBNC}
 C {lab_pin.sym} 1220 60 0 1 {name=l59 lab=iout_n}
 C {lab_pin.sym} 1220 30 0 1 {name=l60 lab=VSS}
 T {cascode, IOUT sits at 0.6 to 1.2 V} 1260 15 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M16 L=12.6 W=0.8 nf=1 mult=24
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M16 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1220 150 0 1 {name=l64 lab=VSS}
 T {-24/24 of x} 1260 135 0 0 0.18 0.18 {}
 T {FBP  -24/24} 1600 -440 0 0 0.3 0.3 {}
 L 4 1600 -405 1920 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M17 L=20 W=13.9 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -330 0 0 {name=M17 L=12 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -180,8 +180,8 @@ C {lab_pin.sym} 1620 -360 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 -330 0 0 {name=l66 lab=VBA}
 C {lab_pin.sym} 1620 -300 0 1 {name=l67 lab=fbp_p}
 C {lab_pin.sym} 1620 -330 0 1 {name=l68 lab=VDD}
-T {24 units, cancels the bias, L=20 for matching} 1660 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M18 L=4 W=8 nf=1 mult=24
+T {24 units, cancels the bias} 1660 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M18 L=4 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -189,8 +189,8 @@ C {lab_pin.sym} 1620 -240 0 1 {name=l69 lab=fbp_p}
 C {lab_pin.sym} 1580 -210 0 0 {name=l70 lab=VBPC}
 C {lab_pin.sym} 1620 -180 0 1 {name=l71 lab=FBP}
 C {lab_pin.sym} 1620 -210 0 1 {name=l72 lab=VDD}
-T {VBPC cascode, W/L 2 leaves the source its VDS} 1660 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M19 L=12.6 W=0.8 nf=1 mult=24
+T {VBPC cascode} 1660 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M19 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1620 150 0 1 {name=l76 lab=VSS}
 T {-24/24 of x, no cascode for compliance (d4 1; the core fit with RZ gives 0.974)} 1660 135 0 0 0.18 0.18 {}
 T {FBN  +24/24} 2000 -440 0 0 0.3 0.3 {}
 L 4 2000 -405 2320 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M20 L=7 W=3.5 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M20 L=8 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1980 -330 0 0 {name=l78 lab=pgate}
 C {lab_pin.sym} 2020 -300 0 1 {name=l79 lab=fbn_p}
 C {lab_pin.sym} 2020 -330 0 1 {name=l80 lab=VDD}
 T {24 units, +24/24 of x} 2060 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M21 L=2 W=16 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M21 L=2 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -218,8 +218,8 @@ C {lab_pin.sym} 2020 -240 0 1 {name=l81 lab=fbn_p}
 C {lab_pin.sym} 1980 -210 0 0 {name=l82 lab=VBPC}
 C {lab_pin.sym} 2020 -180 0 1 {name=l83 lab=FBN}
 C {lab_pin.sym} 2020 -210 0 1 {name=l84 lab=VDD}
-T {VBPC cascode, W/L 8 leaves the copy its VDS} 2060 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M22 L=20 W=4 nf=1 mult=24
+T {VBPC cascode} 2060 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M22 L=20 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
