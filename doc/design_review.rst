@@ -293,13 +293,14 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - coef4's pmos copies M5 and M20 (W=2 L=8) keep -15.1 mV of VDS - VDSAT
        at ss_cold at the two-tone full scale.
      - Serious
-     - pmos copies of W/L 0.5 (W=3.5 L=7) with W=16 cascodes: W=8 L=8
-       moved each mirror's pole so far that the cutoff and the step failed
-       at ff_hot (failure 63). The mirrors' and in_stage's headroom are
-       project rows read by the im3 bench, and the core's sense pair and
-       tail are read by the core bench's replicas.
+     - The mirrors' and in_stage's headroom are project rows read by the
+       im3 bench, and the core's sense pair and tail are read by the core
+       bench's replicas. pmos copies of W=8 L=8 failed the cutoff and the
+       step at ff_hot (failure 63); W/L 0.5 copies held 60 mV but came with
+       class-A sources that slowed the start-up (failure 73). Open: the
+       copies keep their former sizes.
      - rows ``mirror_margin``, ``input_margin`` and ``core_margin`` at
-       every corner
+       every corner (mirror and core rows in ``signoff/pending``)
    * - R29
      - Offset sigma 56.6 nA at tt (mirrors 32.6, int_bal 37.3, in_stage
        36.2). Only the copy devices of the mirrors count, because an input

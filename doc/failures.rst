@@ -533,3 +533,33 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - Nothing to mend. The bias check is proved on the planted fault
        ``bias_zero_state`` (bias bus held at the zero state), which fails
        the cutoff with a bias error of 100%.
+   * - 72
+     - With the int_bal of offset attempt 6 the filter oscillated near
+       830 kHz: step overshoot 387% at tt and 247% at ss_cold (``signoff
+       sim signoff/lowpass.toml step --corner ss_cold,tt,ff_hot``, with
+       attempts 5 and 7), 318% with attempt 6 alone at tt. The core bench
+       alone showed nothing.
+     - The followers M3/M4 at x24 (and at x8 and x12, schematic trials);
+       with x4 the filter still overshot 78% at ss_cold and the core margin
+       fell to -11 mV at ff_hot. The loop that rings was not found.
+     - int_bal back to the sizes and layout of attempt 3. The core bench
+       keeps the replicas of the sense pair and tail that came with it.
+   * - 73
+     - With the mirrors of offset attempt 7 the start-up missed its row:
+       67.4 us at ff_hot and 48.9 to 67.4 us over the corners (``signoff
+       run signoff/lowpass.toml``, with attempt 5), against 13.9 us at
+       ff_hot without them (``signoff sim signoff/lowpass.toml startup
+       --corner ff_hot``).
+     - The class-A sources of W=13.9 L=20 put 2.9 times the gate area on
+       VBA, which the start-up branch charges.
+     - The mirrors back to the sizes of attempt 3; R28 stays open
+       (row mirror_margin in ``signoff/pending``).
+   * - 74
+     - ``.ci/run`` took 40.8 minutes on 8 cores with attempts 5 and 7 and
+       the bias checks (lowpass configuration 2002 s), against 29.7 before.
+     - Every bench solves two more operating points (the reference alone
+       and its own), each with gmin then source stepping at ss_cold, and
+       the larger devices of attempt 7 slowed every run.
+     - The ac and noise benches drop their own explicit operating point,
+       since each analysis solves one, and attempt 7 was taken out. The
+       time of the next run is in the README.

@@ -35,8 +35,10 @@ saturated device of coef1 to coef4 and of in_stage over the two-tone
 record) and ``core_margin`` (core bench, replicas of M1, the followers, the
 sense pair M7/M8 and the tail M14 of one int_bal at its full scale). The
 table gives them in mV from ``signoff sim signoff/lowpass.toml im3 core
---corner ss_cold,tt,ff_hot`` on the netlists of offset attempts 5 and 7
-(int_bal extracted, other cells schematic).
+--corner ss_cold,tt,ff_hot`` (core) and ``signoff sim signoff/lowpass.toml
+headroom --schematic --corner ss_cold,tt,ff_hot`` (mirrors and in_stage, the
+same devices and stimulus as the im3 bench) on the netlists of offset attempt
+5, int_bal extracted in the core bench.
 
 .. list-table::
    :header-rows: 1
@@ -48,17 +50,17 @@ table gives them in mV from ``signoff sim signoff/lowpass.toml im3 core
      - Core (mV)
      - Least in the core
    * - ss_cold
-     - 60.8
-     - 59.7
+     - -13.2
+     - 59.8
      - 22.0
      - tail M14
    * - tt
-     - 94.0
-     - 82.3
+     - 21.3
+     - 82.4
      - 179.7
      - sense pair
    * - ff_hot
-     - 65.9
+     - 63.7
      - 119.8
      - 44.6
      - sense pair M8
@@ -125,11 +127,14 @@ the least margin.
 3. Open
 =======
 
-The mirrors (pmos copies of W/L 0.5 with W=16 cascodes, failure 64) and
-in_stage (sinks W=16 L=8, failure 68) now keep 50 mV at every corner. The
-core does not: the tail M14 of the fourth integrator keeps 22 mV at ss_cold
-and the sense pair M8 45 mV at ff_hot, so row ``core_margin`` is missed and
-stands in ``signoff/pending``. The integrator input has a narrow window
+in_stage (sinks W=16 L=8, failure 68) now keeps 50 mV at every corner. The
+mirrors do not: coef4's pmos copies M5 and M20 (W=2 L=8) keep -13.2 mV at
+ss_cold. Copies of W/L 0.5 with W=16 cascodes (offset attempt 7, failure 64)
+kept 60.8 / 94.0 / 65.9 mV, but their larger class-A sources slowed the bias
+bus and the start-up missed its row at ff_hot (failure 73), so they were not
+kept. Rows ``mirror_margin`` and ``core_margin`` stand in
+``signoff/pending``. The core: the tail M14 of the fourth integrator keeps 22 mV at ss_cold
+and the sense pair M8 45 mV at ff_hot. The integrator input has a narrow window
 between the mirror sinks and the pfet pair, and the source level that suits
 ss_cold squeezes the pair at ff_hot. Wider pairs with more W/L (offset
 attempt 6, W=20 L=2 x20 with followers x24) kept 80.6 and 62.5 mV, but the

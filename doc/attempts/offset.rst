@@ -86,7 +86,8 @@ The attempts are listed below with the netlist each was run on.
        area; coef3 W=14.7), their cascodes W=8 L=4, nmos units W=0.8
        L=12.6 (1.3 times), pmos units W=3.5 L=7 (1.5 times, W/L 0.5) with
        W=16 L=2 cascodes, nref diode and sinks W=4 L=20 (failures 63 and
-       64). Unit counts unchanged.
+       64). Unit counts unchanged. Not kept: with attempt 5 the start-up
+       took 67.4 us at ff_hot (failure 73).
      - -180.0 / +150.8 nA, sigma 55.1 nA; the mirrors alone 27.7 nA (32.6
        before)
      - extracted int_bal, schematic mirrors
@@ -162,31 +163,19 @@ do not fit at ss, 1.6 V, -40 C (1.19 V of VSG plus 0.56 V of VGS).
 4. What is left
 ===============
 
-The committed netlist is attempt 3's, with the changes of
-doc/attempts/cutoff.rst, attempt 6: sigma 56.6 nA at tt, the root sum of
-the mirrors (32.6), the int_bal cores and subtractors (37.3) and in_stage
-(36.2). The row needs sigma under about 29 nA at tt (mean -12 nA).
+The committed netlist is attempt 5's: -197.3 / +166.5 nA at tt over the 30
+samples, sigma 60.6 nA (``signoff sim signoff/lowpass.toml offset --corner
+tt --samples 30``). in_stage's share fell from 36.2 to 22.3 nA, while the
+mirrors (32.6 nA) and int_bal (37.3 nA) keep attempt 3's sizes. The row
+needs sigma under about 29 nA.
 
-- in_stage's share comes from its pfet units (attempt 4 (b): the nfet sinks
-  do not move it). Four times their area halves it, but only units drawn
-  like the VBA reference (W=8 L=2 in bias_cgm) track it over the corners;
-  the next step is a reference of the same larger unit for in_stage, or
-  in_stage's own unit as the class-A reference.
-- Halving the mirrors' share needs four times their gate area. Their input
-  diodes then carry four times the gate capacitance of every copy. By
-  estimate (gm of the input diode over the gate capacitance of its copies,
-  not simulated) each mirror's pole moves from about 1 MHz to about 250
-  kHz, an excess phase near 0.08 rad per mirror at 20 kHz that changes with
-  the corner, the kind of lag that spread the cutoff in
-  doc/attempts/cutoff.rst.
-- Halving the cores' share needs pairs near 800 um2 and loads four times
-  larger, in all eight cores of the drawn int_bal; the pair's gate
-  capacitance then loads IN, whose pole gms2 / C_IN follows gms2 over the
-  corners, and the layout (55,862 um2 now, against 30,000 in the plan)
-  grows again.
-
-With all three halved the sigma would be about 31 nA, just over the limit at
-tt,
-with more at ss_cold (sigma 70.8 nA there against 56.6 at tt, from
-``signoff sim signoff/lowpass.toml offset --corner ss_cold,tt,ff_hot``). The
-row stays listed in ``signoff/pending`` with attempt 3's figure.
+Area was tried on the two other groups and each attempt cut its share
+(int_bal to 14.3 nA, the mirrors to 27.7 nA), but neither could be kept:
+the larger int_bal made the filter oscillate (failure 72), and the larger
+mirrors slowed the class-A bus past the start-up row (failure 73). With
+both kept and working, the sigma would be about sqrt(22.3^2 + 27.7^2 +
+14.3^2) = 38 nA, still over the limit, so the last lever of the plan, a
+lower class-A bias per copy or a lower gms2 paid from the IM3 margin (-55.2
+dBc worst against -46), is needed as well; it was not tried. A breakdown by
+device group of the committed netlist (``make offset-breakdown``) was not
+run on it before this commit. The row stays listed in ``signoff/pending``.
