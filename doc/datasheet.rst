@@ -234,12 +234,21 @@ read from the whole run above and agree to the digits shown with ``signoff
 sim signoff/lowpass.toml ac --corner tt,ss_cold,ff_hot`` and ``signoff sim
 signoff/lowpass.toml offset --corner tt --samples 30``.
 
-The supply current meets its limit on the nominal die only. Over the 30
-mismatch samples at tt its mean is 146.5 uA with a sigma of 13.9 uA, so mean
-+ 3 sigma is 188.2 uA, and 11 of the 30 samples draw more than 150 uA. Every
-class-A unit follows one minimum-size device in bias_cgm (MA1), whose
-mismatch moves the whole class-A bias from die to die. No row of the
-specification judges the supply over mismatch, and the fix is not built. At
+The figures of this section come from the whole run of commit 9440523.
+in_stage and the class-A reference have been resized since (offset attempt 5
+of doc/attempts/offset.rst), and the figures that this moved are listed in
+the README (section 2) with the runs that made them: the offset is now
+-197.3 / +166.5 nA, the supply 146.8 uA at tt, the start-up 26.3 / 24.3 /
+13.9 us and the cutoff 14.54 / 18.46 / 25.15 kHz at ss_cold / tt / ff_hot.
+
+The supply current meets its limit on the nominal die. In the run of this
+section, over the 30 mismatch samples at tt its mean was 146.5 uA with a
+sigma of 13.9 uA (mean + 3 sigma 188.2 uA), because every class-A unit
+followed one minimum-size device in bias_cgm (MA1). MA1 is now 64 such
+units (8 in series by 8 in parallel, keeping the short device's corner
+shift, doc/failures.rst 66), and the project row supply_mismatch holds mean
++ 3 sigma at 150 uA: 154.4 uA (mean 147.05, sigma 2.45), still missed, the
+rest of the spread now coming from the constant-gm current. At
 the crossings the nominal die draws 149 to 158 uA, over 150 uA at -40 C on
 1.98 V.
 

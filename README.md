@@ -38,8 +38,10 @@ The filter is two two-integrator loops in cascade.
 The datasheet, with the theory of operation, the typical curves and the
 behavioural model, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The figures below come from `signoff run signoff/lowpass.toml` on this
-commit: int_bal is the capacitance-only extraction of its Magic layout in all
+The tables below come from `signoff run signoff/lowpass.toml` on commit
+9440523, before in_stage and the class-A reference were resized (offset
+attempt 5) and before the benches checked their bias; what has moved since is
+in the table after them. In that run int_bal is the capacitance-only extraction of its Magic layout in all
 four integrator positions, and bias_cgm, in_stage and coef1 to coef4 are
 schematics (xschem netlists). Only the model_cutoff row compares the model
 with them. The corners
@@ -91,12 +93,44 @@ sweeps where a row has them).
 | startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.6 nA | ff_hot |
 | startup_branch (start-up branches once started) | <= 50 nA | 20.5 nA | ss_cold |
 
+Offset attempt 5 (in_stage's class-A units and sinks, the VBA reference
+drawn as the same unit, MA1 as 64 units; doc/attempts/offset.rst) moved the
+figures below, from `signoff sim signoff/lowpass.toml BENCH` on this design
+(int_bal extracted, the other cells schematic). The other rows were not
+rerun one by one on it; `make test` runs them all.
+
+| Figure | Command | Now | In the tables above |
+|---|---|---|---|
+| offset, 3 sigma about the mean | `offset --corner tt --samples 30` | -197.3 / +166.5 nA (sigma 60.6) | -181.5 / +158.0 nA (sigma 56.6) |
+| in_stage's share of the offset sigma | same, mismatch in in_stage alone | 22.3 nA | 36.2 nA |
+| supply over the 30 samples, mean + 3 sigma | same (offset.supply_ua) | 154.4 uA (mean 147.05, sigma 2.45) | 188.2 uA (mean 146.5, sigma 13.9) |
+| supply_current | `startup --corner ss_cold,tt,ff_hot` | 146.8 uA | 148.0 uA |
+| startup (ss_cold / tt / ff_hot) | same | 26.3 / 24.3 / 13.9 us | 21.7 / 20.3 / 30.1 us |
+| class_a_bias, every crossing | same, with the crossings | 0.9935 to 1.0841 | up to 1.070 |
+| cutoff (ss_cold / tt / ff_hot) | `ac --corner ss_cold,tt,ff_hot` | 14.54 / 18.46 / 25.15 kHz | 14.51 / 18.44 / 25.19 kHz |
+| in_stage margin (ss_cold / tt / ff_hot) | `headroom --schematic --corner ss_cold,tt,ff_hot` | 59.8 / 82.4 / 119.8 mV | 34.6 / 54.2 / 87.9 mV |
+| core margin with the sense pair and tail (ss_cold / tt / ff_hot) | `core --corner ss_cold,tt,ff_hot` | 22.0 / 179.7 / 44.6 mV | 251.4 mV least (M1 and the followers only) |
+
+The project rows added with these changes are supply_mismatch (offset bench,
+mean + 3 sigma over the samples at most 150 uA), mirror_margin and
+input_margin (im3 bench, at least 50 mV over VDSAT in every mirror and in
+in_stage at the two-tone full scale); core_margin now reads the sense pair
+and the tail as well. supply_mismatch, mirror_margin and core_margin are
+missed and listed in `signoff/pending` with the offset and the overload
+recovery. Every bench that starts from an operating point solves a nominal
+bias_cgm alone first and compares its own bias with it (bench/bias_check.spice,
+figure bias_error_pct): beyond 1%, or 5% of VDD on the bus of a mismatch
+sample, the bench prints a failing main figure.
+
 The verdict is SIGNOFF OPEN once the rows above that miss are listed in
 `signoff/pending` with their figures: the offset (`doc/attempts/offset.rst`)
 and the overload recovery (`doc/attempts/overload.rst`). The cutoff holds at
 every corner, temperature and supply after the integrators' excess phase was
-cancelled (`doc/attempts/cutoff.rst`, attempt 6). Two planted circuit faults
-run with the whole configuration: a unit dropped from coef3's d3 copies,
+cancelled (`doc/attempts/cutoff.rst`, attempt 6). Three planted circuit
+faults run with the whole configuration. The third, bias_zero_state, holds
+the bias bus at the zero state, and the ac bench's bias check fails the
+cutoff (0 kHz, bias error 100%, `signoff sim signoff/lowpass.toml ac
+--corner tt` on a patched copy). The first two are a unit dropped from coef3's d3 copies,
 which row stability catches at ff_hot (step overshoot 16.2% against 16), and
 a start-up pull-up that never conducts, which row startup catches at every
 corner (1000 us, the bench's ceiling). Both figures come from `signoff sim
@@ -153,7 +187,9 @@ then `signoff run` whole on each configuration in `signoff/`, then prints
 `make plots` redraws the plots of the benches at the three corners, `make
 dynamic-range` runs the model bench at the three corners, the im3 bench at
 tt at 0.25, 1 and 2 uA per tone, and the model's sweeps into
-`doc/dynamic_range.rst` with the transistor points beside the model, and `make schematic-figures` redraws the
+`doc/dynamic_range.rst` with the transistor points beside the model, `make
+offset-breakdown` reruns the offset bench's 30 samples with mismatch in one
+device group at a time (`cayo/breakdown.py`), and `make schematic-figures` redraws the
 schematic figures of psti_core and subtractor (xschem's SVG, drawn to PNG by
 `design/render.py` in KLayout). The plots and the sweep need matplotlib,
 from `requirements-plots.txt`.
@@ -179,7 +215,7 @@ The folders are listed below.
 | design/   | xschem leaf cells (.sch, .sym), int_bal.spice, lpf4.spice, render.py (schematic figures) |
 | layout/   | int_bal.tcl (Magic layout script), render.py (layout picture)   |
 | bench/    | ngspice decks, one for each bench; model_stages.cir and the model bench's decks |
-| cayo/     | spectrum.py (FFT), coefficients.py, results.py, model.py, fit.py (model bench), dynamic_range.py, plots.py |
+| cayo/     | spectrum.py (FFT), coefficients.py, results.py, model.py, fit.py (model bench), dynamic_range.py, breakdown.py, plots.py |
 | signoff/  | lowpass.toml, integrator.toml, the locked limits, pending       |
 | tests/    | pytest tests, their inputs (cases/), planted faults (faults/)   |
 | doc/      | datasheet, dynamic_range, design_review, failures, headroom, crossings, coefficients, attempts/, plots/ |
