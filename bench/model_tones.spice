@@ -25,7 +25,7 @@ save vmint#branch vt1p#branch vt1n#branch vi1p#branch vi1n#branch vi2p#branch vi
 + vo1#branch vo2#branch vo3#branch vo4#branch vf1p#branch vf1n#branch vb1p#branch vb1n#branch
 + vf2p#branch vf2n#branch vb2p#branch vb2n#branch vf3p#branch vf3n#branch vb3p#branch vb3n#branch
 + vg4#branch vb4p#branch vb4n#branch
-tran 0.25u 2.99975m 1m 0.25u
+tran 0.5u 2.9995m 1m 0.5u
 linearize
 let source1 = i(vmint)
 let ideal1 = (i(vt1p) - i(vt1n)) / 2

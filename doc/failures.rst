@@ -563,3 +563,13 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - The ac and noise benches drop their own explicit operating point,
        since each analysis solves one, and attempt 7 was taken out. The
        time of the next run is in the README.
+   * - 75
+     - With ``.options gminsteps=0`` in the bias check (source stepping at
+       once, to save run time) the ac bench's bias check read 4.6% at
+       ss_cold and 1.4% at ff_hot, and the bench printed a cutoff of 0
+       (``signoff sim signoff/lowpass.toml ac --corner ss_cold,tt,ff_hot``).
+     - Source stepping alone lands the whole filter on another solution at
+       those corners. The stage benches of the model keep the option, since
+       their bias check passes with it.
+     - The option was taken out of the filter benches. Run time is cut
+       elsewhere (section 2 of the README).
