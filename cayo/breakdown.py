@@ -184,7 +184,9 @@ def init_folder(run):
                    key=lambda path: (len(path.parts), str(path)))
     if not found:
         raise BreakdownError(f"{run}: no .spiceinit written by signoff")
-    return found[0]
+
+    # ngspice runs in each sample folder, where a relative path finds nothing
+    return found[0].resolve()
 
 
 def offset(log, where):

@@ -573,3 +573,15 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        their bias check passes with it.
      - The option was taken out of the filter benches. Run time is cut
        elsewhere (section 2 of the README).
+   * - 76
+     - The first ``make offset-breakdown`` on the committed netlist gave
+       sigma 38.5 nA for the run with every device's mismatch on, against
+       signoff's 60.6 nA for the same 30 seeds, and sample 1 read 4.3 nA
+       against -68.9 nA.
+     - cayo/breakdown.py passed signoff's start-up folder to ngspice as a
+       relative path, and ngspice, started in each sample folder, ran
+       without it (no hsa compatibility mode for the kit's models). The
+       comparison with signoff's figures at the end would have refused the
+       table.
+     - The folder is passed as an absolute path
+       (``tests/test_breakdown.py``).

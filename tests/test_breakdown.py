@@ -77,3 +77,12 @@ def test_group_with_no_device_is_refused(tmp_path):
     (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
     with pytest.raises(breakdown.BreakdownError, match="matches no device"):
         breakdown.breakdown(tmp_path, tmp_path / "work", 1)
+
+
+def test_start_up_folder_is_absolute(tmp_path, monkeypatch):
+    (tmp_path / "run" / "spice").mkdir(parents=True)
+    (tmp_path / "run" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.chdir(tmp_path)
+    found = breakdown.init_folder(pathlib.Path("run"))
+    assert found.is_absolute()
+    assert (found / ".spiceinit").is_file()
