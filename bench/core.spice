@@ -70,17 +70,17 @@ BAIN  AIN  VSS V = v(inp)
 BAO   AO   VSS V = v(xint.ia)
 VAM1  AO   AOM  0
 XRAM1   AOM   VGG   AS1   VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRAM3   AD3   AVC   AS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRAM4   AD4   AVC   AS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRAM3   AD3   AVC   AS1   VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRAM4   AD4   AVC   AS2   VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRAM5   AS1   AG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRAM6   AS2   AG6   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRAM15  VDR   AD3   AG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAM16  VDR   AD4   AG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAM17  AG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRAM18  AG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRAM7    APD   AIN   ASA   ASA  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRAM8    AVC   AS2   ASB   ASB  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRAM14   ATL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.7 L=8 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98
+XRAM7    APD   AIN   ASA   ASA  sky130_fd_pr__pfet_01v8 W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRAM8    AVC   AS2   ASB   ASB  sky130_fd_pr__pfet_01v8 W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRAM14   ATL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.2 L=8 nf=1 ad=2.378 as=2.378 pd=16.98 ps=16.98
 * core B
 BBS1  BS1  VSS V = v(xint.xb.s1)
 BBS2  BS2  VSS V = v(xint.xb.s2)
@@ -97,17 +97,17 @@ BBIN  BIN  VSS V = v(inn)
 BBO   BO   VSS V = v(xint.ib)
 VBM1  BO   BOM  0
 XRBM1   BOM   VGG   BS1   VSS sky130_fd_pr__nfet_01v8 W=3 L=18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRBM3   BD3   BVC   BS1   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRBM4   BD4   BVC   BS2   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM3   BD3   BVC   BS1   VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRBM4   BD4   BVC   BS2   VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRBM5   BS1   BG5   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBM6   BS2   BG6   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBM15  VDR   BD3   BG5   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBM16  VDR   BD4   BG6   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBM17  BG5   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBM18  BG6   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRBM7    BPD   BIN   BSA   BSA  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRBM8    BVC   BS2   BSB   BSB  sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRBM14   BTL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.7 L=8 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98
+XRBM7    BPD   BIN   BSA   BSA  sky130_fd_pr__pfet_01v8 W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRBM8    BVC   BS2   BSB   BSB  sky130_fd_pr__pfet_01v8 W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRBM14   BTL   VBP   VDR   VDR  sky130_fd_pr__pfet_01v8 W=8.2 L=8 nf=1 ad=2.378 as=2.378 pd=16.98 ps=16.98
 
 *-------------------------------------------------------------------------------
 * Load: coefficient-mirror input replica

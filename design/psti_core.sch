@@ -31,14 +31,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {2 units of M1, gate VGG:
 gms2 = 2 gms1 over T and process,
 IF2 = 2 IA; linear} -20 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 290 0 0 {name=M3 L=1 W=4 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} 2520 290 0 0 {name=M3 L=0.5 W=8 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {follower, 4 units for low VGS: VC
-stays below the pair source (M8 VDS);
-matches M4} 2240 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 290 0 1 {name=M4 L=1 W=4 nf=1 mult=4
+T {follower, 8 units W=8 L=0.5: W/L 128
+for low VGS, so VC stays 50 mV under M8's
+saturation edge at ff_hot; gate area kept
+small (RZ pole at VC); matches M4} 2240 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 290 0 1 {name=M4 L=0.5 W=8 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -110,22 +111,22 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {IB2 2 Iu, class A
 for 2 uA input
 with IB1} 1000 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 100 0 0 {name=M14 L=8 W=8.7 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1440 100 0 0 {name=M14 L=8 W=8.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {tail W=8.7 against the W=8 units: centres
-the cutoff window over corners (18.4 kHz
+T {tail W=8.2 against the W=8 units: centres
+the cutoff window over corners (about 19 kHz
 at tt) with R1 R2 and C1} 1540 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 380 0 0 {name=M7 L=2 W=10 nf=1 mult=10
+C {sky130_fd_pr/pfet_01v8.sym} 1440 380 0 0 {name=M7 L=1.5 W=10 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {10 units W=10 L=2, 200 um2 for offset;
-short and wide for low VSG (IN ceiling
-at ss_cold) against M8 VDS; own well;
+T {20 units W=10 L=1.5, 300 um2 for offset;
+W/L 133 for low VSG (M14 VDS at ss_cold),
+M3 M4 wide for M8 VDS at ff_hot; own well;
 matches M8} 1540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 380 0 0 {name=M8 L=2 W=10 nf=1 mult=10
+C {sky130_fd_pr/pfet_01v8.sym} 1120 380 0 0 {name=M8 L=1.5 W=10 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -166,10 +167,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 740 0 0 {name=C1e model=cap_mim_m3_1 W=27
 T {unit of C1a} 2195 773 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2330 740 0 0 {name=C1f model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 T {unit of C1a} 2345 773 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 560 0 0 {name=RZ W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 560 0 0 {name=RZ W=0.35 L=85 model=res_high_po spiceprefix=X mult=1}
 T {phase-lead zero: RZ C1 cancels the load mirror's pole (R3
-with the M9 M10 gates) so the integrator keeps -90 deg
-through the cutoff at every corner} 1910 480 0 0 0.2 0.2 {}
+with the M9 M10 gates) and the wide followers' and pair's
+loads, so the integrator keeps -90 deg through the cutoff} 1910 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 290 0 0 {name=l1 lab=VGG}
 C {lab_pin.sym} 120 290 0 1 {name=l2 lab=VSS}
 N -40 150 120 150 {lab=IN}

@@ -10,8 +10,8 @@
 array set core_size {
     M1   {nfet  3    18   1}
     M2   {nfet  3    18   2}
-    M3   {nfet  4     1   4}
-    M4   {nfet  4     1   4}
+    M3   {nfet  8   0.5   8}
+    M4   {nfet  8   0.5   8}
     M5   {nfet  2     2   2}
     M6   {nfet  2     2   2}
     M9   {nfet  2    10   1}
@@ -22,19 +22,19 @@ array set core_size {
     M18  {nfet  2    16   1}
     MC3  {nfet 10    10   1}
     MC4  {nfet 10    10   1}
-    M7   {pfet 10     2  10}
-    M8   {pfet 10     2  10}
+    M7   {pfet 10   1.5  20}
+    M8   {pfet 10   1.5  20}
     M11  {pfet  8     8   1}
     M12  {pfet  8     8   1}
     M13  {pfet  8     2   2}
-    M14  {pfet  8.7   8   1}
-    DPI  {pfet 10     2   1}
-    DPO  {pfet 10     2   1}
+    M14  {pfet  8.2   8   1}
+    DPI  {pfet 10   1.5   1}
+    DPO  {pfet 10   1.5   1}
     R1   {res   280  12}
     R2   {res   280  12}
     R3   {res  3000  62}
     R4   {res  3000  62}
-    RZ   {res    65   2}
+    RZ   {res    85   2}
 }
 
 array set sub_size {
@@ -53,6 +53,7 @@ array set sub_size {
     M21  {pfet  8     8   2}
     MA1  {pfet  8     8   1}
     D1   {pfet  8     2   1}
+    D5   {pfet  8     2   1}
     M9   {nfet  2     4   8}
     M10  {nfet  2     1   8}
     M11  {nfet  2     4   8}
@@ -68,6 +69,7 @@ array set sub_size {
     D2   {nfet  2     1   1}
     D3   {nfet  2     1   1}
     D4   {nfet  2     4   1}
+    D6   {nfet  2     4   1}
 }
 
 # MIM units of one core: w, l, count
@@ -185,8 +187,12 @@ proc place {name kind parameters x y} {
             set xg0 [expr {$cx + (0.5 - $nf / 2.0) * $pitch}]
             set xg1 [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $pitch}]
             hwire metal1 $yg [expr {$xg0 - ($p(l) - 0.04) / 2}] [expr {$xg1 + ($p(l) - 0.04) / 2}] 0.23
-            via12 $xg0 $yg
-            set pin($name,g) [list $xg0 $yg]
+            # On short gates the drops of the first source and drain stripes
+            # pass too close to a gate via between them, so the via moves to
+            # the last gate, whose stripes have no drop.
+            set xgv [expr {$pitch < 0.8 ? $xg1 : $xg0}]
+            via12 $xgv $yg
+            set pin($name,g) [list $xgv $yg]
             # Body: bottom side of the guard ring, at its left corner
             set yb [expr {$cy - $p(w) / 2.0 - $ring}]
             set xb [expr {$cx - $nf * $pitch / 2.0 - 0.57}]
@@ -298,21 +304,30 @@ proc portlabel {name layer x y} {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Core B is the mirror image of core A about x = 0: both are listed from
-# their spine outward, and their tracks and riser slots are mirrored too.
-# The core pair M7/M8 sits side by side between the dummies DPI and DPO.
-# The subtractor lies between the spines with its pairs side by side
-# (M13/M14, M1/M5, M3/M7, M20/M21 with dummy D1, M9/M11 and M10/M12 between
-# dummies D2 and D3, M24/M25 and M22/M23 beside dummy D4). Dummies have
-# every terminal on their rail, so LVS drops them. The MOS capacitors
-# MC3/MC4 and the tail resistors R1/R2 fill the resistor row between the
-# spines, which keeps tall devices out of the nfet rows.
-#   row  core, from the spine outward     centre, left to right
+# Core A is listed from its spine outward and placed leftward. Core B is
+# the same row translated to the right of its spine, not mirrored, so a
+# gradient moves both cores' pairs alike and cancels at INP - INN; its
+# tracks and riser slots still mirror core A's.
+# An entry NAME/K is unit K of a device split into units; the device's
+# fingers are shared equally among them. The sense pair is interleaved
+# about its centre (M7 M8 M8 M7) between the dummies DPI and DPO, with its
+# degeneration R1/R2 beside it. The subtractor lies between the spines
+# with its pairs side by side (M13/M14, M1/M5, M3/M7, M9/M11 and M10/M12
+# between dummies D2 and D3, M24/M25); the common-mode injection pairs are
+# interleaved between dummies (M20/M21 between D1 and D5, M22/M23 between
+# D4 and D6). Dummies have every terminal on their rail, so LVS drops them.
+# The MOS capacitors MC3/MC4 fill the resistor row between the spines.
+#   row  core, from the spine outward
+#        centre, left to right
 set rows {
-    P   {M11 M12 M13 M14 DPI M8 M7 DPO}   {MA1 M2 M4 M13 M14 M1 M5 M3 M7 D1 M20 M21 M8 M6 M19}
-    N1  {M1 M2 M3 M4 M5 M6 M10 M9}        {D2 M10 M9 M11 M12 D3}
-    N2  {M15 M16 M17 M18}                 {M24 M25 D4 M22 M23 MA2 M15 M17 M18}
-    R   {R3 R4 RZ}                        {A:R1 A:R2 A:MC3 A:MC4 B:MC4 B:MC3 B:R2 B:R1}
+    P   {M11 M12 M13 M14 DPI M7/0 M8/0 M8/1 M7/1 DPO R1 R2}
+        {MA1 M2 M4 M13 M14 M1 M5 M3 M7 D1 M20/0 M21/0 M21/1 M20/1 D5 M8 M6 M19}
+    N1  {M1 M2 M3 M4 M5 M6 M10 M9}
+        {D2 M10 M9 M11 M12 D3}
+    N2  {M15 M16 M17 M18}
+        {M24 M25 D4 M22/0 M23/0 M23/1 M22/1 D6 MA2 M15 M17 M18}
+    R   {R3 R4 RZ}
+        {A:MC3 A:MC4 B:MC4 B:MC3}
 }
 
 set gap(nfet) 1.0
@@ -391,9 +406,6 @@ set core_nets {
     N2  G6    1     {M16/s M18/d}
     N2  VDD   4     {M15/d M16/d}
     N2  VSS   rail  {M17/s M18/s}
-    R   SA    1     {R1/p}
-    R   SB    0     {R2/p}
-    R   TAIL  2     {R1/n R2/n}
     R   N9    1     {R3/n}
     R   N10   0     {R4/n}
     R   D3    4     {MC3/g}
@@ -401,11 +413,14 @@ set core_nets {
     R   VC    5     {RZ/n}
     R   VZ    6     {RZ/p}
     R   VSS   rail  {R3/p R4/p MC3/d MC3/s MC4/d MC4/s}
+    P   SA    1     {M7/s R1/p}
+    P   SB    4     {M8/s R2/p}
+    P   TAIL  7     {M14/d R1/n R2/n}
 }
 
 set top_nets {
-    P   VBP   0     {A_M11/g A_M12/g A_M13/g A_M14/g B_M11/g B_M12/g B_M13/g B_M14/g}
-    P   VDD   rail  {S_MA1/s S_M13/s S_M14/s S_M1/s S_M5/s S_M3/s S_M7/s S_M20/s S_M21/s S_M19/s S_D1/s S_D1/d S_D1/g}
+    P   VBP   10    {A_M11/g A_M12/g A_M13/g A_M14/g B_M11/g B_M12/g B_M13/g B_M14/g}
+    P   VDD   rail  {S_MA1/s S_M13/s S_M14/s S_M1/s S_M5/s S_M3/s S_M7/s S_M20/s S_M21/s S_M19/s S_D1/s S_D1/d S_D1/g S_D5/s S_D5/d S_D5/g}
     P   NA    3     {S_MA1/d}
     P   VBA   6     {S_MA1/g}
     P   IA    2     {S_M2/s S_M1/d}
@@ -418,7 +433,7 @@ set top_nets {
     P   IB    2     {S_M5/d S_M6/s}
     P   XBO   4     {S_M7/d S_M8/s}
     P   INP   5     {S_M20/d}
-    P   INN   5     {S_M21/d}
+    P   INN   8     {S_M21/d}
     P   P     6     {S_M20/g S_M21/g S_M19/d S_M19/g}
     P   NB    4     {S_M8/d}
     N1  VGG   10    {A_M1/g A_M2/g B_M1/g B_M2/g}
@@ -434,11 +449,11 @@ set top_nets {
     N2  GA    2     {S_M24/d}
     N2  GB    2     {S_M25/d}
     N2  INP   3     {S_M22/d}
-    N2  INN   3     {S_M23/d}
+    N2  INN   5     {S_M23/d}
     N2  NA    1     {S_M22/g S_M23/g S_MA2/d S_MA2/g S_M15/g}
     N2  X     1     {S_M15/d S_M17/d S_M17/g S_M18/g}
     N2  P     4     {S_M18/d}
-    N2  VSS   rail  {S_M24/s S_M25/s S_M22/s S_M23/s S_MA2/s S_M15/s S_M17/s S_M18/s S_D4/s S_D4/d S_D4/g}
+    N2  VSS   rail  {S_M24/s S_M25/s S_M22/s S_M23/s S_MA2/s S_M15/s S_M17/s S_M18/s S_D4/s S_D4/d S_D4/g S_D6/s S_D6/d S_D6/g}
     N2  VSSL  rail  {}
     N2  VSSR  rail  {}
     R   VSSL  rail  {}
@@ -456,32 +471,48 @@ set top_spine {
     P      1  5    VSSR   1  6
 }
 set core_spine {
-    VC 7  PD 8  S2 9  D3 10  D4 11  TAIL 12  SA 13  SB 14  G5 15  G6 16
+    VC 7  PD 8  S2 9  D3 10  D4 11  VDDO 12  G5 15  G6 16
     N9 17  N10 18  VDD 19  VZ 20
 }
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-proc corespec {name} { global core_size; return $core_size($name) }
+# Units of a split device: NAME/K becomes cell NAME_K with the device's
+# fingers divided by the number of its units in the same list.
+proc unit {entry list spec} {
+    if {![regexp {^(\w+)/(\d+)$} $entry -> base k]} { return [list $entry $spec] }
+    set count [llength [lsearch -all -regexp $list "^$base/\\d+\$"]]
+    set nf [lindex $spec 3]
+    if {$nf % $count} { error "$base: $nf fingers do not split into $count units" }
+    return [list ${base}_$k [lreplace $spec 3 3 [expr {$nf / $count}]]]
+}
+
+proc corespec {entry list} {
+    global core_size
+    regexp {^(\w+)} $entry -> base
+    return [lindex [unit $entry $list $core_size($base)] 1]
+}
 
 # Centre entries are subtractor devices, or core devices written CORE:NAME
-proc lookup {entry} {
+proc lookup {entry list} {
     global core_size sub_size
     if {[regexp {^([AB]):(.+)$} $entry -> c name]} { return [list ${c}_$name $core_size($name)] }
-    return [list S_$entry $sub_size($entry)]
+    regexp {^(\w+)} $entry -> base
+    lassign [unit $entry $list $sub_size($base)] name spec
+    return [list S_$name $spec]
 }
 
 foreach {row core sub} $rows {
     set width($row) 0.0
     foreach d $sub {
-        set spec [lindex [lookup $d] 1]
+        set spec [lindex [lookup $d $sub] 1]
         set width($row) [expr {$width($row) + [wide $spec] + $gap([lindex $spec 0])}]
     }
     set width($row) [expr {$width($row) - $gap([lindex $spec 0])}]
     set height($row) 0.0
-    foreach d $core { set height($row) [expr {max($height($row), [tall [corespec $d]])}] }
-    foreach d $sub  { set height($row) [expr {max($height($row), [tall [lindex [lookup $d] 1]])}] }
+    foreach d $core { set height($row) [expr {max($height($row), [tall [corespec $d $core]])}] }
+    foreach d $sub  { set height($row) [expr {max($height($row), [tall [lindex [lookup $d $sub] 1]])}] }
     set tracks($row) 0
 }
 foreach {row name t pins} [concat $core_nets $top_nets] {
@@ -502,21 +533,25 @@ foreach {row core sub} $rows {
     set below $row
 
     set xa [expr {-$outer}]
-    set xb $outer
+    set placed {}
     foreach d $core {
-        set spec [corespec $d]
+        set spec [corespec $d $core]
+        set name [lindex [unit $d $core $spec] 0]
         set xa [expr {$xa - [wide $spec]}]
-        put A_$d $spec $xa $y
-        put B_$d $spec $xb $y
+        put A_$name $spec $xa $y
+        lappend placed $name $spec $xa
         set xa [expr {$xa - $gap([lindex $spec 0])}]
-        set xb [expr {$xb + [wide $spec] + $gap([lindex $spec 0])}]
     }
-    set left($row) [expr {$xa + $gap([lindex [corespec [lindex $core end]] 0])}]
+    set left($row) [expr {$xa + $gap([lindex [corespec [lindex $core end] $core] 0])}]
     set right($row) [expr {-$left($row)}]
+
+    # core B: the same placement shifted by the width of core A and the spine
+    set shift [expr {$outer - $left($row)}]
+    foreach {name spec x} $placed { put B_$name $spec [expr {$x + $shift}] $y }
 
     set x [expr {-$width($row) / 2}]
     foreach d $sub {
-        lassign [lookup $d] name spec
+        lassign [lookup $d $sub] name spec
         put $name $spec $x $y
         set x [expr {$x + [wide $spec] + $gap([lindex $spec 0])}]
     }
@@ -531,9 +566,13 @@ foreach {row core sub} $rows {
 foreach row {N1 N2 R} {
     rect metal1 $left($row) [expr {$ybase($row) - 0.8}] $right($row) [expr {$ybase($row) + 0.1}]
 }
-rect metal1 [lindex $size(A_DPI) 0] [expr {$ybase(P) - 0.8}] [lindex $size(B_DPI) 2] [expr {$ybase(P) + 0.1}]
+# The VDD rail of row P runs from core A's inner dummy over the centre and
+# core B's spine, and again over core B's mirror pfets; core B's pair and
+# resistors lie between, and its dummies' rail (VDDO) climbs to the spine.
+rect metal1 [lindex $size(A_DPI) 0] [expr {$ybase(P) - 0.8}] [expr {$outer - 0.5}] [expr {$ybase(P) + 0.1}]
+rect metal1 [lindex $size(B_DPI) 0] [expr {$ybase(P) - 0.8}] [lindex $size(B_M11) 2] [expr {$ybase(P) + 0.1}]
 foreach c {A B} {
-    foreach d {M7 M8 DPI DPO} {
+    foreach d {M7_0 M7_1 M8_0 M8_1 DPI DPO} {
         lassign $size(${c}_$d) x0 y0 x1 y1
         rail ${c}_$d $ybase(P) $x0 [expr {$x1 + 0.7}] [expr {$x1 + 0.35}]
     }
@@ -571,7 +610,21 @@ proc route {row name t pins} {
         set extra [list $riserx($name)]
         lappend risery($name) $y
     }
-    net $name $y [lmap p $pins { string map {/ ,} $p }] $extra $span
+    net $name $y [units [lmap p $pins { string map {/ ,} $p }]] $extra $span
+}
+
+# A pin of a split device stands for that pin on every unit
+proc units {pins} {
+    global pin
+    set found {}
+    foreach p $pins {
+        if {[info exists pin($p)]} { lappend found $p; continue }
+        lassign [split $p ,] device terminal
+        set split [lsort [array names pin -regexp "^${device}_\\d+,$terminal\$"]]
+        if {$split eq ""} { error "no pin $p" }
+        lappend found {*}$split
+    }
+    return $found
 }
 
 foreach c {A B} {
@@ -587,6 +640,8 @@ lappend risery(A_VZ) [lindex $pin(A_C1,t) 1]
 lappend risery(B_VZ) [lindex $pin(B_C1,t) 1]
 lappend risery(VSSL) [lindex $pin(A_C1,m) 1]
 lappend risery(VSSR) [lindex $pin(B_C1,m) 1]
+lappend risery(A_VDDO) [expr {$ybase(P) - 0.35}]
+lappend risery(B_VDDO) [expr {$ybase(P) - 0.35}]
 
 # Risers: a via stack on every track of the net, metal3 between
 foreach name [array names risery] {
