@@ -12,7 +12,7 @@ T {Beta multiplier core} 0 -90 0 0 0.35 0.35 {}
 T {nmos reference} 0 450 0 0 0.35 0.35 {}
 T {Cascode gate bias} 0 790 0 0 0.35 0.35 {}
 T {pmos reference and temperature correction} 0 1130 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1370 0 0 {name=MPT1 L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 1370 0 0 {name=MPT1 L=4 W=6.9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 80 1340 0 1 {name=lMPT1s lab=VDD}
 C {lab_pin.sym} 40 1370 0 0 {name=lMPT1g lab=PG}
 C {lab_pin.sym} 80 1400 0 1 {name=lMPT1d lab=td}
 C {lab_pin.sym} 80 1370 0 1 {name=lMPT1b lab=VDD}
-T {half an Iu unit, feeds the VGS stack} 100 1415 0 0 0.15 0.15 {}
+T {0.43 of an Iu unit, feeds the VGS stack} 100 1415 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1370 0 0 {name=MNT1 L=1 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {iopin.sym} -300 -80 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=VBPC}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=VGG}
 C {iopin.sym} -300 10 0 0 {name=p8 lab=VBA}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MP1 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MP1 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 80 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 40 0 0 0 {name=l2 lab=PG}
 C {lab_pin.sym} 80 30 0 1 {name=l3 lab=pc1}
 C {lab_pin.sym} 80 0 0 1 {name=l4 lab=VDD}
-T {pmos unit, matches copies} 100 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP2 L=2 W=8 nf=1 mult=1
+T {W/L as W=8 L=2, four times the area: sets the spread of Iu} 100 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP2 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=PG}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=pc2}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VDD}
-T {pmos unit, diode side} 400 45 0 0 0.15 0.15 {}
+T {diode side, matches MP1} 400 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=MPC1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,7 +143,7 @@ C {lab_pin.sym} 660 170 0 1 {name=l33 lab=ns}
 C {lab_pin.sym} 660 230 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 640 200 0 0 {name=l35 lab=VSS}
 T {about 150 kohm: Iu = 2 Icore, about 1.1 uA at typical (no bleed)} 700 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 540 0 0 {name=MP7 L=2 W=8 nf=1 mult=2
+C {sky130_fd_pr/pfet_01v8.sym} 60 540 0 0 {name=MP7 L=4 W=16 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 940 540 0 0 {name=l49 lab=VBN}
 C {lab_pin.sym} 980 570 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 980 540 0 1 {name=l51 lab=VSS}
 T {reference nmos, defines VBN} 1000 585 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MP3 L=2 W=8 nf=1 mult=2
+C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MP3 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -187,44 +187,53 @@ C {lab_pin.sym} 80 850 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 40 880 0 0 {name=l56 lab=PG}
 C {lab_pin.sym} 80 910 0 1 {name=l57 lab=VBNC}
 C {lab_pin.sym} 80 880 0 1 {name=l58 lab=VDD}
-T {core current times 2} 100 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 880 0 0 {name=MN3 L=1 W=2 nf=1 mult=1
+T {core current: a cascode bias needs no more} 100 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 880 0 0 {name=MN3A L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 850 0 1 {name=l59 lab=VBNC}
 C {lab_pin.sym} 340 880 0 0 {name=l60 lab=VBNC}
-C {lab_pin.sym} 380 910 0 1 {name=l61 lab=nb3}
+C {lab_pin.sym} 380 910 0 1 {name=l61 lab=nb3a}
 C {lab_pin.sym} 380 880 0 1 {name=l62 lab=VSS}
-T {replica of W=2 L=1 cascode} 400 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 660 880 0 0 {name=R3 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 660 850 0 1 {name=l63 lab=nb3}
-C {lab_pin.sym} 660 910 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 640 880 0 0 {name=l65 lab=VSS}
-T {0.2 V under cascode gate drop} 700 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 880 0 0 {name=R4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 960 850 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 960 910 0 1 {name=l67 lab=pb4}
-C {lab_pin.sym} 940 880 0 0 {name=l68 lab=VSS}
-T {0.2 V above cascode gate drop} 1000 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 880 0 0 {name=MP4 L=1 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 850 0 1 {name=l69 lab=pb4}
-C {lab_pin.sym} 1240 880 0 0 {name=l70 lab=VBPC}
-C {lab_pin.sym} 1280 910 0 1 {name=l71 lab=VBPC}
-C {lab_pin.sym} 1280 880 0 1 {name=l72 lab=VDD}
-T {replica of W=8 L=1 cascode} 1300 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 880 0 0 {name=MN4 L=4 W=2 nf=1 mult=1
+T {replica of W=2 L=1 cascode, two in series at half its current} 400 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 880 0 0 {name=MN3B L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 850 0 1 {name=l73 lab=VBPC}
-C {lab_pin.sym} 1540 880 0 0 {name=l74 lab=VBN}
-C {lab_pin.sym} 1580 910 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1580 880 0 1 {name=l76 lab=VSS}
-T {Iu sink} 1600 925 0 0 0.15 0.15 {}
+C {lab_pin.sym} 680 850 0 1 {name=lMN3Bd lab=nb3a}
+C {lab_pin.sym} 640 880 0 0 {name=lMN3Bg lab=VBNC}
+C {lab_pin.sym} 680 910 0 1 {name=lMN3Bs lab=nb3}
+C {lab_pin.sym} 680 880 0 1 {name=lMN3Bb lab=VSS}
+T {series unit} 700 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 880 0 0 {name=R3 W=0.35 L=320 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 850 0 1 {name=l63 lab=nb3}
+C {lab_pin.sym} 960 910 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 940 880 0 0 {name=l65 lab=VSS}
+T {0.2 V under cascode gate drop} 1000 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 880 0 0 {name=R4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 850 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 1260 910 0 1 {name=l67 lab=pb4}
+C {lab_pin.sym} 1240 880 0 0 {name=l68 lab=VSS}
+T {0.2 V above cascode gate drop} 1300 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 880 0 0 {name=MP4 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 850 0 1 {name=l69 lab=pb4}
+C {lab_pin.sym} 1540 880 0 0 {name=l70 lab=VBPC}
+C {lab_pin.sym} 1580 910 0 1 {name=l71 lab=VBPC}
+C {lab_pin.sym} 1580 880 0 1 {name=l72 lab=VDD}
+T {replica of W=8 L=1 cascode} 1600 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 880 0 0 {name=MN4 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 850 0 1 {name=l73 lab=VBPC}
+C {lab_pin.sym} 1840 880 0 0 {name=l74 lab=VBN}
+C {lab_pin.sym} 1880 910 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1880 880 0 1 {name=l76 lab=VSS}
+T {Iu sink} 1900 925 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -374,7 +383,7 @@ C {lab_pin.sym} 640 2300 0 0 {name=lMA2g lab=GA}
 C {lab_pin.sym} 680 2330 0 1 {name=lMA2s lab=sa}
 C {lab_pin.sym} 680 2300 0 1 {name=lMA2b lab=VSS}
 T {wide, weak inversion: PTAT share of delta VGS} 700 2345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=158 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 2300 0 0 {name=RA W=0.35 L=159.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 2270 0 1 {name=lRAa lab=sa}
 C {lab_pin.sym} 960 2330 0 1 {name=lRAb lab=VSS}
 C {lab_pin.sym} 940 2300 0 0 {name=lRAw lab=VSS}
@@ -397,7 +406,7 @@ C {lab_pin.sym} 340 2500 0 0 {name=lMPC9g lab=VBPC}
 C {lab_pin.sym} 380 2530 0 1 {name=lMPC9s lab=GA}
 C {lab_pin.sym} 380 2500 0 1 {name=lMPC9b lab=VDD}
 T {cascode} 400 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MA1A L=0.18 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MA1A L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -405,8 +414,8 @@ C {lab_pin.sym} 680 2470 0 1 {name=lMA1Ad lab=GA}
 C {lab_pin.sym} 640 2500 0 0 {name=lMA1Ag lab=GA}
 C {lab_pin.sym} 680 2530 0 1 {name=lMA1As lab=a1}
 C {lab_pin.sym} 680 2500 0 1 {name=lMA1Ab lab=VSS}
-T {8 x 8 units W=1 L=0.18: the short unit's corner shift offsets RA, 64 units cut its mismatch 8 times} 700 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2500 0 0 {name=MA1B L=0.18 W=1 nf=1 mult=8
+T {24 x 24 units W=1 L=0.18: the short unit's corner shift offsets RA, 576 units cut its mismatch 24 times} 700 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2500 0 0 {name=MA1B L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -415,7 +424,7 @@ C {lab_pin.sym} 940 2500 0 0 {name=lMA1Bg lab=GA}
 C {lab_pin.sym} 980 2530 0 1 {name=lMA1Bs lab=a2}
 C {lab_pin.sym} 980 2500 0 1 {name=lMA1Bb lab=VSS}
 T {series unit} 1000 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2500 0 0 {name=MA1C L=0.18 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2500 0 0 {name=MA1C L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -424,7 +433,7 @@ C {lab_pin.sym} 1240 2500 0 0 {name=lMA1Cg lab=GA}
 C {lab_pin.sym} 1280 2530 0 1 {name=lMA1Cs lab=a3}
 C {lab_pin.sym} 1280 2500 0 1 {name=lMA1Cb lab=VSS}
 T {series unit} 1300 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2500 0 0 {name=MA1D L=0.18 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2500 0 0 {name=MA1D L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -433,46 +442,190 @@ C {lab_pin.sym} 1540 2500 0 0 {name=lMA1Dg lab=GA}
 C {lab_pin.sym} 1580 2530 0 1 {name=lMA1Ds lab=a4}
 C {lab_pin.sym} 1580 2500 0 1 {name=lMA1Db lab=VSS}
 T {series unit} 1600 2545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2800 0 0 {name=MA1E L=0.18 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 1860 2500 0 0 {name=MA1E L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 2770 0 1 {name=lMA1Ed lab=a4}
-C {lab_pin.sym} 640 2800 0 0 {name=lMA1Eg lab=GA}
-C {lab_pin.sym} 680 2830 0 1 {name=lMA1Es lab=a5}
-C {lab_pin.sym} 680 2800 0 1 {name=lMA1Eb lab=VSS}
+C {lab_pin.sym} 1880 2470 0 1 {name=lMA1Ed lab=a4}
+C {lab_pin.sym} 1840 2500 0 0 {name=lMA1Eg lab=GA}
+C {lab_pin.sym} 1880 2530 0 1 {name=lMA1Es lab=a5}
+C {lab_pin.sym} 1880 2500 0 1 {name=lMA1Eb lab=VSS}
+T {series unit} 1900 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2500 0 0 {name=MA1F L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 2470 0 1 {name=lMA1Fd lab=a5}
+C {lab_pin.sym} 2140 2500 0 0 {name=lMA1Fg lab=GA}
+C {lab_pin.sym} 2180 2530 0 1 {name=lMA1Fs lab=a6}
+C {lab_pin.sym} 2180 2500 0 1 {name=lMA1Fb lab=VSS}
+T {series unit} 2200 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 2500 0 0 {name=MA1G L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 2470 0 1 {name=lMA1Gd lab=a6}
+C {lab_pin.sym} 2440 2500 0 0 {name=lMA1Gg lab=GA}
+C {lab_pin.sym} 2480 2530 0 1 {name=lMA1Gs lab=a7}
+C {lab_pin.sym} 2480 2500 0 1 {name=lMA1Gb lab=VSS}
+T {series unit} 2500 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 2500 0 0 {name=MA1H L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 2470 0 1 {name=lMA1Hd lab=a7}
+C {lab_pin.sym} 2740 2500 0 0 {name=lMA1Hg lab=GA}
+C {lab_pin.sym} 2780 2530 0 1 {name=lMA1Hs lab=a8}
+C {lab_pin.sym} 2780 2500 0 1 {name=lMA1Hb lab=VSS}
+T {series unit} 2800 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2650 0 0 {name=MA1I L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 2620 0 1 {name=lMA1Id lab=a8}
+C {lab_pin.sym} 640 2650 0 0 {name=lMA1Ig lab=GA}
+C {lab_pin.sym} 680 2680 0 1 {name=lMA1Is lab=a9}
+C {lab_pin.sym} 680 2650 0 1 {name=lMA1Ib lab=VSS}
+T {series unit} 700 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2650 0 0 {name=MA1J L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2620 0 1 {name=lMA1Jd lab=a9}
+C {lab_pin.sym} 940 2650 0 0 {name=lMA1Jg lab=GA}
+C {lab_pin.sym} 980 2680 0 1 {name=lMA1Js lab=a10}
+C {lab_pin.sym} 980 2650 0 1 {name=lMA1Jb lab=VSS}
+T {series unit} 1000 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2650 0 0 {name=MA1K L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2620 0 1 {name=lMA1Kd lab=a10}
+C {lab_pin.sym} 1240 2650 0 0 {name=lMA1Kg lab=GA}
+C {lab_pin.sym} 1280 2680 0 1 {name=lMA1Ks lab=a11}
+C {lab_pin.sym} 1280 2650 0 1 {name=lMA1Kb lab=VSS}
+T {series unit} 1300 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2650 0 0 {name=MA1L L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2620 0 1 {name=lMA1Ld lab=a11}
+C {lab_pin.sym} 1540 2650 0 0 {name=lMA1Lg lab=GA}
+C {lab_pin.sym} 1580 2680 0 1 {name=lMA1Ls lab=a12}
+C {lab_pin.sym} 1580 2650 0 1 {name=lMA1Lb lab=VSS}
+T {series unit} 1600 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 2650 0 0 {name=MA1M L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 2620 0 1 {name=lMA1Md lab=a12}
+C {lab_pin.sym} 1840 2650 0 0 {name=lMA1Mg lab=GA}
+C {lab_pin.sym} 1880 2680 0 1 {name=lMA1Ms lab=a13}
+C {lab_pin.sym} 1880 2650 0 1 {name=lMA1Mb lab=VSS}
+T {series unit} 1900 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2650 0 0 {name=MA1N L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 2620 0 1 {name=lMA1Nd lab=a13}
+C {lab_pin.sym} 2140 2650 0 0 {name=lMA1Ng lab=GA}
+C {lab_pin.sym} 2180 2680 0 1 {name=lMA1Ns lab=a14}
+C {lab_pin.sym} 2180 2650 0 1 {name=lMA1Nb lab=VSS}
+T {series unit} 2200 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 2650 0 0 {name=MA1O L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 2620 0 1 {name=lMA1Od lab=a14}
+C {lab_pin.sym} 2440 2650 0 0 {name=lMA1Og lab=GA}
+C {lab_pin.sym} 2480 2680 0 1 {name=lMA1Os lab=a15}
+C {lab_pin.sym} 2480 2650 0 1 {name=lMA1Ob lab=VSS}
+T {series unit} 2500 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 2650 0 0 {name=MA1P L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 2620 0 1 {name=lMA1Pd lab=a15}
+C {lab_pin.sym} 2740 2650 0 0 {name=lMA1Pg lab=GA}
+C {lab_pin.sym} 2780 2680 0 1 {name=lMA1Ps lab=a16}
+C {lab_pin.sym} 2780 2650 0 1 {name=lMA1Pb lab=VSS}
+T {series unit} 2800 2695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2800 0 0 {name=MA1Q L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 2770 0 1 {name=lMA1Qd lab=a16}
+C {lab_pin.sym} 640 2800 0 0 {name=lMA1Qg lab=GA}
+C {lab_pin.sym} 680 2830 0 1 {name=lMA1Qs lab=a17}
+C {lab_pin.sym} 680 2800 0 1 {name=lMA1Qb lab=VSS}
 T {series unit} 700 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2800 0 0 {name=MA1F L=0.18 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 960 2800 0 0 {name=MA1R L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 2770 0 1 {name=lMA1Fd lab=a5}
-C {lab_pin.sym} 940 2800 0 0 {name=lMA1Fg lab=GA}
-C {lab_pin.sym} 980 2830 0 1 {name=lMA1Fs lab=a6}
-C {lab_pin.sym} 980 2800 0 1 {name=lMA1Fb lab=VSS}
+C {lab_pin.sym} 980 2770 0 1 {name=lMA1Rd lab=a17}
+C {lab_pin.sym} 940 2800 0 0 {name=lMA1Rg lab=GA}
+C {lab_pin.sym} 980 2830 0 1 {name=lMA1Rs lab=a18}
+C {lab_pin.sym} 980 2800 0 1 {name=lMA1Rb lab=VSS}
 T {series unit} 1000 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2800 0 0 {name=MA1G L=0.18 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2800 0 0 {name=MA1S L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2770 0 1 {name=lMA1Gd lab=a6}
-C {lab_pin.sym} 1240 2800 0 0 {name=lMA1Gg lab=GA}
-C {lab_pin.sym} 1280 2830 0 1 {name=lMA1Gs lab=a7}
-C {lab_pin.sym} 1280 2800 0 1 {name=lMA1Gb lab=VSS}
+C {lab_pin.sym} 1280 2770 0 1 {name=lMA1Sd lab=a18}
+C {lab_pin.sym} 1240 2800 0 0 {name=lMA1Sg lab=GA}
+C {lab_pin.sym} 1280 2830 0 1 {name=lMA1Ss lab=a19}
+C {lab_pin.sym} 1280 2800 0 1 {name=lMA1Sb lab=VSS}
 T {series unit} 1300 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2800 0 0 {name=MA1H L=0.18 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2800 0 0 {name=MA1T L=0.18 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2770 0 1 {name=lMA1Hd lab=a7}
-C {lab_pin.sym} 1540 2800 0 0 {name=lMA1Hg lab=GA}
-C {lab_pin.sym} 1580 2830 0 1 {name=lMA1Hs lab=VSS}
-C {lab_pin.sym} 1580 2800 0 1 {name=lMA1Hb lab=VSS}
+C {lab_pin.sym} 1580 2770 0 1 {name=lMA1Td lab=a19}
+C {lab_pin.sym} 1540 2800 0 0 {name=lMA1Tg lab=GA}
+C {lab_pin.sym} 1580 2830 0 1 {name=lMA1Ts lab=a20}
+C {lab_pin.sym} 1580 2800 0 1 {name=lMA1Tb lab=VSS}
 T {series unit} 1600 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 2500 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1860 2470 0 1 {name=lC3a lab=VDD}
-C {lab_pin.sym} 1860 2530 0 1 {name=lC3b lab=VBA}
-T {1 pF} 1900 2545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 2800 0 0 {name=MA1U L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 2770 0 1 {name=lMA1Ud lab=a20}
+C {lab_pin.sym} 1840 2800 0 0 {name=lMA1Ug lab=GA}
+C {lab_pin.sym} 1880 2830 0 1 {name=lMA1Us lab=a21}
+C {lab_pin.sym} 1880 2800 0 1 {name=lMA1Ub lab=VSS}
+T {series unit} 1900 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2800 0 0 {name=MA1V L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 2770 0 1 {name=lMA1Vd lab=a21}
+C {lab_pin.sym} 2140 2800 0 0 {name=lMA1Vg lab=GA}
+C {lab_pin.sym} 2180 2830 0 1 {name=lMA1Vs lab=a22}
+C {lab_pin.sym} 2180 2800 0 1 {name=lMA1Vb lab=VSS}
+T {series unit} 2200 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 2800 0 0 {name=MA1W L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 2770 0 1 {name=lMA1Wd lab=a22}
+C {lab_pin.sym} 2440 2800 0 0 {name=lMA1Wg lab=GA}
+C {lab_pin.sym} 2480 2830 0 1 {name=lMA1Ws lab=a23}
+C {lab_pin.sym} 2480 2800 0 1 {name=lMA1Wb lab=VSS}
+T {series unit} 2500 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 2800 0 0 {name=MA1X L=0.18 W=1 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 2770 0 1 {name=lMA1Xd lab=a23}
+C {lab_pin.sym} 2740 2800 0 0 {name=lMA1Xg lab=GA}
+C {lab_pin.sym} 2780 2830 0 1 {name=lMA1Xs lab=VSS}
+C {lab_pin.sym} 2780 2800 0 1 {name=lMA1Xb lab=VSS}
+T {series unit} 2800 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2300 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2270 0 1 {name=lC3a lab=VDD}
+C {lab_pin.sym} 1260 2330 0 1 {name=lC3b lab=VBA}
+T {1 pF} 1300 2345 0 0 0.15 0.15 {}
 T {Class-A start-up} 0 2950 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 3050 0 0 {name=MS7 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
