@@ -48,13 +48,14 @@ C {lab_pin.sym} 940 1370 0 0 {name=lMNT3g lab=td}
 C {lab_pin.sym} 980 1400 0 1 {name=lMNT3s lab=tr}
 C {lab_pin.sym} 980 1370 0 1 {name=lMNT3b lab=VSS}
 T {weak follower: tr = 2 VGS - VGS3 near 0.3 V, CTAT} 1000 1415 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1370 0 0 {name=RT1 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1370 0 0 {name=RT1 W=0.35 L=840 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1340 0 1 {name=lRT1p lab=tr}
 C {lab_pin.sym} 1260 1400 0 1 {name=lRT1m lab=VSS}
 C {lab_pin.sym} 1240 1370 0 0 {name=lRT1b lab=VSS}
-T {about 0.9 Mohm: sets the CTAT share (flat core w0 over temperature)} 1300 1415 0 0 0.15 0.15 {}
+T {about 0.95 Mohm: sets the CTAT share (flat core w0 over temperature)} 1300 1415 0 0 0.15 0.15 {}
 T {The core pair is in weak inversion, but its gm/ID falls much less than 1/T, so a PTAT tail makes w0 rise with T.
 MNT3 sinks tr/RT1, which falls with T, into the VBP diode beside the 0.65 x 2 Iu copy of MN5.
+MPT1 has the L of the Iu mirror and tracks it over temperature, so RT1 and MN5 alone set the mix.
 The mix lifts the tail about 11% from -40 to 125 C, which holds core w0 within 2.6% over temperature at tt.} 1600 1160 0 0 0.15 0.15 {}
 T {M1 replica} 0 1470 0 0 0.35 0.35 {}
 T {Start-up and bus decoupling} 0 1810 0 0 0.35 0.35 {}
@@ -234,7 +235,7 @@ C {lab_pin.sym} 1840 880 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 1880 910 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1880 880 0 1 {name=l76 lab=VSS}
 T {Iu sink} 1900 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 60 1220 0 0 {name=MN5 L=4 W=1.31 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
