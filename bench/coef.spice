@@ -154,6 +154,9 @@ foreach sign 1 -1
   alter isrc3 dc = $sign * 1.51u
   alter isrc4 dc = $sign * 2u
   op
+  if $sign > 0
+    set high_point = $curplot
+  end
   foreach sink xc1.xm15 xc1.xm18 xc1.xm21 xc1.xm24
     set device = @m.{$sink}.msky130_fd_pr__nfet_01v8[vdsat]
     let sat = $device
@@ -211,6 +214,28 @@ echo "coef4_iout_low_v = $iout_low"
 echo "coef4_iout_high_v = $iout_high"
 echo "coef4_iout_sink_margin_v = $iout_sink"
 echo "coef4_iout_source_margin_v = $iout_source"
+
+* Gain of every copy
+* Output change over input change between the two peaks. The source pushes
+* into IN and each ammeter reads the current that leaves the cell, so the
+* nmos copies print negative gains. va is the P port of a pair and vb the N
+* port, f the forward pair and b the feedback pair.
+foreach meter va1f vb1f va1b vb1b
+  let gain = ({$high_point}.i($meter) - i($meter)) / 2.16u
+  echo "coef1_{$meter}_gain = $&gain"
+end
+foreach meter va2f vb2f va2b vb2b
+  let gain = ({$high_point}.i($meter) - i($meter)) / 4u
+  echo "coef2_{$meter}_gain = $&gain"
+end
+foreach meter va3f vb3f va3b vb3b
+  let gain = ({$high_point}.i($meter) - i($meter)) / 3.02u
+  echo "coef3_{$meter}_gain = $&gain"
+end
+foreach meter va4b vb4b viout
+  let gain = ({$high_point}.i($meter) - i($meter)) / 4u
+  echo "coef4_{$meter}_gain = $&gain"
+end
 
 *-------------------------------------------------------------------------------
 * Two tones at the in-filter amplitudes

@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 -330 0 0 {name=l2 lab=VBA}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=in_p}
 C {lab_pin.sym} 20 -330 0 1 {name=l4 lab=VDD}
 T {24 units, 3.3 uA, 1.5 x peak of x2 at 0.95 VBA} 60 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=M2 L=4 W=4 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 0 -210 0 0 {name=M2 L=2 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 -240 0 1 {name=l5 lab=in_p}
 C {lab_pin.sym} -20 -210 0 0 {name=l6 lab=VBPC}
 C {lab_pin.sym} 20 -180 0 1 {name=l7 lab=IN}
 C {lab_pin.sym} 20 -210 0 1 {name=l8 lab=VDD}
-T {VBPC cascode} 60 -225 0 0 0.18 0.18 {}
+T {VBPC cascode, W/L 2 for low VSG} 60 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 30 0 0 {name=M3 L=1 W=12 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l16 lab=VSS}
 T {diode, 7.7 um2 unit, VDSAT 0.17 V at peak} 60 135 0 0 0.18 0.18 {}
 T {pmos side} 400 -440 0 0 0.3 0.3 {}
 L 4 400 -405 720 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=8 W=2 nf=1 mult=12
+C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=M5 L=7 W=3.5 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -67,8 +67,8 @@ C {lab_pin.sym} 420 -360 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -330 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 420 -300 0 1 {name=l19 lab=copy_p}
 C {lab_pin.sym} 420 -330 0 1 {name=l20 lab=VDD}
-T {12 units of 16 um2, strong inversion} 460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=2 W=2 nf=1 mult=12
+T {12 units of 24.5 um2, W/L 0.5 for low VDSAT} 460 -345 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -210 0 0 {name=M6 L=1 W=8 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 420 -240 0 1 {name=l21 lab=copy_p}
 C {lab_pin.sym} 380 -210 0 0 {name=l22 lab=VBPC}
 C {lab_pin.sym} 420 -180 0 1 {name=l23 lab=pgate}
 C {lab_pin.sym} 420 -210 0 1 {name=l24 lab=VDD}
-T {VBPC cascode} 460 -225 0 0 0.18 0.18 {}
+T {VBPC cascode, W/L 8 for low VSG} 460 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 30 0 0 {name=M7 L=1 W=12 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,7 +106,7 @@ C {lab_pin.sym} 780 -330 0 0 {name=l34 lab=VBA}
 C {lab_pin.sym} 820 -300 0 1 {name=l35 lab=ref_p}
 C {lab_pin.sym} 820 -330 0 1 {name=l36 lab=VDD}
 T {6 units of the input bias} 860 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=4 W=4 nf=1 mult=6
+C {sky130_fd_pr/pfet_01v8.sym} 800 -210 0 0 {name=M10 L=2 W=4 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 820 -240 0 1 {name=l37 lab=ref_p}
 C {lab_pin.sym} 780 -210 0 0 {name=l38 lab=VBPC}
 C {lab_pin.sym} 820 -180 0 1 {name=l39 lab=nref}
 C {lab_pin.sym} 820 -210 0 1 {name=l40 lab=VDD}
-T {VBPC cascode} 860 -225 0 0 0.18 0.18 {}
+T {VBPC cascode, W/L 2 for low VSG} 860 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 30 0 0 {name=M11 L=1 W=12 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {lab_pin.sym} 820 150 0 1 {name=l48 lab=VSS}
 T {40 um2 unit, bias node only} 860 135 0 0 0.18 0.18 {}
 T {FWDP  +24/24} 1200 -440 0 0 0.3 0.3 {}
 L 4 1200 -405 1520 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=8 W=2 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=M13 L=7 W=3.5 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1180 -330 0 0 {name=l50 lab=pgate}
 C {lab_pin.sym} 1220 -300 0 1 {name=l51 lab=fwdp_p}
 C {lab_pin.sym} 1220 -330 0 1 {name=l52 lab=VDD}
 T {24 units, +24/24 of x} 1260 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=2 W=2 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -210 0 0 {name=M14 L=1 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1220 -240 0 1 {name=l53 lab=fwdp_p}
 C {lab_pin.sym} 1180 -210 0 0 {name=l54 lab=VBPC}
 C {lab_pin.sym} 1220 -180 0 1 {name=l55 lab=FWDP}
 C {lab_pin.sym} 1220 -210 0 1 {name=l56 lab=VDD}
-T {VBPC cascode} 1260 -225 0 0 0.18 0.18 {}
+T {VBPC cascode, W/L 8 for low VSG} 1260 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M15 L=20 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1580 -330 0 0 {name=l62 lab=VBA}
 C {lab_pin.sym} 1620 -300 0 1 {name=l63 lab=fwdn_p}
 C {lab_pin.sym} 1620 -330 0 1 {name=l64 lab=VDD}
 T {24 units, cancels the bias} 1660 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M17 L=4 W=4 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -210 0 0 {name=M17 L=2 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1620 -240 0 1 {name=l65 lab=fwdn_p}
 C {lab_pin.sym} 1580 -210 0 0 {name=l66 lab=VBPC}
 C {lab_pin.sym} 1620 -180 0 1 {name=l67 lab=FWDN}
 C {lab_pin.sym} 1620 -210 0 1 {name=l68 lab=VDD}
-T {VBPC cascode} 1660 -225 0 0 0.18 0.18 {}
+T {VBPC cascode, W/L 2 for low VSG} 1660 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M18 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1620 150 0 1 {name=l72 lab=VSS}
 T {-24/24 of x, no cascode for compliance} 1660 135 0 0 0.18 0.18 {}
 T {FBP  +24/24} 2000 -440 0 0 0.3 0.3 {}
 L 4 2000 -405 2320 -405 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M19 L=8 W=2 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -330 0 0 {name=M19 L=7 W=3.5 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1980 -330 0 0 {name=l74 lab=pgate}
 C {lab_pin.sym} 2020 -300 0 1 {name=l75 lab=fbp_p}
 C {lab_pin.sym} 2020 -330 0 1 {name=l76 lab=VDD}
 T {24 units, +24/24 of x} 2060 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M20 L=2 W=2 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -210 0 0 {name=M20 L=1 W=8 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 2020 -240 0 1 {name=l77 lab=fbp_p}
 C {lab_pin.sym} 1980 -210 0 0 {name=l78 lab=VBPC}
 C {lab_pin.sym} 2020 -180 0 1 {name=l79 lab=FBP}
 C {lab_pin.sym} 2020 -210 0 1 {name=l80 lab=VDD}
-T {VBPC cascode} 2060 -225 0 0 0.18 0.18 {}
+T {VBPC cascode, W/L 8 for low VSG} 2060 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M21 L=20 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -231,7 +231,7 @@ C {lab_pin.sym} 2380 -330 0 0 {name=l86 lab=VBA}
 C {lab_pin.sym} 2420 -300 0 1 {name=l87 lab=fbn_p}
 C {lab_pin.sym} 2420 -330 0 1 {name=l88 lab=VDD}
 T {24 units, cancels the bias} 2460 -345 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M23 L=4 W=4 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -210 0 0 {name=M23 L=2 W=4 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 2420 -240 0 1 {name=l89 lab=fbn_p}
 C {lab_pin.sym} 2380 -210 0 0 {name=l90 lab=VBPC}
 C {lab_pin.sym} 2420 -180 0 1 {name=l91 lab=FBN}
 C {lab_pin.sym} 2420 -210 0 1 {name=l92 lab=VDD}
-T {VBPC cascode} 2460 -225 0 0 0.18 0.18 {}
+T {VBPC cascode, W/L 2 for low VSG} 2460 -225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M24 L=11 W=0.7 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,7 +251,11 @@ C {lab_pin.sym} 2420 150 0 1 {name=l96 lab=VSS}
 T {-24/24 of x, no cascode for compliance} 2460 135 0 0 0.18 0.18 {}
 T {Ratios are unit counts (mult) over the input's units. Retune a coefficient by
 editing the mult of every device in its output column.
-VBN and VBP are not used. The class-A bias comes from VBA, whose unit is
-W=8 L=2 at 1 uA. The nmos sinks on nref copy the replica, so they cancel
+VBN and VBP are not used. The class-A bias comes from VBA (1 uA unit in
+bias_cgm). The nmos sinks on nref copy the replica, so they cancel
 the pmos class-A bias that the input carries. The sinks that drive an
-integrator input have no cascode, to keep its compliance low.} 0 260 0 0 0.25 0.25 {}
+integrator input have no cascode, to keep its compliance low.
+The VBPC cascodes run at a lower current density than the bus replica MP4
+in bias_cgm, so their VSG is smaller and every pmos source under them keeps
+50 mV over VDSAT at ss_cold: W/L 2 over the class-A sources, W/L 8 over the
+W/L 0.5 pmos-side units.} 0 260 0 0 0.25 0.25 {}
