@@ -245,13 +245,13 @@ file; rows that are not met yet stand in ``signoff/pending``.
        class-A unit follows bias_cgm's MA1 (W=1 L=0.18), and the supply row
        reads the nominal die alone.
      - Serious
-     - MA1 as an array of 64 units (8 in series by 8 in parallel). A long
-       unit lost the corner shift that cancels RA's spread (failure 66),
-       so the unit stays W=1 L=0.18; the class-A spread fell from 10.7% to
-       1.5% sigma. The supply's mean + 3 sigma over the samples is a
-       project row. Not met yet: the constant-gm current's own spread now
-       sets it (signoff/pending).
-     - row ``supply_mismatch`` (offset bench, 30 samples at tt)
+     - MA1 as an array of the short unit (24 x 24; a long unit lost the
+       corner shift that cancels RA's spread, failure 66) and the
+       constant-gm mirrors at four times the area: sigma 13.9 to 2.10 uA.
+       The supply's mean + 3 sigma over the samples is a project row, still
+       missed by about 2 uA (doc/attempts/supply.rst).
+     - row ``supply_mismatch`` (offset bench, 30 samples at tt); open in
+       ``signoff/pending``
    * - R25
      - The model fed with the lone core bench's w0 and w1 gives 14.29 /
        17.82 / 23.39 kHz against 14.51 / 18.44 / 25.19 kHz on the
@@ -269,12 +269,13 @@ file; rows that are not met yet stand in ``signoff/pending``.
        each sense pair is two side-by-side blocks, so the pairs' gradient
        offsets add at INP - INN.
      - Serious
-     - Each sense pair interleaved about its centre with dummies, R1 and R2
-       beside their pair, M20 to M23 interleaved, and core B translated or
-       every matched pair common-centroid. Drawn once with the larger pairs
-       of offset attempt 6, which was not kept because the filter
-       oscillated (doc/attempts/offset.rst); open.
-     - open: listed in ``signoff/pending`` as ``layout_matching``
+     - Each sense pair is placed ABBA (M7 M8 M8 M7) about its centre with
+       dummies at both ends and R1 and R2 beside it, M20/M21 and M22/M23
+       are interleaved between dummies, and core B is a translated copy of
+       core A (layout/int_bal.tcl). DRC clean and LVS match.
+     - ``tests/test_layout_matching.py`` (placement order read from the
+       script; planted case ``tests/faults/layout_pair_side_by_side.patch``);
+       ``signoff run signoff/integrator.toml`` (DRC, LVS)
    * - R27
      - At ss_cold both gmin methods fail and source stepping finds the
        operating point of the ac, noise, step, tran and im3 benches. No
@@ -295,12 +296,13 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Serious
      - The mirrors' and in_stage's headroom are project rows read by the
        im3 bench, and the core's sense pair and tail are read by the core
-       bench's replicas. pmos copies of W=8 L=8 failed the cutoff and the
-       step at ff_hot (failure 63); W/L 0.5 copies held 60 mV but came with
-       class-A sources that slowed the start-up (failure 73). Open: the
-       copies keep their former sizes.
+       bench's replicas. The pmos-side units are W=3.5 L=7 (W/L 0.5) under
+       W=8 L=1 cascodes and the class-A cascodes W=4 L=2, with the
+       class-A sources unchanged (larger ones had slowed the start-up,
+       failure 73). The core's followers are W=8 L=0.5 x8 and its sense
+       pairs W=10 L=1.5 x20 (failures 77 to 79).
      - rows ``mirror_margin``, ``input_margin`` and ``core_margin`` at
-       every corner (mirror and core rows in ``signoff/pending``)
+       every corner; doc/headroom.rst
    * - R29
      - Offset sigma 56.6 nA at tt (mirrors 32.6, int_bal 37.3, in_stage
        36.2). Only the copy devices of the mirrors count, because an input

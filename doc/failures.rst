@@ -585,3 +585,50 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        table.
      - The folder is passed as an absolute path
        (``tests/test_breakdown.py``).
+   * - 77
+     - The step bench with offset attempt 6's int_bal, one change taken
+       back at a time (tt, schematic scratch copies): 18420% overshoot as
+       built, 1143% with the former subtractor, 12.0% with the followers
+       back at x4, 8.2% with the pairs back at W=10 L=2 x10, 17.5% with RZ
+       back at 65 um.
+     - The ringing of failure 72 needs the followers' gate load on VC, RZ
+       at 130 um and the wide pairs' load on IN and S2 together; S2, PD and
+       IN swing about 1 V peak to peak while VC moves 0.19 V. A pole at
+       1/(RZ C_VC) near 1 MHz inside the loop S2, M8, VC, M4 is the likely
+       cause; no loop-gain or pole-zero run confirmed it.
+     - Followers of W=8 L=0.5 x8 (32 um2 of gate against 96 for x24) and RZ
+       85 um: step overshoot 10.75 / 11.99 / 14.14% at ss_cold / tt /
+       ff_hot.
+   * - 78
+     - Followers at L=0.25 left M8 29 mV at ff_hot; pairs of W=10 L=1 x20
+       left it 38.5 mV (core bench, schematic scratch).
+     - The kit's reverse short-channel effect raises VGS at L=0.25 over
+       L=0.5; at L=1 the pair's VSG fell too little for M8.
+     - Followers W=8 L=0.5 x8 and pairs W=10 L=1.5 x20: core margin 73.3 /
+       184.5 / 67.4 mV.
+   * - 79
+     - The first extracted cut of the new int_bal (RZ 65 um, tail W=8.7)
+       kept 70.1 / 186.9 / 69.9 mV of core margin but overshot 16.23% at
+       ff_hot (``signoff sim signoff/lowpass.toml step --corner ff_hot``).
+     - The wider devices cut the integrator's phase lead (w1 ratio at
+       ff_hot +0.0056 to -0.0003, schematic).
+     - RZ 85 um and the tail at W=8.2 to centre w0 again.
+   * - 80
+     - The first interleaved layout had 144 m2.2 spacing errors.
+     - At L=0.5 the finger pitch brought the gate via too close to the
+       drain and source stripe drops.
+     - On devices with a finger pitch under 0.8 um the gate via is placed
+       at the last gate.
+   * - 81
+     - With only the pmos side of the mirrors resized (W=3.5 L=7 under
+       W=16 L=2 cascodes) coef3's class-A source M1 kept 48.5 mV at
+       ss_cold (im3 bench).
+     - Its cascode still had W/L 1.
+     - Class-A cascodes at W=4 L=2 (W/L 2): 58.6 / 92.8 / 64.0 mV at
+       ss_cold / tt / ff_hot.
+   * - 82
+     - The first bias_cgm of supply attempt 2 (MPT1 at the mirrors' L)
+       lowered the core tail's margin at ss_cold from 22.0 to 18.0 mV.
+     - VBP ran 0.6% high at ss_cold.
+     - RT1 840 um and MN5 W=1.31 hold the VBP current within -0.44 to
+       +0.17% over the corners and crossings (bias_cgm alone).
