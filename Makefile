@@ -17,7 +17,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout benches table coefficients plots schematic-figures headroom crossings dynamic-range offset-breakdown test pytest signoff pending clean
+.PHONY: all netlists layout benches table coefficients plots schematic-figures headroom crossings dynamic-range offset-breakdown model-offset test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -139,13 +139,27 @@ offset-breakdown: netlists layout
 	  --table $(BREAKDOWN)/groups.rst
 
 # ------------------------------------------------------------------------------
+# The model's offset from mismatch samples of the stage benches
+# ------------------------------------------------------------------------------
+# The model bench of CI fits without them. Here its run at tt is repeated
+# with --offset on the header and netlist that signoff composed for it.
+MODEL_OFFSET := build/model_offset
+MODEL_TT     := $(MODEL_OFFSET)/signoff/spec/model/tt
+
+model-offset: netlists layout
+	rm -rf $(MODEL_OFFSET)
+	-signoff sim $(CONFIG) model --corner tt --out $(MODEL_OFFSET)/signoff | tee $(MODEL_OFFSET).log
+	mkdir -p $(MODEL_OFFSET)/fit
+	SIGNOFF_DIR=$(abspath $(MODEL_OFFSET)/fit) SIGNOFF_HEADER=$(abspath $(MODEL_TT)/header.spice) \
+	  SIGNOFF_NETLIST=$(abspath $(MODEL_TT)/cells.spice) SIGNOFF_CORNER=tt \
+	  $(PYTHON) -m cayo.fit --offset | tee $(MODEL_OFFSET)/fit.log
+
+# ------------------------------------------------------------------------------
 # Dynamic range of the model over the corners (doc/dynamic_range.rst)
 # ------------------------------------------------------------------------------
 # The model bench writes one fitted parameter file per corner. Those of an
 # earlier run are removed first, so a corner that fails now is never swept
 # from stale figures. The sweep needs matplotlib (requirements-plots.txt).
-# At tt the model bench runs up to four ngspice at once (the tones deck
-# beside three offset samples), so three corners at once fill 8 cores.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_OUT     := build/signoff/model_corners
 MODEL_PARAMS  := $(MODEL_CORNERS:%=$(MODEL_OUT)/spec/model/%/model_params.toml)

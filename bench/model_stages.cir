@@ -7,12 +7,6 @@
 * it carries in the filter. Every copy that leaves a stage returns to LOAD,
 * held at the integrator input level of the operating point.
 
-* Source stepping at once: dynamic gmin stepping fails on this netlist at
-* every corner, and true gmin stepping too at ss_cold, which cost minutes an
-* op. Source stepping reaches the same point (nodes within 10 uV of the
-* default order's at tt and ss_cold).
-.options gminsteps=0
-
 * ------------------------------------------------------------------------------
 * Supply, bias and copy return
 * ------------------------------------------------------------------------------

@@ -13,7 +13,9 @@ filter's own ac deck runs on the same netlist, and the model's cutoff is
 compared with it.
 
 Signoff runs this as the command bench "model" once per corner, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER set.
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER set. The
+offset samples take longer than the rest together, so they run only with
+--offset, at tt, outside CI (make model-offset).
 """
 
 import argparse
@@ -436,7 +438,8 @@ def write_table(parameters, path, corner, with_offsets=False):
     if with_offsets:
         lines.append(f"# Offsets from {len(OFFSET_SEEDS)} mismatch samples of the stage benches (nA).")
     else:
-        lines.append(f"# No offsets: the stage benches sample mismatch at corner {OFFSET_CORNER} only.")
+        lines.append(f"# No offsets: mismatch is sampled at corner {OFFSET_CORNER} with --offset "
+                     "(make model-offset).")
     lines.append("")
     for group in ("integrator", "copy", "node"):
         for name, entry in parameters[group].items():
@@ -537,7 +540,7 @@ def offsets(folder, header, netlist, level, trims, slopes, stages):
     return dict(zip(model.NODES, (float(value) for value in sigma)))
 
 
-def run(folder, header, netlist, corner):
+def run(folder, header, netlist, corner, sample_offsets=False):
     folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
@@ -545,7 +548,7 @@ def run(folder, header, netlist, corner):
     filter_deck = compose(FILTER_DECK, header, netlist, folder / "filter_ac.spice")
     filter_run = start(filter_deck, folder)
     try:
-        figures = fit(folder, header, netlist, corner)
+        figures = fit(folder, header, netlist, corner, sample_offsets)
     except BaseException:
         filter_run[0].wait()
         filter_run[1].close()
@@ -555,7 +558,7 @@ def run(folder, header, netlist, corner):
     return {"cutoff_khz": transistors, "cutoff_err_pct": error, **figures}
 
 
-def fit(folder, header, netlist, corner):
+def fit(folder, header, netlist, corner, sample_offsets=False):
     """Model figures and the parameter file from the stage benches."""
 
     # linear bench
@@ -586,7 +589,7 @@ def fit(folder, header, netlist, corner):
     running = start(deck, folder)
     try:
         sigma = (offsets(folder, header, netlist, level, trims, slopes, stages)
-                 if corner == OFFSET_CORNER else None)
+                 if sample_offsets else None)
     finally:
         finish(deck, folder, running)
     time, records = columns(folder / "model_tones.txt", TONES_VECTORS, False)
@@ -616,10 +619,15 @@ def fit(folder, header, netlist, corner):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m cayo.fit").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m cayo.fit")
+    parser.add_argument("--offset", action="store_true",
+                        help=f"also run the {len(OFFSET_SEEDS)} mismatch samples (corner {OFFSET_CORNER} only)")
+    arguments = parser.parse_args(argv)
     try:
         folder, header, netlist, corner = environment()
-        figures = run(folder, header, netlist, corner)
+        if arguments.offset and corner != OFFSET_CORNER:
+            raise BenchError(f"mismatch samples are drawn at corner {OFFSET_CORNER} only, not {corner}")
+        figures = run(folder, header, netlist, corner, arguments.offset)
     except (BenchError, model.ParameterError, spectrum.RecordError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -624,7 +624,8 @@ names the same source beside every value.
      - .noise referred to each integrator input (I4 read at the ADC node,
        so it holds coef4's output noise and the load's)
    * - offset sigma of I1 to I4 and IOUT
-     - model_offset.spice, 12 mismatch samples at tt
+     - model_offset.spice, 12 mismatch samples at tt (make model-offset;
+       the model bench of CI fits without them)
      - DC input that nulls each integrator, through its source copy
 
 The copies' poles matter. Taking the poles and the integrators' delays out

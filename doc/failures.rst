@@ -569,8 +569,8 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        ss_cold and 1.4% at ff_hot, and the bench printed a cutoff of 0
        (``signoff sim signoff/lowpass.toml ac --corner ss_cold,tt,ff_hot``).
      - Source stepping alone lands the whole filter on another solution at
-       those corners. The stage benches of the model keep the option, since
-       their bias check passes with it.
+       those corners. The stage benches of the model kept the option then,
+       since their bias check passed with it (see 83).
      - The option was taken out of the filter benches. Run time is cut
        elsewhere (section 2 of the README).
    * - 76
@@ -632,3 +632,27 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - VBP ran 0.6% high at ss_cold.
      - RT1 840 um and MN5 W=1.31 hold the VBP current within -0.44 to
        +0.17% over the corners and crossings (bias_cgm alone).
+   * - 83
+     - In the first whole ``.ci/run`` with the mirrors, int_bal and
+       bias_cgm of this design, the model bench refused its stage run at
+       ss_cold (bias 23% off the reference) and ff_hot (1.3%): source
+       stepping failed on the stage netlist, which the stage benches used at
+       once (``.options gminsteps=0``).
+     - The new netlist converges differently, and source stepping alone
+       lands the stage benches on another solution, as it did the filter in
+       failure 75. A nodeset of bias_cgm solved alone did not help (23% at
+       ss_cold, scratch).
+     - The stage benches keep ngspice's default order, gmin stepping
+       first: 0.02% at ss_cold (scratch operating point of the stage
+       netlist).
+   * - 84
+     - The same whole run took over 40 minutes on 8 cores. The model bench
+       at tt was the last to end: its linear bench, then the tones deck
+       beside twelve offset samples of six or more operating points each,
+       three at a time on a loaded machine.
+     - The model's offset samples, which no row reads, ran in CI.
+     - The samples run only with ``python3 -m cayo.fit --offset``, outside
+       CI (``make model-offset``). The offset bench reads the operating point
+       that its bias check solves (offset unchanged to 0.001 nA on four
+       samples), and the model's tones deck steps at 0.5 us (model IM3
+       -54.29 to -54.38 dBc at ss_cold).
