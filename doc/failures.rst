@@ -646,10 +646,10 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        first: 0.02% at ss_cold (scratch operating point of the stage
        netlist).
    * - 84
-     - The same whole run took over 40 minutes on 8 cores. The model bench
-       at tt was the last to end: its linear bench, then the tones deck
-       beside twelve offset samples of six or more operating points each,
-       three at a time on a loaded machine.
+     - In the same whole run the lowpass spec check alone took 1960 s on 8
+       cores. The model bench at tt was the last to end: its linear bench,
+       then the tones deck beside twelve offset samples of six or more
+       operating points each, three at a time on a loaded machine.
      - The model's offset samples, which no row reads, ran in CI.
      - The samples run only with ``python3 -m cayo.fit --offset``, outside
        CI (``make model-offset``). The offset bench reads the operating point
