@@ -12,7 +12,7 @@ Cayo-Lowpass: fourth-order current-mode anti-alias filter
 Cayo-Lowpass is a fourth-order Butterworth low-pass filter in current mode for
 SKY130 (sky130A). It takes the current of a MEMS front end at IIN, holds that
 node at the VCM level it supplies, and delivers the filtered current at IOUT
-into an ADC input. The cutoff is set near 18.4 kHz at typical so that the
+into an ADC input. The cutoff is set near 19 kHz at typical so that the
 kit's spread of resistance, capacitance and process keeps it inside the
 specification's 14 to 26 kHz window.
 
@@ -86,17 +86,16 @@ The pins of lpf4 are listed below.
 =============================
 
 The table below gives every row of the specification and the stopband. The
-figures come from ``signoff run signoff/lowpass.toml`` on the commit of this
-datasheet, with int_bal extracted from its layout (capacitance only) in all
+figures come from ``signoff run signoff/lowpass.toml`` in the whole
+``.ci/run`` of commit COMMIT, with int_bal extracted from its layout (capacitance only) in all
 four positions and the other cells as schematics (xschem netlists with
 junction areas and 20 fF of estimated wire load on each net between cells).
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C)
 and ff_hot (ff, 1.98 V, 125 C, low R and C). Min and max are over the three
 corners, and a row judged at tt alone gives its typical figure only. The
-crossings column gives the range over the four crossings of
-doc/crossings.rst (``make crossings``), and for the cutoff and the stopband
-over every corner at -40 and 125 C and 1.6 and 1.98 V (row
-cutoff_crossings).
+crossings column gives the range over every corner at -40 and 125 C and 1.6
+and 1.98 V in the same run (rows cutoff_crossings on the ac bench and
+class_a_bias on the startup bench).
 
 .. list-table::
    :header-rows: 1
@@ -112,113 +111,113 @@ cutoff_crossings).
      - Source
    * - Gain at 1 kHz (dB)
      - ac
-     - -0.018
-     - 0.066
-     - 0.160
-     - -0.08 to 0.17
+     - -0.036
+     - 0.022
+     - 0.069
+     - -0.12 to 0.10
      - -1 to 1
      - extracted int_bal
    * - Cutoff, -3 dB (kHz)
      - ac
-     - 14.51
-     - 18.44
-     - 25.19
-     - 14.45 to 25.19
+     - 14.42
+     - 19.15
+     - 25.13
+     - 14.42 to 25.13
      - 14 to 26
      - extracted int_bal
    * - Gain at 2 kHz, 1 uA peak (dB)
      - tran
      -
-     - 0.086
+     - 0.041
      -
      -
      - -1 to 1
      - extracted int_bal
    * - Rejection at 100 kHz, 1 uA peak (dB)
      - tran
-     - 49.8
-     - 59.1
-     - 66.0
+     - 49.9
+     - 57.3
+     - 65.5
      -
      - 40 or more
      - extracted int_bal
    * - Stopband, 100 kHz to 1 MHz (dB)
      - ac
-     - 49.75
-     - 59.13
-     - 59.13
-     - 49.45 or more
+     - 49.82
+     - 54.87
+     - 54.87
+     - 48.1 or more
      -
      - extracted int_bal
    * - IM3, two tones of 1 uA peak at 5 and 5.5 kHz (dBc)
      - im3
-     - -60.1
-     - -56.5
-     - -55.2
+     - -60.2
+     - -57.4
+     - -55.3
      -
      - -40 or less
      - extracted int_bal
    * - Input noise, 100 Hz to 20 kHz (nA rms)
      - noise
      -
-     - 2.14 (27 C), 2.07 (125 C)
+     - 2.02 (27 C), 1.99 (125 C)
      -
      -
      - 2.5 or less
      - extracted int_bal
    * - Output offset, 3 sigma about the mean (nA)
      - offset, 30 samples at tt
-     - -181.5
+     - -136.6
      -
-     - +158.0
+     - +143.8
      -
      - -100 to 100
      - extracted int_bal, **not met**
    * - Start-up settling after a 10 us supply ramp (us)
      - startup
-     - 20.3
-     - 21.7
-     - 30.1
-     - 4.0 to 35.6
+     - 26.2
+     - 28.0
+     - 28.0
+     - 25.0 to 27.9
      - 50 or less
      - extracted int_bal
    * - Supply current, nominal die (uA)
      - startup, tt
      -
-     - 148.0
+     - 146.5
      -
-     - 149 to 158
+     - 138 to 169
      - 150 or less
      - extracted int_bal
    * - Supply current over 30 mismatch samples (uA)
      - offset, tt
-     - 124.2
-     - 146.5 (mean)
-     - 174.2
+     - 141.8
+     - 145.7 (mean)
+     - 150.4
      -
      -
      - extracted int_bal
    * - Step overshoot, 0.2 uA step (%)
      - step
-     - 11.2
-     - 12.3
-     - 14.2
+     - 10.8
+     - 12.1
+     - 14.4
      -
      - 16 or less
      - extracted int_bal
    * - Common-mode step overshoot of int_bal (%)
      - cmstep
-     - 0.0000
-     - 0.0000
      - 0.0002
+     - 0.0003
+     - 0.0003
      -
      - 20 or less
      - extracted int_bal
    * - Model cutoff against the transistors (%)
      - model
-     - 0.040
-     - 0.184
-     - 0.362
+     - MODEL_MIN
+     - MODEL_TT
+     - MODEL_MAX
      -
      - 5 or less
      - model against extracted int_bal
@@ -226,46 +225,33 @@ cutoff_crossings).
 The rows that are judged at tt alone are the specification's choice (noise at
 27 and 125 C, supply current, gain at 2 kHz, offset). The stopband is the
 least rejection from 100 kHz to 1 MHz against the gain at 1 kHz (figure
-ac.stopband_db). It is least at 100 kHz at tt and ff_hot, and at 1 MHz at
-ss_cold, where the response rises again from a floor of 75 to 79 dB between
-200 and 300 kHz. The supply current over the mismatch samples comes from the
-offset bench (figure offset.supply_ua of each of the 30 samples). Both were
-read from the whole run above and agree to the digits shown with ``signoff
-sim signoff/lowpass.toml ac --corner tt,ss_cold,ff_hot`` and ``signoff sim
-signoff/lowpass.toml offset --corner tt --samples 30``.
+ac.stopband_db). With the present int_bal it fell from 59.1 to 54.9 dB at
+tt; where in the band it is least was not read again. The supply current
+over the mismatch samples comes from the offset bench (figure
+offset.supply_ua of each of the 30 samples).
 
-The figures of this section come from the whole run of commit 9440523.
-in_stage and the class-A reference have been resized since (offset attempt 5
-of doc/attempts/offset.rst), and the figures that this moved are listed in
-the README (section 2) with the runs that made them: the offset is now
--197.3 / +166.5 nA, the supply 146.8 uA at tt, the start-up 26.3 / 24.3 /
-13.9 us and the cutoff 14.54 / 18.46 / 25.15 kHz at ss_cold / tt / ff_hot.
+The supply current meets its limit on the nominal die. Over the 30 mismatch
+samples at tt its mean is 145.7 uA with a sigma of 2.19 uA, so mean + 3
+sigma is 152.3 uA, over the 150 uA at which the project row supply_mismatch
+holds it. MA1, which sets every class-A unit, is 24 x 24 short units, and
+the constant-gm mirrors have four times their former area; the VBA diode
+MP8, one in_stage unit so that the class-A units track it, sets most of
+what is left (doc/attempts/supply.rst). At the crossings the nominal die
+draws 138 to 169 uA, over 150 uA at -40 C on 1.98 V.
 
-The supply current meets its limit on the nominal die. In the run of this
-section, over the 30 mismatch samples at tt its mean was 146.5 uA with a
-sigma of 13.9 uA (mean + 3 sigma 188.2 uA), because every class-A unit
-followed one minimum-size device in bias_cgm (MA1). MA1 is now 64 such
-units (8 in series by 8 in parallel, keeping the short device's corner
-shift, doc/failures.rst 66), and the project row supply_mismatch holds mean
-+ 3 sigma at 150 uA: 154.4 uA (mean 147.05, sigma 2.45), still missed, the
-rest of the spread now coming from the constant-gm current. At
-the crossings the nominal die draws 149 to 158 uA, over 150 uA at -40 C on
-1.98 V.
-
-The output offset misses its limit. Its sigma of 56.6 nA comes in nearly equal
-shares from the mirrors (32.6 nA), the cores and subtractors (37.3 nA) and
-in_stage (36.2 nA), so each group would need about four times its gate area,
-and even then sigma would stay near 31 nA against the 29 nA that the limit
-allows (doc/attempts/offset.rst). The overload recovery of the project's own
-rows, 117.4 us at ss_cold against 100 us, is set by section B's own time
-constant (doc/attempts/overload.rst). Both stand in ``signoff/pending``.
+The output offset misses its limit: sigma 46.7 nA, against the 29 nA that
+the limit allows. in_stage's share is 22.3 nA and int_bal's 23.5 nA after
+their gate area was raised, and the mirrors' share is about 37 nA; the IM3
+lever was not tried (doc/attempts/offset.rst). The overload recovery of the
+project's own rows, 120.3 us at ss_cold against 100 us, is set by section
+B's own time constant (doc/attempts/overload.rst). All three stand in
+``signoff/pending``.
 
 Every in-band product of the two-tone test is listed below, in dBc against
 the larger tone, for two tones of 1 uA peak at f1 = 5 kHz and f2 = 5.5 kHz.
 The figures come from the im3 bench's record (``python3 -m cayo.spectrum
 products``, the bench's post step after the IM3 measurement) in the whole run
-above, on the extracted int_bal. ``signoff sim signoff/lowpass.toml im3
---corner tt,ss_cold,ff_hot`` gives the same figures.
+above, on the extracted int_bal.
 
 .. list-table::
    :header-rows: 1
@@ -278,60 +264,60 @@ above, on the extracted int_bal. ``signoff sim signoff/lowpass.toml im3
      - ff_hot
    * - f2 - f1
      - 0.5
-     - -58.95
-     - -53.68
-     - -65.76
+     - -59.26
+     - -53.60
+     - -65.87
    * - 2 f1 - f2 (IM3)
      - 4.5
-     - -56.54
-     - -55.20
-     - -60.15
+     - -57.38
+     - -55.33
+     - -60.17
    * - 2 f2 - f1 (IM3)
      - 6.0
-     - -58.48
-     - -56.27
-     - -62.22
+     - -59.43
+     - -57.13
+     - -62.27
    * - 2 f1
      - 10.0
+     - -57.09
+     - -54.17
      - -58.80
-     - -55.33
-     - -61.07
    * - f1 + f2
      - 10.5
-     - -52.49
-     - -49.18
-     - -54.71
+     - -50.74
+     - -47.97
+     - -52.43
    * - 2 f2
      - 11.0
-     - -57.58
-     - -54.76
-     - -59.59
+     - -55.75
+     - -53.42
+     - -57.31
    * - 3 f1
      - 15.0
-     - -55.60
-     - -58.93
-     - -58.19
+     - -56.21
+     - -56.89
+     - -58.50
    * - 2 f1 + f2
      - 15.5
-     - -45.73
-     - -49.27
-     - -47.79
+     - -46.23
+     - -47.40
+     - -48.02
    * - f1 + 2 f2
      - 16.0
-     - -45.31
-     - -49.14
-     - -47.20
+     - -45.77
+     - -47.29
+     - -47.42
    * - 3 f2
      - 16.5
-     - -54.30
-     - -58.51
-     - -56.36
+     - -54.77
+     - -56.49
+     - -56.62
 
 The specification's IM3 row judges the difference products at 4.5 and 6 kHz.
 The sum products at 15.5 and 16 kHz are the largest in the band at every
-corner (-45.3 dBc at tt), about 10 dB above the third harmonics at tt, near
-the 9.5 dB that a memoryless cubic gives. They meet the binding -40 dBc and sit above the -46 dBc stretch
-level, which no row applies to them.
+corner (-45.8 dBc at tt), about 9 dB above the third harmonics at tt, near
+the 9.5 dB that a memoryless cubic gives. They meet the binding -40 dBc and
+sit above the -46 dBc stretch level at tt, which no row applies to them.
 
 4. Typical curves
 =================
@@ -451,10 +437,11 @@ not the transistors' thresholds or mobility.
 res_high_po has a positive temperature coefficient, and the pair's slope
 factor and M1's class-A current move w0 further over temperature. The tail
 current is the sum of a share of the constant-gm current, which rises with
-temperature, and a CTAT share set by a weak follower over RT1 (800 um of
+temperature, and a CTAT share set by a weak follower over RT1 (840 um of
 res_high_po). w0 follows the tail current with a slope of about 0.5, and the
 share of RT1 was chosen so that core w0 stays within 2.6% from -40 to 125 C
-at tt (core bench at -40, 27 and 125 C). The class-A branches take their
+at tt (core bench at -40, 27 and 125 C, on the sizes before the present
+int_bal and bias_cgm; not rerun since). The class-A branches take their
 current from a separate reference (VBA), within 0.95 to 1.1 of 1 uA at every
 corner and crossing, so that the class-A margin and the supply current both
 hold. A weak pull-up and kick devices start both references and turn off
@@ -484,13 +471,17 @@ not met against 100 us).
 
 int_bal is drawn by a short Magic script (layout/int_bal.tcl) from the kit's
 device generators, with wires on explicit coordinates. Its area is
-55,862 um2 (figure int_bal.area_um2 of ``signoff run
+78,519 um2 (figure int_bal.area_um2 of ``signoff run
 signoff/integrator.toml``), against the plan's 30,000 um2, because the two
 banks of MIM units and the resistor row are side by side rather than
-stacked. The two cores are mirror images about the middle; each sense pair
-and the subtractor's mirror pairs sit side by side with dummies. DRC (the
-kit's KLayout deck and Magic's rules) finds no error, and netgen matches the
-extracted netlist to the schematic. The other cells are not drawn.
+stacked, and core B is placed beside core A. Core B is a translated copy of
+core A, so a linear gradient gives both cores the same error. Each sense
+pair is placed ABBA (M7 M8 M8 M7) about its centre between dummies, with R1
+and R2 beside it, and the common-mode injection pairs M20/M21 and M22/M23
+are interleaved between dummies (tests/test_layout_matching.py reads that
+order from the script). DRC (the kit's KLayout deck and Magic's rules)
+finds no error, and netgen matches the extracted netlist to the schematic.
+The other cells are not drawn.
 
 .. image:: plots/int_bal_layout.png
 

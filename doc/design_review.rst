@@ -308,12 +308,12 @@ file; rows that are not met yet stand in ``signoff/pending``.
        36.2). Only the copy devices of the mirrors count, because an input
        diode's error reaches the forward and feedback copies alike.
      - Serious
-     - Gate area in order on in_stage's class-A units, M20 to M23, the copy
-       devices and the sense pairs, then IM3 margin if still short.
-       Attempts 5 to 7 of doc/attempts/offset.rst; the row is still
-       missed.
+     - Gate area in order on in_stage's class-A units (attempt 5), the
+       copy devices (attempt 7, not kept) and the sense pairs (attempts 6
+       and 8): sigma 46.7 nA in the whole run of 5ef672c. The IM3 lever was
+       not tried; the row is still missed.
      - open: row ``offset`` (listed in ``signoff/pending``,
-       ``doc/attempts/offset.rst``)
+       ``doc/attempts/offset.rst``, ``make offset-breakdown``)
    * - R30
      - ``make`` printed every project row as binding with no limit, and
        every netlist as a schematic although int_bal is extracted.

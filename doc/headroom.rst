@@ -29,45 +29,69 @@ limit the tail M14 and the pair M7 and M8 of the core it enters (group
 2. Results
 ==========
 
-Three project rows now hold the rule in every ``signoff run`` at ss_cold, tt
-and ff_hot: ``mirror_margin`` and ``input_margin`` (im3 bench, every
-saturated device of coef1 to coef4 and of in_stage over the two-tone
-record) and ``core_margin`` (core bench, replicas of M1, the followers, the
-sense pair M7/M8 and the tail M14 of one int_bal at its full scale). The
-table gives them in mV from ``signoff sim signoff/lowpass.toml im3 core
---corner ss_cold,tt,ff_hot`` (core) and ``signoff sim signoff/lowpass.toml
-headroom --schematic --corner ss_cold,tt,ff_hot`` (mirrors and in_stage, the
-same devices and stimulus as the im3 bench) on the netlists of offset attempt
-5, int_bal extracted in the core bench.
+Three project rows hold the rule in every ``signoff run`` at ss_cold, tt and
+ff_hot: ``mirror_margin`` and ``input_margin`` (im3 bench, every saturated
+device of coef1 to coef4 and of in_stage over the two-tone record) and
+``core_margin`` (core bench, replicas of M1, the followers, the sense pair
+M7/M8 and the tail M14 of one int_bal at its full scale). The table gives
+them in mV from the whole ``.ci/run`` of commit 5ef672c (int_bal extracted
+in the core bench, the other cells schematic). All three rows are met.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 16 16 30
+   :widths: 22 16 16 16
 
    * - Corner
      - Mirrors (mV)
      - in_stage (mV)
      - Core (mV)
-     - Least in the core
    * - ss_cold
-     - -13.2
-     - 59.8
-     - 22.0
-     - tail M14
+     - 58.6
+     - 59.7
+     - 75.2
    * - tt
-     - 21.3
-     - 82.4
-     - 179.7
-     - sense pair
+     - 93.3
+     - 82.7
+     - 184.5
    * - ff_hot
-     - 63.7
-     - 119.8
-     - 44.6
-     - sense pair M8
+     - 62.9
+     - 118.3
+     - 67.2
 
-The table below is the earlier sweep of every group over the corners and
-crossings, from ``make headroom`` on the netlists before those attempts
-(schematic); ``make headroom`` was not rerun on the new sizes. It gives the
+The mirrors at the crossings were read with the headroom bench on the
+mirrors of this design with the int_bal and bias_cgm before them
+(``signoff sim signoff/lowpass.toml headroom --schematic`` with ``--at
+temp=-40,125`` and ``--at vdd=1.6,1.98``). Their least margin is given
+below in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Condition
+     - Mirrors (mV)
+   * - ss_cold at 125 C
+     - 107.3
+   * - ss_cold at 1.98 V
+     - 61.4
+   * - tt at -40 C / 125 C
+     - 65.8 / 82.7
+   * - tt at 1.6 V / 1.98 V
+     - 91.5 / 93.3
+   * - ff_hot at -40 C
+     - 71.1
+   * - ff_hot at 1.6 V
+     - 62.2
+
+The least mirror device is now an nmos device of coef4 (M8, M4 or M3) at
+every corner. The sizes that made the difference are the pmos-side units at
+W=3.5 L=7 (W/L 0.5) under W=8 L=1 cascodes and the class-A cascodes at W=4
+L=2 (failures 64 and 81), and in the core the followers at W=8 L=0.5 x8 and
+the sense pairs at W=10 L=1.5 x20 (failures 77 to 79).
+
+The table below is an earlier sweep of every group over the corners and
+crossings, from ``make headroom`` on the netlists before offset attempt 5
+(schematic). ``make headroom`` was not rerun on the present sizes. It gives the
 least margin of each group in mV. The device named is the one with
 the least margin.
 
@@ -127,17 +151,8 @@ the least margin.
 3. Open
 =======
 
-in_stage (sinks W=16 L=8, failure 68) now keeps 50 mV at every corner. The
-mirrors do not: coef4's pmos copies M5 and M20 (W=2 L=8) keep -13.2 mV at
-ss_cold. Copies of W/L 0.5 with W=16 cascodes (offset attempt 7, failure 64)
-kept 60.8 / 94.0 / 65.9 mV, but their larger class-A sources slowed the bias
-bus and the start-up missed its row at ff_hot (failure 73), so they were not
-kept. Rows ``mirror_margin`` and ``core_margin`` stand in
-``signoff/pending``. The core: the tail M14 of the fourth integrator keeps 22 mV at ss_cold
-and the sense pair M8 45 mV at ff_hot. The integrator input has a narrow window
-between the mirror sinks and the pfet pair, and the source level that suits
-ss_cold squeezes the pair at ff_hot. Wider pairs with more W/L (offset
-attempt 6, W=20 L=2 x20 with followers x24) kept 80.6 and 62.5 mV, but the
-filter oscillated with them and they were not kept. A pair of W=10 L=1
-times 20 had given the tail 71 mV at ss_cold but took M8 out of saturation
-at ff_hot (-21.5 mV).
+``make headroom`` over every group at the crossings was not rerun on the
+present netlists; the rows above and the mirrors' crossings are the present
+figures. The core's least margin (75 mV at ss_cold, 67 mV at ff_hot) is
+set by the window for IN between the mirror sinks that feed it and the pfet
+pair, which the wider-W/L followers and pair opened.

@@ -91,6 +91,17 @@ The attempts are listed below with the netlist each was run on.
      - -180.0 / +150.8 nA, sigma 55.1 nA; the mirrors alone 27.7 nA (32.6
        before)
      - extracted int_bal, schematic mirrors
+   * - 8
+     - For the headroom rows, with attempt 5: int_bal's sense pairs W=10
+       L=1.5 x20 (1.5 times the area), followers W=8 L=0.5 x8, RZ 85 um,
+       tail W=8.2, and the layout of R26 (pairs ABBA between dummies, core
+       B translated); the mirrors' pmos-side units W=3.5 L=7 under W=8 L=1
+       cascodes and class-A cascodes W=4 L=2 (class-A sources unchanged);
+       bias_cgm of supply attempt 2 (doc/attempts/supply.rst). Kept.
+     - -136.6 / +143.8 nA, sigma 46.7 nA (whole ``.ci/run`` of 5ef672c);
+       int_bal alone 23.5 nA (37.3 before), the mirrors alone 37.4 nA
+       against 37.6 nA for their former sizes under the same device order
+     - extracted int_bal, schematic mirrors and bias_cgm
 
 Each row of attempts 5 to 7 was run with that attempt's change alone on the
 netlists of attempt 3 (``signoff sim signoff/lowpass.toml offset --corner
@@ -163,19 +174,14 @@ do not fit at ss, 1.6 V, -40 C (1.19 V of VSG plus 0.56 V of VGS).
 4. What is left
 ===============
 
-The committed netlist is attempt 5's: -197.3 / +166.5 nA at tt over the 30
-samples, sigma 60.6 nA (``signoff sim signoff/lowpass.toml offset --corner
-tt --samples 30``). in_stage's share fell from 36.2 to 22.3 nA, while the
-mirrors (32.6 nA) and int_bal (37.3 nA) keep attempt 3's sizes. The row
-needs sigma under about 29 nA.
+The committed netlist is attempt 8's: -136.6 / +143.8 nA at tt over the 30
+samples, sigma 46.7 nA (whole ``.ci/run`` of 5ef672c). The row needs sigma
+under about 29 nA. The breakdown of section 3 for this netlist is the
+output of ``make offset-breakdown``, run as recorded in section 5.
 
-Area was tried on the two other groups and each attempt cut its share
-(int_bal to 14.3 nA, the mirrors to 27.7 nA), but neither could be kept:
-the larger int_bal made the filter oscillate (failure 72), and the larger
-mirrors slowed the class-A bus past the start-up row (failure 73). With
-both kept and working, the sigma would be about sqrt(22.3^2 + 27.7^2 +
-14.3^2) = 38 nA, still over the limit, so the last lever of the plan, a
-lower class-A bias per copy or a lower gms2 paid from the IM3 margin (-55.2
-dBc worst against -46), is needed as well; it was not tried. A breakdown by
-device group of the committed netlist (``make offset-breakdown``) was not
-run on it before this commit. The row stays listed in ``signoff/pending``.
+Area has now cut in_stage's share to 22.3 nA and int_bal's to 23.5 nA. The
+mirrors' copies at more area slowed the class-A bus past the start-up row
+(failure 73), and the mirrors (about 37 nA under the present device order)
+are now the largest group. The last lever of the plan, a lower class-A
+bias per copy or a lower gms2 paid from the IM3 margin (-55.3 dBc worst
+against -46), was not tried. The row stays listed in ``signoff/pending``.

@@ -38,42 +38,40 @@ The filter is two two-integrator loops in cascade.
 The datasheet, with the theory of operation, the typical curves and the
 behavioural model, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The tables below come from `signoff run signoff/lowpass.toml` on commit
-9440523, before in_stage and the class-A reference were resized (offset
-attempt 5) and before the benches checked their bias; what has moved since is
-in the table after them. In that run int_bal is the capacitance-only extraction of its Magic layout in all
-four integrator positions, and bias_cgm, in_stage and coef1 to coef4 are
-schematics (xschem netlists). Only the model_cutoff row compares the model
-with them. The corners
-are the locked ones (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C, high R and
-C; ff_hot: ff, 1.98 V, 125 C, low R and C), with the 30 fixed-seed mismatch
-samples at tt and tt at 27 C and 125 C for noise. The figures were read from
-that run's values with `python3 -m cayo.results build/signoff --whole` and
-rounded; the offset cell gives mean - 3 sigma / mean + 3 sigma.
+The tables below come from the whole `.ci/run` of commit COMMIT on a clean
+clone (`signoff run signoff/lowpass.toml`). In that run int_bal is the
+capacitance-only extraction of its Magic layout in all four integrator
+positions, and bias_cgm, in_stage and coef1 to coef4 are schematics (xschem
+netlists). Only the model_cutoff row compares the model with them. The
+corners are the locked ones (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -40 C,
+high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), with the 30
+fixed-seed mismatch samples at tt and tt at 27 C and 125 C for noise. The
+figures were read from that run with `python3 -m cayo.results build/signoff
+--whole` and rounded; the offset cell gives mean - 3 sigma / mean + 3 sigma.
 
 | Row | Unit | Limit | Kind | tt | ss_cold | ff_hot | tt, 3sigma of 30 samples | tt 27 C | tt 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_1k | dB | -1 to 1 | specification | 0.0664 | 0.1598 | -0.0180 |  |  |  |
-| cutoff | kHz | 14 to 26 | specification | 18.44 | 14.51 | 25.19 |  |  |  |
-| im3 | dBc | <= -40 | specification | -56.54 | -55.20 | -60.14 |  |  |  |
-| offset | nA | -100 to 100 | specification |  |  |  | -181.5 / 158.0 |  |  |
-| noise | nA | <= 2.5 | specification |  |  |  |  | 2.141 | 2.074 |
-| startup | us | <= 50 | specification | 20.25 | 21.69 | 30.05 |  |  |  |
-| supply_current | uA | <= 150 | specification | 148.0 |  |  |  |  |  |
-| function_typ | dB | -1 to 1 | specification | 0.0856 |  |  |  |  |  |
-| function_corners | dB | >= 40 | specification | 59.12 | 66.00 | 49.83 |  |  |  |
-| stability | % | <= 16 | specification | 12.27 | 11.21 | 14.17 |  |  |  |
-| cm_stability | % | <= 20 | specification | 0.0000 | 0.0000 | 0.0002 |  |  |  |
-| model_cutoff | % | <= 5 | specification | 0.184 | 0.362 | 0.040 |  |  |  |
-| im3_stretch | dBc | <= -46 | specification, stretch | -56.54 | -55.20 | -60.14 |  |  |  |
-| cutoff_stretch | kHz | 17 to 23 | specification, stretch | 18.44 | 14.51 | 25.19 |  |  |  |
+| gain_1k | dB | -1 to 1 | specification | 0.0215 | 0.0691 | -0.0356 |  |  |  |
+| cutoff | kHz | 14 to 26 | specification | 19.15 | 14.42 | 25.13 |  |  |  |
+| im3 | dBc | <= -40 | specification | -57.37 | -55.33 | -60.16 |  |  |  |
+| offset | nA | -100 to 100 | specification |  |  |  | -136.6 / 143.8 |  |  |
+| noise | nA | <= 2.5 | specification |  |  |  |  | 2.021 | 1.993 |
+| startup | us | <= 50 | specification | 28.0 | 27.9 | 26.2 |  |  |  |
+| supply_current | uA | <= 150 | specification | 146.5 |  |  |  |  |  |
+| function_typ | dB | -1 to 1 | specification | 0.0405 |  |  |  |  |  |
+| function_corners | dB | >= 40 | specification | 57.34 | 65.49 | 49.88 |  |  |  |
+| stability | % | <= 16 | specification | 12.10 | 10.76 | 14.43 |  |  |  |
+| cm_stability | % | <= 20 | specification | 0.0003 | 0.0002 | 0.0003 |  |  |  |
+| model_cutoff | % | <= 5 | specification | MODEL_TT | MODEL_SS | MODEL_FF |  |  |  |
+| im3_stretch | dBc | <= -46 | specification, stretch | -57.37 | -55.33 | -60.16 |  |  |  |
+| cutoff_stretch | kHz | 17 to 23 | specification, stretch | 19.15 | 14.42 | 25.13 |  |  |  |
 
-The supply current row reads the nominal die. Over the 30 mismatch samples
-of the same run at tt (figure offset.supply_ua of each sample) it is 146.5 uA mean, 188.2 uA at
-mean + 3 sigma, and 11 samples exceed 150 uA; this stands in
-`signoff/pending` (supply_mismatch). The two-tone sum products at 15.5 and
-16 kHz reach -45.3 dBc at tt in the same run (figure im3.products_worst_dbc),
-above the IM3 products that the im3 row judges (datasheet section 3).
+The offset misses its limit (doc/attempts/offset.rst, eight attempts). The
+supply current meets its limit on the nominal die; over the 30 mismatch
+samples of the same run (figure offset.supply_ua of each sample) it reaches
+152.3 uA at mean + 3 sigma, which the project row supply_mismatch holds at
+150 uA (doc/attempts/supply.rst). Both are listed in `signoff/pending`. The
+cutoff_stretch row is a stretch goal and is missed at ss_cold and ff_hot.
 
 The project's own rows of the same run (kind project in
 `signoff/lowpass.toml`, core_im3 a project stretch row) are listed below
@@ -82,82 +80,62 @@ sweeps where a row has them).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| cutoff_crossings (cutoff at -40 and 125 C, 1.6 and 1.98 V) | 14 to 26 kHz | 14.45 kHz (25.19 at the other end) | ss_cold, 125 C, 1.6 V |
-| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 132.7 nA | ss_cold |
-| cm_settle | <= 100 us | 55.5 us | ss_cold |
-| core_margin (M1 and the followers at full scale) | >= 50 mV | 251.4 mV | ff_hot |
-| core_if2 (forward current of M2) | >= 3 uA | 3.45 uA | ff_hot |
+| cutoff_crossings (cutoff at -40 and 125 C, 1.6 and 1.98 V) | 14 to 26 kHz | 14.42 kHz (25.13 at the other end) | ss_cold, -40 C, 1.6 V |
+| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 132.5 nA | ss_cold |
+| cm_settle | <= 100 us | 55.3 us | ss_cold |
+| core_margin (M1, the followers, the sense pair and the tail at full scale) | >= 50 mV | 67.2 mV | ff_hot |
+| mirror_margin (every saturated device of coef1 to coef4, two tones) | >= 50 mV | 58.6 mV | ss_cold |
+| input_margin (every saturated device of in_stage, two tones) | >= 50 mV | 59.7 mV | ss_cold |
+| core_if2 (forward current of M2) | >= 3 uA | 3.46 uA | ff_hot |
 | core_im3 (one int_bal, stretch) | <= -62 dBc | -49.1 dBc | ff_hot |
-| overload_recovery (10 uA peak burst) | <= 100 us | 117.4 us | ss_cold |
-| class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 1.070 | ss_cold, -40 C, 1.98 V |
-| startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.6 nA | ff_hot |
+| supply_mismatch (mean + 3 sigma over the 30 samples) | <= 150 uA | 152.3 uA | tt |
+| overload_recovery (10 uA peak burst) | <= 100 us | 120.3 us | ss_cold |
+| class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 0.989 and 1.082 | ss_cold, -40 C, 1.6 V and ff_hot, -40 C, 1.98 V |
+| startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.1 nA | ff_hot |
 | startup_branch (start-up branches once started) | <= 50 nA | 20.5 nA | ss_cold |
 
-Offset attempt 5 (in_stage's class-A units and sinks, the VBA reference
-drawn as the same unit, MA1 as 64 units; doc/attempts/offset.rst) moved the
-figures below, from `signoff sim signoff/lowpass.toml BENCH` on this design
-(int_bal extracted, the other cells schematic). The other rows were not
-rerun one by one on it; `make test` runs them all.
+The verdict of that run is VERDICT. Missed, and listed in `signoff/pending`
+with their figures and records: the offset, supply_mismatch and the
+overload recovery (doc/attempts/overload.rst). Every bench that starts from
+an operating point solves a nominal bias_cgm alone first and compares its
+own bias with it (bench/bias_check.spice, figure bias_error_pct): beyond
+1%, or 5% of VDD on the bus of a mismatch sample, the bench prints a
+failing main figure. The offset bench reads its figure from that checked
+operating point.
 
-| Figure | Command | Now | In the tables above |
-|---|---|---|---|
-| offset, 3 sigma about the mean | `offset --corner tt --samples 30` | -197.3 / +166.5 nA (sigma 60.6) | -181.5 / +158.0 nA (sigma 56.6) |
-| in_stage's share of the offset sigma | same, mismatch in in_stage alone | 22.3 nA | 36.2 nA |
-| supply over the 30 samples, mean + 3 sigma | same (offset.supply_ua) | 154.4 uA (mean 147.05, sigma 2.45) | 188.2 uA (mean 146.5, sigma 13.9) |
-| supply_current | `startup --corner ss_cold,tt,ff_hot` | 146.8 uA | 148.0 uA |
-| startup (ss_cold / tt / ff_hot) | same | 26.3 / 24.3 / 13.9 us | 21.7 / 20.3 / 30.1 us |
-| class_a_bias, every crossing | same, with the crossings | 0.9935 to 1.0841 | up to 1.070 |
-| cutoff (ss_cold / tt / ff_hot) | `ac --corner ss_cold,tt,ff_hot` | 14.54 / 18.46 / 25.15 kHz | 14.51 / 18.44 / 25.19 kHz |
-| in_stage margin (ss_cold / tt / ff_hot) | `headroom --schematic --corner ss_cold,tt,ff_hot` | 59.8 / 82.4 / 119.8 mV | 34.6 / 54.2 / 87.9 mV |
-| core margin with the sense pair and tail (ss_cold / tt / ff_hot) | `core --corner ss_cold,tt,ff_hot` | 22.0 / 179.7 / 44.6 mV | 251.4 mV least (M1 and the followers only) |
-
-The project rows added with these changes are supply_mismatch (offset bench,
-mean + 3 sigma over the samples at most 150 uA), mirror_margin and
-input_margin (im3 bench, at least 50 mV over VDSAT in every mirror and in
-in_stage at the two-tone full scale); core_margin now reads the sense pair
-and the tail as well. supply_mismatch, mirror_margin and core_margin are
-missed and listed in `signoff/pending` with the offset and the overload
-recovery. Every bench that starts from an operating point solves a nominal
-bias_cgm alone first and compares its own bias with it (bench/bias_check.spice,
-figure bias_error_pct): beyond 1%, or 5% of VDD on the bus of a mismatch
-sample, the bench prints a failing main figure.
-
-The verdict is SIGNOFF OPEN once the rows above that miss are listed in
-`signoff/pending` with their figures: the offset (`doc/attempts/offset.rst`)
-and the overload recovery (`doc/attempts/overload.rst`). The cutoff holds at
-every corner, temperature and supply after the integrators' excess phase was
-cancelled (`doc/attempts/cutoff.rst`, attempt 6). Three planted circuit
-faults run with the whole configuration. The third, bias_zero_state, holds
-the bias bus at the zero state, and the ac bench's bias check fails the
-cutoff (0 kHz, bias error 100%, `signoff sim signoff/lowpass.toml ac
---corner tt` on a patched copy). The first two are a unit dropped from coef3's d3 copies,
-which row stability catches at ff_hot (step overshoot 16.2% against 16), and
-a start-up pull-up that never conducts, which row startup catches at every
-corner (1000 us, the bench's ceiling). Both figures come from `signoff sim
-signoff/lowpass.toml step` and `startup` at the three corners on a copy with
-the patch applied (extracted int_bal, the patched cell's schematic); the
-fault check of the whole run repeats them. The headroom of every stack at
-the corners and crossings is in `doc/headroom.rst`, and each block's
-shortest bench at the crossings in `doc/crossings.rst`; both are runs
-outside CI (`make headroom`, `make crossings`).
+Three planted circuit faults run with the whole configuration: a unit
+dropped from coef3's d3 copies (row stability), a start-up pull-up that
+never conducts (row startup, 1000 us) and the bias bus held at the zero
+state (bias_zero_state: the ac bench's bias check fails the cutoff with a
+bias error of 100%). The fault check of the run above catches all three.
+The headroom of every stack is in `doc/headroom.rst`, and each block's
+shortest bench at the crossings in `doc/crossings.rst` (`make crossings`,
+not rerun on the present sizes).
 
 The model bench (`[[bench]] name = "model"`, `cayo/fit.py`) fits the
 behavioural model `cayo/model.py` at each corner from stage benches that
 hold each int_bal between the cells of its filter position, runs the
 filter's own ac deck on the same netlist, and prints both cutoffs (row
-model_cutoff). The model's long amplitude sweeps, IM3 and THD from 10 nA to
-4 uA per tone with the noise floor and the dynamic range, are in
-`doc/dynamic_range.rst` (`make dynamic-range`).
+model_cutoff). Its mismatch samples, which give the model's offset, run
+outside CI (`make model-offset`). The model's long amplitude sweeps, IM3
+and THD from 10 nA to 4 uA per tone with the noise floor and the dynamic
+range, are in `doc/dynamic_range.rst` (`make dynamic-range`, run on an
+earlier netlist).
+
+The whole `.ci/run` took MINUTES minutes on 8 cores (`signoff run` of the
+lowpass configuration SPECSECONDS s).
 
 int_bal is drawn by `layout/int_bal.tcl` (Magic, the kit's device
 generators, wires on explicit coordinates). `signoff run
 signoff/integrator.toml` finds no DRC error (KLayout deck and Magic rules),
 matches it to the schematic in netgen, and catches the planted layout fault
-(the sense pair's gates crossed). The cell's area is 55,862 um2 (signoff figure int_bal.area_um2, against
-the plan's 30,000).
-The two cores are mirror images about the middle, each sense pair and the
-subtractor's mirror pairs sit side by side with dummies, and the two banks of
-six MIM units lie side by side above the devices.
+(the sense pair's gates crossed). Each sense pair is placed ABBA about its
+centre between dummies with R1 and R2 beside it, the common-mode injection
+pairs M20/M21 and M22/M23 are interleaved, and core B is a translated copy
+of core A; `tests/test_layout_matching.py` reads that order from the script.
+The two banks of six MIM units lie side by side above the devices. The
+cell's area is 78,519 um2 (signoff figure int_bal.area_um2, against the
+plan's 30,000).
 
 ![Layout of int_bal](doc/plots/int_bal_layout.png)
 
@@ -189,7 +167,8 @@ dynamic-range` runs the model bench at the three corners, the im3 bench at
 tt at 0.25, 1 and 2 uA per tone, and the model's sweeps into
 `doc/dynamic_range.rst` with the transistor points beside the model, `make
 offset-breakdown` reruns the offset bench's 30 samples with mismatch in one
-device group at a time (`cayo/breakdown.py`), and `make schematic-figures` redraws the
+device group at a time (`cayo/breakdown.py`), `make model-offset` runs the
+model bench at tt with its mismatch samples, and `make schematic-figures` redraws the
 schematic figures of psti_core and subtractor (xschem's SVG, drawn to PNG by
 `design/render.py` in KLayout). The plots and the sweep need matplotlib,
 from `requirements-plots.txt`.
