@@ -87,7 +87,7 @@ The pins of lpf4 are listed below.
 
 The table below gives every row of the specification and the stopband. The
 figures come from ``signoff run signoff/lowpass.toml`` in the whole
-``.ci/run`` of commit COMMIT, with int_bal extracted from its layout (capacitance only) in all
+``.ci/run`` of commit 09eb2ff, with int_bal extracted from its layout (capacitance only) in all
 four positions and the other cells as schematics (xschem netlists with
 junction areas and 20 fF of estimated wire load on each net between cells).
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C)
@@ -215,9 +215,9 @@ class_a_bias on the startup bench).
      - extracted int_bal
    * - Model cutoff against the transistors (%)
      - model
-     - MODEL_MIN
-     - MODEL_TT
-     - MODEL_MAX
+     - 0.089
+     - 0.276
+     - 0.679
      -
      - 5 or less
      - model against extracted int_bal
@@ -625,9 +625,8 @@ of the tt parameter file of the run below lowers the model's cutoff by 4.2%
 copies' lag raises the Q of both sections.
 
 The model's figures against the transistors' are given below for each
-corner, from ``signoff sim signoff/lowpass.toml model --corner
-tt,ss_cold,ff_hot`` on the extracted int_bal. The same bench runs in CI at
-each corner for row model_cutoff.
+corner, from the model bench of the whole ``.ci/run`` of commit 09eb2ff on
+the extracted int_bal (row model_cutoff).
 
 .. list-table::
    :header-rows: 1
@@ -638,32 +637,32 @@ each corner for row model_cutoff.
      - tt
      - ff_hot
    * - Cutoff, transistors (kHz)
-     - 14.512
-     - 18.440
-     - 25.188
+     - 14.416
+     - 19.147
+     - 25.126
    * - Cutoff, model (kHz)
-     - 14.564
-     - 18.474
-     - 25.198
+     - 14.514
+     - 19.200
+     - 25.149
    * - Model against transistors (%)
-     - +0.36
-     - +0.18
-     - +0.04
+     - +0.68
+     - +0.28
+     - +0.09
    * - IM3 at 1 uA per tone, model (dBc)
-     - -54.1
-     - -56.8
+     - -54.5
+     - -57.6
      - -59.7
    * - IM3 at 1 uA per tone, transistors (dBc)
-     - -55.2
-     - -56.5
-     - -60.1
+     - -55.3
+     - -57.4
+     - -60.2
    * - Input noise, model (nA rms)
-     - 3.30
-     - 2.47
-     - 2.01
+     - 2.92
+     - 2.20
+     - 1.92
    * - Output offset, model (nA, 3 sigma)
      -
-     - 285
+     - 285 (earlier netlist)
      -
 
 The copies' gain errors and phases at 20 kHz from the same run are listed
@@ -681,47 +680,48 @@ serves both.
      - tt (deg)
      - ff_hot (deg)
    * - input (in_stage)
-     - 1.029
-     - -0.53
-     - -0.58
-     - -0.66
+     - 1.025
+     - -0.67
+     - -0.74
+     - -0.82
    * - d1, forward1 (coef1)
      - 1.006
      - -1.46
-     - -1.55
-     - -1.68
+     - -1.63
+     - -1.80
    * - d2, b (coef2)
      - 1.006
-     - -1.46
-     - -1.52
-     - -1.63
+     - -1.45
+     - -1.61
+     - -1.79
    * - d3, forward3 (coef3)
      - 1.006
-     - -1.36
-     - -1.40
-     - -1.49
+     - -1.33
+     - -1.47
+     - -1.63
    * - d4 (coef4)
      - 1.006
      - -1.20
-     - -1.30
-     - -1.41
+     - -1.38
+     - -1.54
    * - g (coef4 to IOUT)
      - 1.000
      - -0.61
      - -0.66
      - -0.72
 
-Every corner is within 0.4% of the transistors, inside the 2% that was aimed
+Every corner is within 0.7% of the transistors, inside the 2% that was aimed
 at, so no term is known to be missing from the cutoff. The integrators'
-excess delay changes sign across the corners (-74 to -89 ns at ss_cold, +9
-to +22 ns at tt, +104 to +117 ns at ff_hot), which the fit takes together with
-w1.
+excess delay changes sign across the corners (-137 to -151 ns at ss_cold,
+-10 to -23 ns at tt, +111 to +126 ns at ff_hot), which the fit takes
+together with w1.
 
 The transistors' IM3 is that of the im3 bench (section 3). Their noise is
-2.14 nA at tt (noise row), so the model reads 15% high there; the noise bench
+2.02 nA at tt (noise row), so the model reads 9% high there; the noise bench
 runs at 27 and 125 C only, so the slow and fast corners at their own
 temperatures have no transistor figure to compare. Its offset, 285 nA
-against about 170 nA on the transistors, is an upper estimate: an error
+against about 170 nA on the transistors of that earlier netlist (``make
+model-offset`` was not rerun on the present one), is an upper estimate: an error
 common to every copy of one state has no DC gain to IOUT in the leapfrog,
 while the stage benches draw each mirror instance on its own, so such errors
 add at the nodes instead of cancelling (doc/failures.rst, 57). The two-term

@@ -655,4 +655,20 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        CI (``make model-offset``). The offset bench reads the operating point
        that its bias check solves (offset unchanged to 0.001 nA on four
        samples), and the model's tones deck steps at 0.5 us (model IM3
-       -54.29 to -54.38 dBc at ss_cold).
+       -54.29 to -54.38 dBc at ss_cold). The next whole run (09eb2ff) still
+       took 38.2 minutes (spec check 1870 s): with gmin stepping first
+       (83) the stage benches' operating points took 7 minutes of the
+       model bench's 20 at each corner. Not met; reusing the bias check's
+       operating point in the stage decks and solving the trims with a dc
+       sweep, which starts each point from the last, are the next steps.
+   * - 85
+     - The fault check of the whole ``.ci/run`` of 09eb2ff could not apply
+       the planted patch coef3_unit_missing: 5 of its 6 hunks failed, and
+       signoff reported the fault check as an error (SIGNOFF FAIL).
+     - The patch was drawn on coef3.sch before the mirrors' pmos-side units
+       and cascodes were resized, and its context lines no longer matched.
+     - The patch was drawn again on the present coef3.sch (the same six
+       d3 copy devices from 13 to 12 units). On a patched copy the step
+       overshoot is 16.52% at ff_hot, 13.92% at tt and 12.41% at ss_cold
+       (``signoff sim signoff/lowpass.toml step --corner ff_hot,tt,ss_cold``),
+       so row stability fails at ff_hot as the fault requires.

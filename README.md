@@ -38,7 +38,7 @@ The filter is two two-integrator loops in cascade.
 The datasheet, with the theory of operation, the typical curves and the
 behavioural model, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The tables below come from the whole `.ci/run` of commit COMMIT on a clean
+The tables below come from the whole `.ci/run` of commit 09eb2ff on a clean
 clone (`signoff run signoff/lowpass.toml`). In that run int_bal is the
 capacitance-only extraction of its Magic layout in all four integrator
 positions, and bias_cgm, in_stage and coef1 to coef4 are schematics (xschem
@@ -62,7 +62,7 @@ figures were read from that run with `python3 -m cayo.results build/signoff
 | function_corners | dB | >= 40 | specification | 57.34 | 65.49 | 49.88 |  |  |  |
 | stability | % | <= 16 | specification | 12.10 | 10.76 | 14.43 |  |  |  |
 | cm_stability | % | <= 20 | specification | 0.0003 | 0.0002 | 0.0003 |  |  |  |
-| model_cutoff | % | <= 5 | specification | MODEL_TT | MODEL_SS | MODEL_FF |  |  |  |
+| model_cutoff | % | <= 5 | specification | 0.276 | 0.679 | 0.089 |  |  |  |
 | im3_stretch | dBc | <= -46 | specification, stretch | -57.37 | -55.33 | -60.16 |  |  |  |
 | cutoff_stretch | kHz | 17 to 23 | specification, stretch | 19.15 | 14.42 | 25.13 |  |  |  |
 
@@ -94,9 +94,9 @@ sweeps where a row has them).
 | startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.1 nA | ff_hot |
 | startup_branch (start-up branches once started) | <= 50 nA | 20.5 nA | ss_cold |
 
-The verdict of that run is VERDICT. Missed, and listed in `signoff/pending`
-with their figures and records: the offset, supply_mismatch and the
-overload recovery (doc/attempts/overload.rst). Every bench that starts from
+In that run the spec check ended OPEN (21 of 24 items). Missed, and listed
+in `signoff/pending` with their figures and records: the offset,
+supply_mismatch and the overload recovery (doc/attempts/overload.rst). Every bench that starts from
 an operating point solves a nominal bias_cgm alone first and compares its
 own bias with it (bench/bias_check.spice, figure bias_error_pct): beyond
 1%, or 5% of VDD on the bus of a mismatch sample, the bench prints a
@@ -107,7 +107,11 @@ Three planted circuit faults run with the whole configuration: a unit
 dropped from coef3's d3 copies (row stability), a start-up pull-up that
 never conducts (row startup, 1000 us) and the bias bus held at the zero
 state (bias_zero_state: the ac bench's bias check fails the cutoff with a
-bias error of 100%). The fault check of the run above catches all three.
+bias error of 100%). In the run above the fault check caught the last two,
+but could not apply the first patch, drawn on coef3 before its resizing,
+and the verdict was SIGNOFF FAIL (doc/failures.rst, 85). Drawn again, that
+fault fails row stability at ff_hot (16.52%, `signoff sim
+signoff/lowpass.toml step --corner ff_hot` on a patched copy). CIFINAL
 The headroom of every stack is in `doc/headroom.rst`, and each block's
 shortest bench at the crossings in `doc/crossings.rst` (`make crossings`,
 not rerun on the present sizes).
@@ -122,8 +126,11 @@ and THD from 10 nA to 4 uA per tone with the noise floor and the dynamic
 range, are in `doc/dynamic_range.rst` (`make dynamic-range`, run on an
 earlier netlist).
 
-The whole `.ci/run` took MINUTES minutes on 8 cores (`signoff run` of the
-lowpass configuration SPECSECONDS s).
+The whole `.ci/run` of 09eb2ff took 38.2 minutes on 8 cores (spec check of
+the lowpass configuration 1870 s, its fault check 250 s), over the 30
+minutes that CI aims at. The model bench at tt ends last: its stage benches
+solve about a dozen operating points, gmin stepping first, which source
+stepping alone could not replace (doc/failures.rst, 83 and 84).
 
 int_bal is drawn by `layout/int_bal.tcl` (Magic, the kit's device
 generators, wires on explicit coordinates). `signoff run
