@@ -176,8 +176,11 @@ do not fit at ss, 1.6 V, -40 C (1.19 V of VSG plus 0.56 V of VGS).
 
 The committed netlist is attempt 8's: -136.6 / +143.8 nA at tt over the 30
 samples, sigma 46.7 nA (whole ``.ci/run`` of 5ef672c). The row needs sigma
-under about 29 nA. The breakdown of section 3 for this netlist is the
-output of ``make offset-breakdown``, run as recorded in section 5.
+under about 29 nA. ``make offset-breakdown`` was started on this netlist,
+and its run with every device's mismatch on gave signoff's own figures on
+the first ten samples (to the digits printed), but it did not finish before
+this commit, so the group figures above are the scratch runs named with
+each attempt (the 30 seeds, mismatch switched off in every other cell).
 
 Area has now cut in_stage's share to 22.3 nA and int_bal's to 23.5 nA. The
 mirrors' copies at more area slowed the class-A bus past the start-up row
