@@ -325,7 +325,10 @@ sit above the -46 dBc stretch level at tt, which no row applies to them.
 The magnitude response at the three corners is plotted below against the
 Butterworth prototype at each corner's own cutoff. The curves come from
 ``make plots`` (``signoff sim signoff/lowpass.toml ac --corner
-tt,ss_cold,ff_hot``), on the extracted int_bal.
+tt,ss_cold,ff_hot``), on the extracted int_bal. The curves of this section
+were drawn on the netlists before the present mirrors, int_bal and bias_cgm
+(cutoff 18.4 kHz at tt, IM3 -56.5 dBc) and were not redrawn since; section 3
+gives the present figures.
 
 .. image:: plots/magnitude_corners.png
 

@@ -150,7 +150,9 @@ The response at the three corners is plotted below against the Butterworth
 prototype at each corner's cutoff, and the response to a 0.2 uA input step.
 Both come from the extracted int_bal with the other cells as schematics,
 made by `make plots`, which runs `signoff sim signoff/lowpass.toml ac
---corner tt,ss_cold,ff_hot` and the same for step, im3 and noise.
+--corner tt,ss_cold,ff_hot` and the same for step, im3 and noise. They were
+drawn on the netlists before the present mirrors, int_bal and bias_cgm
+(cutoff 18.4 kHz at tt) and were not redrawn since.
 
 ![Magnitude response at the corners](doc/plots/magnitude_corners.png)
 
