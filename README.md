@@ -111,7 +111,10 @@ bias error of 100%). In the run above the fault check caught the last two,
 but could not apply the first patch, drawn on coef3 before its resizing,
 and the verdict was SIGNOFF FAIL (doc/failures.rst, 85). Drawn again, that
 fault fails row stability at ff_hot (16.52%, `signoff sim
-signoff/lowpass.toml step --corner ff_hot` on a patched copy). CIFINAL
+signoff/lowpass.toml step --corner ff_hot` on a patched copy). The whole
+`.ci/run` of 0d8025f, with the patch drawn again, gave the same figures,
+its fault check caught all three, and both configurations ended SIGNOFF
+OPEN (exit 0) in 40.8 minutes.
 The headroom of every stack is in `doc/headroom.rst`, and each block's
 shortest bench at the crossings in `doc/crossings.rst` (`make crossings`,
 not rerun on the present sizes).
