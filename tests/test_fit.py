@@ -156,3 +156,11 @@ def test_failed_simulation_is_refused(tmp_path):
 def test_missing_figure_is_refused():
     with pytest.raises(fit.BenchError, match="cutoff_khz"):
         fit.printed("gain_1k_db = 0.06\n", "cutoff_khz")
+
+
+def test_offset_samples_only_at_tt(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert fit.main(["--offset"]) == 1
+    assert "corner tt only" in capsys.readouterr().err
