@@ -10,14 +10,14 @@ JOBS       ?= $(shell nproc)
 
 LEAVES     := psti_core subtractor bias_cgm in_stage coef1 coef2 coef3 coef4
 CELLS      := bias_cgm in_stage int_bal coef1 coef2 coef3 coef4
-BENCHES    := ac step tran im3 offset noise startup cmstep core model
+BENCHES    := ac step tran im3 offset noise startup restart cmstep core model
 FC         := 18.44e3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM_OUT := $(LEAVES:%=build/xschem/%.spice)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout benches table coefficients plots schematic-figures headroom crossings dynamic-range offset-breakdown model-offset test pytest signoff pending clean
+.PHONY: all netlists layout benches table coefficients plots schematic-figures headroom crossings restart-offtimes dynamic-range offset-breakdown model-offset test pytest signoff pending clean
 .SECONDARY:
 
 all: benches table
@@ -122,6 +122,14 @@ crossings: netlists layout
 	  signoff sim $(CONFIG) ac startup cmstep core coef --corner $$crossing -j $(JOBS) \
 	    --out build/signoff/crossing_$$(echo $$crossing | tr -c 'a-z0-9' '_'); \
 	done | tee build/crossings.log
+
+# Supply interruptions shorter and longer than the 40 us of row restart, at
+# the slow, cold corner where the buses keep their charge longest.
+OFFTIMES   := 10u,200u
+
+restart-offtimes: netlists layout
+	-signoff sim $(CONFIG) restart --corner ss_cold --at toff=$(OFFTIMES) -j 2 \
+	  --out build/signoff/restart_offtimes | tee build/restart_offtimes.log
 
 # ------------------------------------------------------------------------------
 # Offset by device group (doc/attempts/offset.rst)

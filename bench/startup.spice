@@ -37,7 +37,7 @@ xref   vref   0      rvbn   rvbnc  rvbp   rvbpc  rvgg   rvba   bias_cgm
 save v(xdut.xbias.ns) v(xdut.xbias.sa) i(vsup) i(vmout)
 save @m.xdut.xin.xmpi.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xms7.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xbias.xms2.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
 save @m.xref.xms7.msky130_fd_pr__pfet_01v8[id] v(xref.ns) v(xref.sa)
 
 * working point
@@ -82,8 +82,8 @@ let class_final_pct = class_final_error * 100
 meas tran class_unit avg @m.xdut.xin.xmpi.msky130_fd_pr__pfet_01v8[id] from=280u to=300u
 let class_a_ratio = abs(class_unit) / 3u
 
-* start-up branches once started
-meas tran startup_kick avg @m.xdut.xbias.xms2.msky130_fd_pr__pfet_01v8[id] from=280u to=300u
+* start-up branches once started (the pull-up chain returns through the sense MS3)
+meas tran startup_kick avg @m.xdut.xbias.xms3.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
 meas tran startup_class avg @m.xdut.xbias.xms7.msky130_fd_pr__pfet_01v8[id] from=280u to=300u
 let startup_na = (abs(startup_kick) + abs(startup_class)) * 1e9
 

@@ -294,33 +294,33 @@ C {lab_pin.sym} 960 1530 0 1 {name=l105 lab=ng6}
 C {lab_pin.sym} 960 1590 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 940 1560 0 0 {name=l107 lab=VSS}
 T {core source level 2 IA R6: 0.45 V at ss_cold, 0.7 V at ff_hot (IN floor, pair ceiling)} 1000 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1900 0 0 {name=MS1 L=20 W=0.55 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 1900 0 0 {name=MS1[39:0] L=20 W=0.55 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1870 0 1 {name=l108 lab=VDD}
-C {lab_pin.sym} 40 1900 0 0 {name=l109 lab=VGG}
-C {lab_pin.sym} 80 1930 0 1 {name=l110 lab=su}
+C {lab_pin.sym} 80 1870 0 1 {name=l108 lab=VDD,u[39:1]}
+C {lab_pin.sym} 40 1900 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 80 1930 0 1 {name=l110 lab=u[39:1],st}
 C {lab_pin.sym} 80 1900 0 1 {name=l111 lab=VDD}
-T {weak pull-up, off once VGG is up} 100 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1900 0 0 {name=MS2 L=20 W=0.55 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1870 0 1 {name=l112 lab=su}
-C {lab_pin.sym} 340 1900 0 0 {name=l113 lab=VGG}
-C {lab_pin.sym} 380 1930 0 1 {name=l114 lab=st}
-C {lab_pin.sym} 380 1900 0 1 {name=l115 lab=VDD}
-T {W=0.42 fails the ss model check} 400 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1900 0 0 {name=MS3 L=4 W=2 nf=1 mult=2
+T {always-on pull-up, 40 in series: 9 to 29 nA, gated by no bus} 100 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1900 0 0 {name=MS2 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 1870 0 1 {name=l116 lab=st}
-C {lab_pin.sym} 640 1900 0 0 {name=l117 lab=VBN}
+C {lab_pin.sym} 380 1870 0 1 {name=l112 lab=st}
+C {lab_pin.sym} 340 1900 0 0 {name=l113 lab=VBNC}
+C {lab_pin.sym} 380 1930 0 1 {name=l114 lab=s3}
+C {lab_pin.sym} 380 1900 0 1 {name=l115 lab=VSS}
+T {copy of MNC1: no current while the cascode bus is off} 400 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1900 0 0 {name=MS3 L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1870 0 1 {name=l116 lab=s3}
+C {lab_pin.sym} 640 1900 0 0 {name=l117 lab=NG}
 C {lab_pin.sym} 680 1930 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 680 1900 0 1 {name=l119 lab=VSS}
-T {2 Iu, beats the pull-up} 700 1945 0 0 0.15 0.15 {}
+T {copy of MN1: beats the pull-up only while the core carries current} 700 1945 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1900 0 0 {name=MS4 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -356,6 +356,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2100 0 0 {name=C2 model=cap_mim_m3_1 W=22 
 C {lab_pin.sym} 360 2070 0 1 {name=l134 lab=VDD}
 C {lab_pin.sym} 360 2130 0 1 {name=l135 lab=VBP}
 T {1 pF} 400 2145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 2100 0 0 {name=CS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 660 2070 0 1 {name=l136 lab=st}
+C {lab_pin.sym} 660 2130 0 1 {name=l137 lab=VDD}
+T {0.2 pF: lifts st with every supply ramp, so the kick fires at once} 700 2145 0 0 0.15 0.15 {}
 T {Class-A reference} 0 2200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 2300 0 0 {name=MP8 L=4 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -672,4 +676,4 @@ C {lab_pin.sym} 1280 3020 0 1 {name=lMS11t lab=VBP}
 C {lab_pin.sym} 1240 3050 0 0 {name=lMS11g lab=st}
 C {lab_pin.sym} 1280 3080 0 1 {name=lMS11b lab=VSS}
 C {lab_pin.sym} 1280 3050 0 1 {name=lMS11w lab=VSS}
-T {kick, VBP bus, until VGG is up} 1300 3095 0 0 0.15 0.15 {}
+T {kick, VBP bus} 1300 3095 0 0 0.15 0.15 {}

@@ -175,12 +175,20 @@ class_a_bias on the startup bench).
      - extracted int_bal, **not met**
    * - Start-up settling after a 10 us supply ramp (us)
      - startup
-     - 26.2
-     - 28.0
-     - 28.0
-     - 25.0 to 27.9
+     - 24.8
+     - 26.6
+     - 26.7
+     - 23.0 to 28.3
      - 50 or less
-     - extracted int_bal
+     - extracted int_bal (1)
+   * - Restart after 40 us at 0 V, 1.6 V and -40 C (us)
+     - restart
+     - 36.4
+     - 41.1
+     - 41.1
+     -
+     - 50 or less
+     - extracted int_bal (1)
    * - Supply current, nominal die (uA)
      - startup, tt
      -
@@ -221,6 +229,13 @@ class_a_bias on the startup bench).
      -
      - 5 or less
      - model against extracted int_bal
+
+Rows marked (1) come from ``signoff sim signoff/lowpass.toml restart startup
+--corner tt,ss_cold,ff_hot`` on the present bias_cgm, whose start-up changed
+after the whole run above. The restart row is judged at 1.6 V and -40 C at
+each corner, and the locked corners ss_cold_low_rc and ff_hot_high_rc, which
+cross the MOS and passive corners, are not in this table (signoff/pending
+lists what misses there).
 
 The rows that are judged at tt alone are the specification's choice (noise at
 27 and 125 C, supply current, gain at 2 kHz, offset). The stopband is the
@@ -447,8 +462,20 @@ at tt (core bench at -40, 27 and 125 C, on the sizes before the present
 int_bal and bias_cgm; not rerun since). The class-A branches take their
 current from a separate reference (VBA), within 0.95 to 1.1 of 1 uA at every
 corner and crossing, so that the class-A margin and the supply current both
-hold. A weak pull-up and kick devices start both references and turn off
-once VGG is up (under 50 nA, row startup_branch).
+hold.
+
+The start-up node st drives the kick devices, which pull PG, VBP and VBPC
+down and VBNC up. It is pulled up by 40 pfets of L = 20 um in series with
+their gates on VSS, so that no bus voltage can turn the pull-up off, and
+pulled down by a copy of the multiplier's own nmos branch (MS3 on NG under
+MS2 on VBNC). The copy conducts only while that branch carries current,
+whatever charge C1 and the gates on the bus keep, and once the multiplier
+runs it holds st within a few millivolts of VSS. A 0.2 pF capacitor from VDD
+lifts st on every supply ramp, because the long pull-up alone takes tens of
+microseconds to raise it. The class-A reference has its own kick on VBA,
+released once GA is up. Once started, the start-up branches draw 28.5 to
+34.4 nA at tt, ss_cold and ff_hot and 15.5 to 45.8 nA at their crossings
+(row startup_branch).
 
 6. Application
 ==============
@@ -461,9 +488,19 @@ the ADC input, a node held at VDD/2 through 10 kohm with 5 pF; every bench
 uses this load. The supply is 1.6 to 1.98 V, fed through 1 ohm in the
 benches.
 
-The filter starts by itself. After a supply ramp of 10 us from 0 V, the bias
-bus and IOUT settle within 30.1 us at every corner, and a 200 nA input step
-then reaches IOUT within 1 dB (rows startup and startup_step). The input
+The filter starts by itself. After a supply ramp of 10 us from 0 V, the
+constant-gm and class-A bias currents of bias_cgm settle within 1% in
+24.8 to 26.7 us at tt, ss_cold and ff_hot and in 23.0 to 28.3 us at their
+crossings (row startup),
+and a 200 nA input step then reaches IOUT within 1 dB (row startup_step).
+That figure does not time VGG's branch, the cells' own currents or the supply
+current. The bias also starts again after a supply interruption: after 40 us at
+0 V, at 1.6 V and -40 C, the same currents are back within 1% in 36.4 to
+41.1 us after the ramp back at tt, ss_cold and ff_hot and in 20.8 us at
+ss_cold_low_rc, and the supply current returns to within 0.11% of its value
+before the interruption (rows restart and restart_supply). At ff_hot_high_rc
+the row restart misses with 56.4 us and is listed in signoff/pending. At ss_cold the same holds after 10 and 200 us at 0 V
+(OFFTIMES, ``make restart-offtimes``). The input
 stage's class-A current takes a 2 uA peak at IIN with a margin of 1.5; a
 burst of 10 uA peak clips the states, and the filter returns to its linear
 response within 117.4 us at ss_cold (the project's row overload_recovery,
@@ -513,9 +550,10 @@ into a failing one.
    * - coef3_unit_missing
      - one unit dropped from coef3's d3 copies (section B's Q rises)
      - row stability at ff_hot (16.2% against 16)
-   * - startup_pullup_off
-     - the start-up pull-up's gate on VDD, so the bias can stay off
-     - row startup at every corner (1000 us, the bench's ceiling)
+   * - startup_kick_cap_vss
+     - the start-up's kick capacitor returned to VSS, so the kick waits
+       for the weak always-on pull-up
+     - row startup (FAULT_FIGURE)
    * - layout fault of int_bal
      - the sense pair's gates crossed in the layout
      - LVS of ``signoff/integrator.toml``

@@ -17,7 +17,8 @@ R19 to R23 from a review of the revised plan, and P1 to P4 from a second
 reading of the plan that simulated nothing. R24 to R30 come from a review of
 the corners and the drawn integrator, read on the netlists, the extracted
 int_bal, the layout script, the model and the run folders of a whole
-sign-off run. Each finding was worked as a concrete
+sign-off run. F86 is a design failure found later (doc/failures.rst,
+86). Each finding was worked as a concrete
 failing case, and the plan was changed before design work began. No limit of
 the specification was eased.
 
@@ -352,3 +353,10 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Serious
      - Every copy cancels its own bias before the integrator input.
      - mirror bench residues (under 10 nA at typical); cmstep rows
+   * - F86
+     - A 40 us supply interruption at 1.6 V and -40 C left the bias dead,
+       drawing 605 uA.
+     - Serious
+     - Start-up senses the multiplier's own branch, with an always-on
+       pull-up and a ramp kick.
+     - restart bench, rows ``restart`` and ``restart_supply``

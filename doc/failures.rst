@@ -672,3 +672,26 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        overshoot is 16.52% at ff_hot, 13.92% at tt and 12.41% at ss_cold
        (``signoff sim signoff/lowpass.toml step --corner ff_hot,tt,ss_cold``),
        so row stability fails at ff_hot as the fault requires.
+   * - 86
+     - After a 40 us supply interruption at 1.6 V and -40 C the bias did not
+       restart, and the filter drew 605 uA against 155.5 uA at tt (518 and
+       688 uA at ss_cold and ff_hot). PG, VBP and VBA sat at 0 V, VGG at VDD
+       and the constant-gm current at zero (``signoff sim
+       signoff/lowpass.toml restart --corner tt,ss_cold,ff_hot``, bench
+       restart at -40 C and 1.6 V).
+     - bias_cgm's start-up read the bias from stored voltages. Its sense
+       device MS3 took VBN as gate, and C1 with the bus gates held VBN near
+       0.5 V through the cold interruption, so st stayed low while the beta
+       multiplier carried no current. Its pull-up was gated by VGG, and
+       once the kick had pulled VBP down, MP6 drove VGG to VDD and turned
+       the pull-up off for good, with the pmos cascodes cut off by VBPC.
+     - The sense is a copy of the multiplier's own nmos branch (MS3 on NG
+       under MS2 on VBNC), which conducts only while that branch does. The
+       pull-up is 40 pfets in series with their gates on VSS (9 to 29 nA,
+       gated by no bus), and a 0.2 pF MIM capacitor from VDD lifts st on
+       every supply ramp, because the long pull-up alone took over 30 us
+       to raise st from 0 V. Restart within 1% in 36.4 to 41.1 us at tt,
+       ss_cold and ff_hot, supply back within 0.11%, start-up branches 28.5
+       to 34.4 nA (``signoff sim signoff/lowpass.toml restart startup
+       --corner tt,ss_cold,ff_hot``). Still missed at ff_hot_high_rc (56.4
+       us, doc/attempts/restart.rst).

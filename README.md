@@ -104,8 +104,8 @@ failing main figure. The offset bench reads its figure from that checked
 operating point.
 
 Three planted circuit faults run with the whole configuration: a unit
-dropped from coef3's d3 copies (row stability), a start-up pull-up that
-never conducts (row startup, 1000 us) and the bias bus held at the zero
+dropped from coef3's d3 copies (row stability), the start-up's kick
+capacitor returned to VSS (row startup) and the bias bus held at the zero
 state (bias_zero_state: the ac bench's bias check fails the cutoff with a
 bias error of 100%). In the run above the fault check caught the last two,
 but could not apply the first patch, drawn on coef3 before its resizing,
