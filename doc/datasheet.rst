@@ -499,8 +499,10 @@ current. The bias also starts again after a supply interruption: after 40 us at
 41.1 us after the ramp back at tt, ss_cold and ff_hot and in 20.8 us at
 ss_cold_low_rc, and the supply current returns to within 0.11% of its value
 before the interruption (rows restart and restart_supply). At ff_hot_high_rc
-the row restart misses with 56.4 us and is listed in signoff/pending. At ss_cold the same holds after 10 and 200 us at 0 V
-(OFFTIMES, ``make restart-offtimes``). The input
+the row restart misses with 56.4 us and is listed in signoff/pending.
+Interruptions of 10 and 200 us (``make restart-offtimes``, ss_cold) have not
+been run to completion: their one run was starved by a parallel sign-off run
+and stopped at signoff's 30-minute time-out. The input
 stage's class-A current takes a 2 uA peak at IIN with a margin of 1.5; a
 burst of 10 uA peak clips the states, and the filter returns to its linear
 response within 117.4 us at ss_cold (the project's row overload_recovery,
@@ -553,7 +555,8 @@ into a failing one.
    * - startup_kick_cap_vss
      - the start-up's kick capacitor returned to VSS, so the kick waits
        for the weak always-on pull-up
-     - row startup (FAULT_FIGURE)
+     - row startup at ss_cold (in a scratch deck of the startup bench the kick
+       fires about 85 us after the ramp)
    * - layout fault of int_bal
      - the sense pair's gates crossed in the layout
      - LVS of ``signoff/integrator.toml``

@@ -56,7 +56,7 @@ figures were read from that run with `python3 -m cayo.results build/signoff
 | im3 | dBc | <= -40 | specification | -57.37 | -55.33 | -60.16 |  |  |  |
 | offset | nA | -100 to 100 | specification |  |  |  | -136.6 / 143.8 |  |  |
 | noise | nA | <= 2.5 | specification |  |  |  |  | 2.021 | 1.993 |
-| startup | us | <= 50 | specification | 28.0 | 27.9 | 26.2 |  |  |  |
+| startup (1) | us | <= 50 | specification | 26.6 | 24.8 | 26.7 |  |  |  |
 | supply_current | uA | <= 150 | specification | 146.5 |  |  |  |  |  |
 | function_typ | dB | -1 to 1 | specification | 0.0405 |  |  |  |  |  |
 | function_corners | dB | >= 40 | specification | 57.34 | 65.49 | 49.88 |  |  |  |
@@ -92,7 +92,19 @@ sweeps where a row has them).
 | overload_recovery (10 uA peak burst) | <= 100 us | 120.3 us | ss_cold |
 | class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 0.989 and 1.082 | ss_cold, -40 C, 1.6 V and ff_hot, -40 C, 1.98 V |
 | startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.1 nA | ff_hot |
-| startup_branch (start-up branches once started) | <= 50 nA | 20.5 nA | ss_cold |
+| startup_branch (start-up branches once started) (1) | <= 50 nA | 34.4 nA | ff_hot |
+| restart (bias within 1% after a 40 us supply interruption, 1.6 V, -40 C) (1) | <= 50 us | 41.1 us (56.4 us at ff_hot_high_rc, not met) | tt |
+| restart_supply (supply after the interruption against before it) (1) | <= 1% | 0.10% | ss_cold |
+
+Rows marked (1) come from `signoff sim signoff/lowpass.toml restart startup
+--corner tt,ss_cold,ff_hot` and the same restart bench at ss_cold_low_rc and
+ff_hot_high_rc, on bias_cgm's present start-up (a sense on a copy of the
+multiplier's own branch, an always-on pull-up of 40 long pfets and a kick
+capacitor from VDD), which came after the whole run above. The locked limits
+now also cross each MOS corner with the other passive corner
+(ss_cold_low_rc, ff_hot_high_rc). At those two corners class_a_bias,
+mirror_margin, core_if2, cutoff_crossings and model_cutoff miss, and restart
+misses at ff_hot_high_rc; `signoff/pending` gives each figure and its run.
 
 In that run the spec check ended OPEN (21 of 24 items). Missed, and listed
 in `signoff/pending` with their figures and records: the offset,
