@@ -695,3 +695,13 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        to 34.4 nA (``signoff sim signoff/lowpass.toml restart startup
        --corner tt,ss_cold,ff_hot``). Still missed at ff_hot_high_rc (56.4
        us, doc/attempts/restart.rst).
+   * - 87
+     - In the whole ``.ci/run`` of 405a41d the output offset over the 30
+       samples at tt is -177.6 / +168.0 nA at 3 sigma, against -136.6 /
+       +143.8 nA in the runs before the start-up change.
+     - Not established. The change adds 41 devices to bias_cgm (the pull-up
+       chain, the sense copy, the capacitor), and with fixed seeds the
+       added devices also change the mismatch draw of every device after
+       them, so the 30 samples are new draws.
+     - None yet. The offset row stays listed; a breakdown by device group
+       (``make offset-breakdown``) on the present netlist is the next run.
