@@ -35,8 +35,13 @@ extracted netlist of its layout; the other cells are schematics.
 2. Results
 ==========
 
-The figures below come from ``make crossings`` on the netlists of this
-commit. The filter (ac), the bias and input stage (startup), the balanced
+The figures below come from ``make crossings`` on the netlists of the
+commit that last changed this file, before bias_cgm's present start-up; it
+was not rerun since. The start-up settling row alone comes from ``signoff sim
+signoff/lowpass.toml startup --corner
+tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` on the present circuit,
+with the startup bench that times every bias current (the same crossings
+are among its points). The filter (ac), the bias and input stage (startup), the balanced
 integrator (cmstep, core) and the mirrors (coef) each have one row group.
 
 .. list-table::
@@ -59,10 +64,10 @@ integrator (cmstep, core) and the mirrors (coef) each have one row group.
      - -0.04
      - 0.17
    * - start-up settling (us), 50 or less
-     - 35.6
-     - 4.0
-     - 34.8
-     - 7.6
+     - 161.1
+     - 103.9
+     - 102.8
+     - 164.8
    * - class-A unit over 1 uA, 0.95 to 1.1
      - 1.046
      - 1.063
@@ -109,8 +114,10 @@ integrator (cmstep, core) and the mirrors (coef) each have one row group.
      - 0.256
      - 0.197
 
-Every row of the specification and of the project that these benches feed
-holds at the four crossings, except the supply current: its row is set at
+In that run every row of the specification and of the project that these
+benches fed held at the four crossings. Row startup, timed now on every bias
+current, misses at all four (above). The supply current is the other
+exception: its row is set at
 1.8 V and 27 C (typical only), and ``signoff sim`` reads it here at 149 to
 158 uA (over 150 at -40 C on 1.98 V, ss and ff). The IM3 of one
 int_bal misses its -62 dBc budget, as it does at the locked corners, while

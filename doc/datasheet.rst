@@ -173,14 +173,14 @@ class_a_bias on the startup bench).
      -
      - -100 to 100
      - extracted int_bal, **not met**
-   * - Start-up settling after a 10 us supply ramp (us)
+   * - Start-up settling after a 10 us supply ramp, every bias current (us)
      - startup
-     - 24.8
-     - 26.6
-     - 26.7
-     - 23.0 to 28.3
+     - 89.2
+     - 126.7
+     - 200.5
+     - 89.2 to 200.5
      - 50 or less
-     - extracted int_bal (1)
+     - extracted int_bal (2), **not met**
    * - Restart after 40 us at 0 V, 1.6 V and -40 C (us)
      - restart
      - 36.4
@@ -232,7 +232,11 @@ class_a_bias on the startup bench).
 
 Rows marked (1) come from ``signoff sim signoff/lowpass.toml restart startup
 --corner tt,ss_cold,ff_hot`` on the present bias_cgm, whose start-up changed
-after the whole run above. The restart row is judged at 1.6 V and -40 C at
+after the whole run above. The row marked (2) comes from ``signoff sim
+signoff/lowpass.toml startup --corner
+tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` on the present circuit
+with the startup bench that times every bias current (section 6); it is
+120.0 us at ss_cold_low_rc and 157.1 us at ff_hot_high_rc. The restart row is judged at 1.6 V and -40 C at
 each corner, and the locked corners ss_cold_low_rc and ff_hot_high_rc, which
 cross the MOS and passive corners, are not in this table (signoff/pending
 lists what misses there).
@@ -488,22 +492,35 @@ the ADC input, a node held at VDD/2 through 10 kohm with 5 pF; every bench
 uses this load. The supply is 1.6 to 1.98 V, fed through 1 ohm in the
 benches.
 
-The filter starts by itself. After a supply ramp of 10 us from 0 V, the
-constant-gm and class-A bias currents of bias_cgm settle within 1% in
-24.8 to 26.7 us at tt, ss_cold and ff_hot and in 23.0 to 28.3 us at their
-crossings (row startup),
-and a 200 nA input step then reaches IOUT within 1 dB (row startup_step).
-That figure does not time VGG's branch, the cells' own currents or the supply
-current. The bias also starts again after a supply interruption: after 40 us at
-0 V, at 1.6 V and -40 C, the same currents are back within 1% in 36.4 to
-41.1 us after the ramp back at tt, ss_cold and ff_hot and in 20.8 us at
-ss_cold_low_rc, and the supply current returns to within 0.11% of its value
-before the interruption (rows restart and restart_supply). At ff_hot_high_rc
-the row restart misses with 56.4 us and is listed in signoff/pending.
-Interruptions of 10 and 200 us (``make restart-offtimes``, ss_cold) have not
-been run to completion: their one run was starved by a parallel sign-off run
-and stopped at signoff's 30-minute time-out. The input
-stage's class-A current takes a 2 uA peak at IIN with a margin of 1.5; a
+The filter starts by itself, but its bias does not settle within the
+specification's 50 us. After a supply ramp of 10 us from 0 V, the bias
+currents of bias_cgm and of every cell (every bias branch of bias_cgm, VGG's
+among them, a core's tail and M1 in each int_bal, the class-A units of
+in_stage and of each coefficient cell) and the supply current settle within
+1% in 126.7 us at tt, 200.5 us at ss_cold and 89.2 us at ff_hot, and in 81.2
+to 210.8 us over every corner and crossing (row startup, listed in
+signoff/pending). The cores come last: each core's C1 is charged by its
+sense pair's 0.17 uA tail, and the cores' common mode then decays with the
+integrator's own time constant (doc/attempts/startup.rst). VGG's branch
+settles in 60.9 to 126.1 us and the class-A units in 39.1 to 41.8 us at tt,
+ss_cold and ff_hot. IOUT settles within 10 nA in 124.5 us at tt, 183.7 us
+at ss_cold and 89.9 us at ff_hot. The start-up branches, which carry no bias current, are not in that
+figure. A 200 nA input step at 300 us then reaches IOUT within 1 dB (row
+startup_step). Figures from the run of the row marked (2) in section 3.
+
+The bias also starts again after a supply interruption: after 40 us at 0 V,
+at 1.6 V and -40 C, the constant-gm and class-A references of bias_cgm (the
+drops on ns and sa; that figure times no other current) are back within 1%
+in 36.4 to 41.1 us after the ramp back at tt, ss_cold and ff_hot and in 20.8
+us at ss_cold_low_rc, and the supply current returns to within 0.11% of its
+value before the interruption (rows restart and restart_supply). At
+ff_hot_high_rc the row restart misses with 56.4 us and is listed in
+signoff/pending. After interruptions of 10 and 200 us at ss_cold (``make
+restart-offtimes``) the same two references are back within 1% in 31.0 and
+10.1 us, and the supply current within 0.10%. Like the restart figure,
+these time the two references alone, not the cells' currents.
+
+The input stage's class-A current takes a 2 uA peak at IIN with a margin of 1.5; a
 burst of 10 uA peak clips the states, and the filter returns to its linear
 response within 117.4 us at ss_cold (the project's row overload_recovery,
 not met against 100 us).
@@ -556,7 +573,9 @@ into a failing one.
      - the start-up's kick capacitor returned to VSS, so the kick waits
        for the weak always-on pull-up
      - row startup at ss_cold (in a scratch deck of the startup bench the kick
-       fires about 85 us after the ramp)
+       fires about 85 us after the ramp). Row startup now misses on the
+       design itself (section 6), so while it stays pending this catch
+       shows nothing about the kick.
    * - layout fault of int_bal
      - the sense pair's gates crossed in the layout
      - LVS of ``signoff/integrator.toml``
@@ -587,12 +606,16 @@ CI prints. They are listed below.
      - State
    * - offset (specification)
      - -181.5 / +158.0 nA at 3 sigma against 100 nA, four attempts recorded
+   * - startup (specification)
+     - 81.2 to 210.8 us against 50 us over every corner and crossing (126.7
+       us at tt), three attempts recorded (doc/attempts/startup.rst)
+   * - restart (project)
+     - 56.4 us at ff_hot_high_rc against 50 us, one attempt recorded
    * - overload_recovery (project)
      - 117.4 us at ss_cold against 100 us, three attempts recorded
    * - integrator w0
      - judged with bias_cgm's schematic, because bias_cgm is not drawn
-   * - headroom, core_im3, supply_budget, class_a_mismatch,
-       bias_bus_settling, area
+   * - headroom, core_im3, supply_budget, class_a_mismatch, area
      - design targets of the plan, not rows of the specification
    * - model_offset, model_cubic_i1_i3
      - the model's offset reads high and the cubic fit of I1 and I3 is poor

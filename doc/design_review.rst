@@ -17,8 +17,8 @@ R19 to R23 from a review of the revised plan, and P1 to P4 from a second
 reading of the plan that simulated nothing. R24 to R30 come from a review of
 the corners and the drawn integrator, read on the netlists, the extracted
 int_bal, the layout script, the model and the run folders of a whole
-sign-off run. F86 is a design failure found later (doc/failures.rst,
-86). Each finding was worked as a concrete
+sign-off run. F86 and F88 are design failures found later in runs
+(doc/failures.rst, 86 and 88). Each finding was worked as a concrete
 failing case, and the plan was changed before design work began. No limit of
 the specification was eased.
 
@@ -360,3 +360,9 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Start-up senses the multiplier's own branch, with an always-on
        pull-up and a ramp kick.
      - restart bench, rows ``restart`` and ``restart_supply``
+   * - F88
+     - After a 10 us ramp the cores, VGG and the supply current settle 89 to
+       200 us late.
+     - Serious
+     - Not mended; three attempts recorded.
+     - startup bench timing every bias current, row ``startup`` (pending)

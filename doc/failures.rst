@@ -705,3 +705,21 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        them, so the 30 samples are new draws.
      - None yet. The offset row stays listed; a breakdown by device group
        (``make offset-breakdown``) on the present netlist is the next run.
+   * - 88
+     - After a 10 us supply ramp from 0 V the cores, VGG's branch and the
+       supply current settle within 1% only 89.2 to 200.5 us after the ramp
+       at tt, ss_cold and ff_hot (126.7 us at tt), against 50 us. The
+       startup figure had timed the constant-gm and class-A references
+       alone, which settle in 28 us (``signoff sim signoff/lowpass.toml
+       startup --corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc``,
+       with the startup bench that times every bias current).
+     - Each core's C1 is charged by its sense pair's 0.17 uA tail, so the
+       cores run 4 uA off for tens of microseconds; the common mode then
+       decays with the integrator's 13 us time constant, and VGG, pushed
+       up 43 mV by the cores' gates, returns through the degenerated MN6.
+       The class-A reference, overshooting from its kick, decays with
+       about 9 us.
+     - None yet. Three attempts are recorded in doc/attempts/startup.rst;
+       the best, a pull-up on C1 with a common-mode loop of three times the
+       gain, reached 52.4 to 71.6 us in scratch decks. Row startup stays in
+       signoff/pending.

@@ -56,7 +56,7 @@ figures were read from that run with `python3 -m cayo.results build/signoff
 | im3 | dBc | <= -40 | specification | -57.37 | -55.33 | -60.16 |  |  |  |
 | offset | nA | -100 to 100 | specification |  |  |  | -136.6 / 143.8 |  |  |
 | noise | nA | <= 2.5 | specification |  |  |  |  | 2.021 | 1.993 |
-| startup (1) | us | <= 50 | specification | 26.6 | 24.8 | 26.7 |  |  |  |
+| startup (2) | us | <= 50 | specification | 126.7 | 200.5 | 89.2 |  |  |  |
 | supply_current | uA | <= 150 | specification | 146.5 |  |  |  |  |  |
 | function_typ | dB | -1 to 1 | specification | 0.0405 |  |  |  |  |  |
 | function_corners | dB | >= 40 | specification | 57.34 | 65.49 | 49.88 |  |  |  |
@@ -106,6 +106,15 @@ now also cross each MOS corner with the other passive corner
 mirror_margin, core_if2, cutoff_crossings and model_cutoff miss, and restart
 misses at ff_hot_high_rc; `signoff/pending` gives each figure and its run.
 
+The row marked (2) comes from `signoff sim signoff/lowpass.toml startup
+--corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc` on the present
+circuit, with the startup bench that times every bias current of bias_cgm
+and of the cells (VGG's branch, a core's tail and M1 in each int_bal, the
+class-A units) and the supply current to 1% after a 10 us ramp. It is not
+met: 120.0 and 157.1 us at ss_cold_low_rc and ff_hot_high_rc, 81.2 to 210.8
+us over every crossing, against 50 us; the cores settle last
+(doc/attempts/startup.rst, listed in `signoff/pending`).
+
 In that run the spec check ended OPEN (21 of 24 items). Missed, and listed
 in `signoff/pending` with their figures and records: the offset,
 supply_mismatch and the overload recovery (doc/attempts/overload.rst). Every bench that starts from
@@ -117,7 +126,8 @@ operating point.
 
 Three planted circuit faults run with the whole configuration: a unit
 dropped from coef3's d3 copies (row stability), the start-up's kick
-capacitor returned to VSS (row startup) and the bias bus held at the zero
+capacitor returned to VSS (row startup, which now misses on the design
+itself, so that its catch shows nothing about the kick) and the bias bus held at the zero
 state (bias_zero_state: the ac bench's bias check fails the cutoff with a
 bias error of 100%). In the run above the fault check caught the last two,
 but could not apply the first patch, drawn on coef3 before its resizing,
