@@ -17,10 +17,12 @@ R19 to R23 from a review of the revised plan, and P1 to P4 from a second
 reading of the plan that simulated nothing. R24 to R30 come from a review of
 the corners and the drawn integrator, read on the netlists, the extracted
 int_bal, the layout script, the model and the run folders of a whole
-sign-off run. F86 and F88 are design failures found later in runs
-(doc/failures.rst, 86 and 88). Each finding was worked as a concrete
-failing case, and the plan was changed before design work began. No limit of
-the specification was eased.
+sign-off run, and R31 to R36 from a fourth review of the design at 244b6ff,
+checked by runs. F86 and F88 are design failures found later in runs
+(doc/failures.rst, 86 and 88). Each finding up to R30 was worked as a
+concrete failing case, and the plan was changed before design work began;
+R31 to R36 and the F rows were found on the design, and the table gives how
+far each is taken. No limit of the specification was eased.
 
 2. Findings
 ===========
@@ -323,6 +325,60 @@ file; rows that are not met yet stand in ``signoff/pending``.
        configuration that ran (specification, project, stretch) and names
        the extracted cells of each run.
      - ``make table`` (cayo/results.py); ``tests/test_results.py``
+   * - R31
+     - With each MOS corner run with the other passive corner the class-A
+       unit falls to 0.78 to 0.80 of design (ff, high R and C) or rises to
+       1.34 to 1.37 (ss, low R and C), the cutoff falls to 13.96 kHz (ff,
+       high R and C, -40 C, 1.6 V), a mirror device sits 26 mV in triode
+       and core_if2 falls to 2.59 uA.
+     - Serious
+     - The locked limits gained ss_cold_low_rc and ff_hot_high_rc, so every
+       row runs at five corners. The class-A reference and the cutoff have
+       had no design work at those corners yet.
+     - open: rows ``class_a_bias``, ``cutoff_crossings``,
+       ``mirror_margin``, ``core_if2``, ``model_cutoff`` at the crossed
+       corners (listed in ``signoff/pending``)
+   * - R32
+     - A front end returned to VSS in place of VCM gives OUTP no signal: the
+       passband falls by about 6 dB and half the source's common mode
+       reaches I1.
+     - Moderate
+     - Taken in part: the datasheet's application section says that the
+       source must return to VCM, which carries no current of its own. The
+       ac case with the source returned to VSS was not built.
+     - open: no bench yet
+   * - R33
+     - The start-up figure timed bias_cgm's ns and sa alone; the buses and
+       the cells' own currents were not judged.
+     - Serious
+     - The startup figure times every bias branch of bias_cgm, a core's
+       tail and M1 in each int_bal, the class-A units and the supply
+       current (F88).
+     - startup bench, row ``startup`` (not met, listed in
+       ``signoff/pending``)
+   * - R34
+     - The 830 kHz oscillation of wider followers (failure 72) is not
+       traced to a loop, and no bench probes the core's local loop.
+     - Serious
+     - Not taken yet: a loop-gain probe on the core's local loop and on one
+       leapfrog section, held as a project row.
+     - open: no bench yet
+   * - R35
+     - Supply over the mismatch samples 152.3 uA at mean + 3 sigma; the
+       class-A unit sits at 0.99 to 1.08 of design and about 117 uA of the
+       supply scales with it.
+     - Moderate
+     - Not taken yet: the class-A design value set where the headroom of
+       the lowest corner needs it.
+     - open: row ``supply_mismatch`` (listed in ``signoff/pending``)
+   * - R36
+     - Offset sigma 46.7 nA against about 29 nA allowed; in_stage and
+       int_bal alone give 32.4 nA.
+     - Serious
+     - Not taken yet: a sigma budget by device group, met by several
+       levers together.
+     - open: row ``offset`` (listed in ``signoff/pending``,
+       ``make offset-breakdown``)
    * - P1
      - A bias stuck in its zero state passes the start-up row (settling
        timed against its own final value) and the supply row (a maximum
