@@ -574,8 +574,9 @@ into a failing one.
        for the weak always-on pull-up
      - row startup at ss_cold (in a scratch deck of the startup bench the kick
        fires about 85 us after the ramp). Row startup now misses on the
-       design itself (section 6), so while it stays pending this catch
-       shows nothing about the kick.
+       design itself (section 6), so the fault can catch nothing: the fault
+       check fails it, and it is listed in signoff/pending until row
+       startup passes.
    * - layout fault of int_bal
      - the sense pair's gates crossed in the layout
      - LVS of ``signoff/integrator.toml``

@@ -127,7 +127,8 @@ operating point.
 Three planted circuit faults run with the whole configuration: a unit
 dropped from coef3's d3 copies (row stability), the start-up's kick
 capacitor returned to VSS (row startup, which now misses on the design
-itself, so that its catch shows nothing about the kick) and the bias bus held at the zero
+itself, so that the fault can catch nothing and is listed in
+`signoff/pending` until the row passes) and the bias bus held at the zero
 state (bias_zero_state: the ac bench's bias check fails the cutoff with a
 bias error of 100%). In the run above the fault check caught the last two,
 but could not apply the first patch, drawn on coef3 before its resizing,
