@@ -10,7 +10,7 @@ JOBS       ?= $(shell nproc)
 
 LEAVES     := psti_core subtractor bias_cgm in_stage coef1 coef2 coef3 coef4
 CELLS      := bias_cgm in_stage int_bal coef1 coef2 coef3 coef4
-BENCHES    := ac step tran im3 offset noise startup restart cmstep core model
+BENCHES    := ac step tran im3 offset noise startup classa restart cmstep core model
 FC         := 18.44e3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -119,7 +119,7 @@ headroom: netlists layout
 
 crossings: netlists layout
 	-for crossing in $(CROSSINGS); do \
-	  signoff sim $(CONFIG) ac startup cmstep core coef --corner $$crossing -j $(JOBS) \
+	  signoff sim $(CONFIG) ac startup classa cmstep core coef --corner $$crossing -j $(JOBS) \
 	    --out build/signoff/crossing_$$(echo $$crossing | tr -c 'a-z0-9' '_'); \
 	done | tee build/crossings.log
 

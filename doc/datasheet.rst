@@ -95,7 +95,9 @@ and ff_hot (ff, 1.98 V, 125 C, low R and C). Min and max are over the three
 corners, and a row judged at tt alone gives its typical figure only. The
 crossings column gives the range over every corner at -40 and 125 C and 1.6
 and 1.98 V in the same run (rows cutoff_crossings on the ac bench and
-class_a_bias on the startup bench).
+class_a_bias, then on the startup bench; the row now reads bench/classa.spice,
+the class-A unit in the filter's checked operating point, which gave the same
+20 values as the startup bench in the whole ``.ci/run`` of b072b8d).
 
 .. list-table::
    :header-rows: 1

@@ -215,8 +215,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Class-A branches take VBA, a bias meant to stay within 0.95 to 1.1
        of typical at every corner and crossing; the constant-gm current
        serves only the pair tails.
-     - startup bench, row ``class_a_bias`` at every corner and crossing;
-       row ``supply_current``
+     - classa bench, row ``class_a_bias`` at every corner and crossing;
+       startup bench, row ``supply_current``
    * - R21
      - The copies gave 64 of the 69 nA of offset sigma; buying it back
        with area needed about 8.8 times the first circuit's mirror gate.
@@ -346,7 +346,7 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Taken in part: the datasheet's application section says that the
        source must return to VCM, which carries no current of its own. The
        ac case with the source returned to VSS was not built.
-     - open: no bench yet
+     - open: no bench yet (``vcm_to_vss_case`` in ``signoff/pending``)
    * - R33
      - The start-up figure timed bias_cgm's ns and sa alone; the buses and
        the cells' own currents were not judged.
@@ -362,7 +362,7 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - Serious
      - Not taken yet: a loop-gain probe on the core's local loop and on one
        leapfrog section, held as a project row.
-     - open: no bench yet
+     - open: no bench yet (``loop_gain_probe`` in ``signoff/pending``)
    * - R35
      - Supply over the mismatch samples 152.3 uA at mean + 3 sigma; the
        class-A unit sits at 0.99 to 1.08 of design and about 117 uA of the

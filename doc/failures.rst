@@ -723,3 +723,10 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        the best, a pull-up on C1 with a common-mode loop of three times the
        gain, reached 52.4 to 71.6 us in scratch decks. Row startup stays in
        signoff/pending.
+   * - 89
+     - The first whole ``.ci/run`` of this start-up bench (3a0b29a) ended
+       SIGNOFF FAIL: the fault check refused startup_kick_cap_vss.
+     - The planted fault is meant to fail row startup, which now fails on
+       the design itself, so the fault can catch nothing.
+     - The fault stays, listed in signoff/pending until row startup passes;
+       the next whole run (b072b8d) ended SIGNOFF OPEN.
