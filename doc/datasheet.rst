@@ -552,9 +552,10 @@ The other cells are not drawn.
 CI runs ``.ci/run`` on a clean clone: pytest, then ``signoff run`` whole on
 ``signoff/lowpass.toml`` and ``signoff/integrator.toml``, then prints
 ``signoff/pending``. The lowpass configuration runs every bench of section 3
-at the three corners, the cutoff at every corner with -40 and 125 C and 1.6
-and 1.98 V, 30 fixed-seed mismatch samples for the offset at tt, and the
-model bench at each corner. The integrator configuration checks int_bal's
+at the five locked corners (the three of section 3 and the two that cross
+the MOS and passive corners), the cutoff and the class-A unit at every
+corner with -40 and 125 C and 1.6 and 1.98 V, 30 fixed-seed mismatch
+samples for the offset at tt, and the model bench at each corner. The integrator configuration checks int_bal's
 DRC, LVS and w0 alone.
 
 Three planted faults run with the whole configurations. Each is a patch that
