@@ -30,7 +30,7 @@ isig   vcm    srcn   pwl(0 0 300u 0 301u 200n)
 *             multiplier), MP7 (VBN), MP3 (VBNC), MP4 (VBPC), MP5 (VBP),
 *             MP6 and MN6 (VGG), MP8 (VBA), MP9 (class-A gate)
 *   int_bal   in each of the four, core A's tail (M14) and M1, read on the
-*             extracted devices X177 and X60 (tests/test_startup_probes.py
+*             extracted devices X176 and X64 (tests/test_startup_probes.py
 *             checks their terminals against the extraction)
 *   class-A   MPI of in_stage and M1 of each coefficient cell
 *   supply    the current of vsup
@@ -40,7 +40,7 @@ isig   vcm    srcn   pwl(0 0 300u 0 301u 200n)
 * its operating point (settle_iout_us).
 .options method=gear
 .control
-set currents = ( i(vsup) @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmp8.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi1.x177.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi1.x60.msky130_fd_pr__nfet_01v8[id] @m.xdut.xi2.x177.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi2.x60.msky130_fd_pr__nfet_01v8[id] @m.xdut.xi3.x177.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi3.x60.msky130_fd_pr__nfet_01v8[id] @m.xdut.xi4.x177.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi4.x60.msky130_fd_pr__nfet_01v8[id] @m.xdut.xin.xmpi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc1.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc2.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc3.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc4.xm1.msky130_fd_pr__pfet_01v8[id] )
+set currents = ( i(vsup) @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmp8.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi1.x176.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi1.x64.msky130_fd_pr__nfet_01v8[id] @m.xdut.xi2.x176.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi2.x64.msky130_fd_pr__nfet_01v8[id] @m.xdut.xi3.x176.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi3.x64.msky130_fd_pr__nfet_01v8[id] @m.xdut.xi4.x176.msky130_fd_pr__pfet_01v8[id] @m.xdut.xi4.x64.msky130_fd_pr__nfet_01v8[id] @m.xdut.xin.xmpi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc1.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc2.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc3.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xc4.xm1.msky130_fd_pr__pfet_01v8[id] )
 set branches = ( @m.xdut.xbias.xms2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xms7.msky130_fd_pr__pfet_01v8[id] )
 save i(vsup) i(vmout) $currents $branches @m.xdut.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
 

@@ -649,8 +649,10 @@ C {lab_pin.sym} 380 3020 0 1 {name=lMS8d lab=sta}
 C {lab_pin.sym} 340 3050 0 0 {name=lMS8g lab=GA}
 C {lab_pin.sym} 380 3080 0 1 {name=lMS8s lab=VSS}
 C {lab_pin.sym} 380 3050 0 1 {name=lMS8b lab=VSS}
-T {releases the kick once GA is up} 400 3095 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 3050 0 0 {name=MS9 L=1 W=0.42 nf=1 mult=1
+T {L=5: pulls the class-A bus down at a rate
+that lands it near its point; released once
+GA is up} 400 3095 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 3050 0 0 {name=MS9 L=5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -297,7 +297,10 @@ N 2800 260 2800 0 {lab=VDD}
 N 2800 570 2800 840 {lab=VSS}
 N 2540 130 2540 200 {lab=D3}
 N 2540 200 2540 225 {lab=D3}
-N 2540 225 2540 260 {lab=D3}
+N 2540 225 2540 250 {lab=D3}
+N 2540 250 2540 260 {lab=D3}
+N 2540 250 2380 250 {lab=D3}
+N 2380 250 2380 560 {lab=D3}
 N 2540 200 2460 200 {lab=D3}
 N 2540 225 2740 225 {lab=D3}
 N 2740 225 2740 290 {lab=D3}
@@ -343,3 +346,16 @@ T {sense pair and load} 1080 -55 0 0 0.35 0.35 {}
 T {integrating capacitor} 1800 -55 0 0 0.35 0.35 {}
 T {output follower and output device} 2360 -55 0 0 0.35 0.35 {}
 T {flipped followers: S1 = S2 = VC - VGS3} 680 455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 560 0 0 {name=MK L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {start-up
+pull-up of C1,
+off once the
+core runs} 2290 470 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2420 500 0 1 {name=l38 lab=VDD}
+N 2420 500 2420 530 {lab=VDD}
+C {lab_pin.sym} 2420 560 0 1 {name=l39 lab=VSS}
+N 2420 590 2420 680 {lab=VZ}
+N 2420 680 2330 680 {lab=VZ}

@@ -122,24 +122,27 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {reference diode, matches
 M15 M22 M23 units} 2560 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 540 0 0 {name=M15 L=4 W=2 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} 1680 540 0 0 {name=M15 L=4 W=2.45 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {4 units of MA2: IA idle about 1.9 uA
-at typical, IF2 = 2 IA at or over
-3 uA at every corner (class A for the
-1 uA peak of each core)} 1660 330 0 0 0.2 0.2 {}
+T {4 units of W=2.45 (4.9 MA2): IA idle
+about 1.9 uA at typical, IF2 = 2 IA at
+or over 3 uA at every corner (class A for
+the 1 uA peak of each core); leaves about
+0.1 uA in M17} 1660 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 540 0 0 {name=M17 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {error diode} 2020 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 540 0 0 {name=M18 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2180 540 0 0 {name=M18 L=4 W=2 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {matches M17} 2280 520 0 0 0.2 0.2 {}
+T {3 units of M17: common-mode loop
+gain 3, settles the cores' common
+mode within the start-up time} 2280 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M19 L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -38,10 +38,10 @@ extracted netlist of its layout; the other cells are schematics.
 The figures below come from ``make crossings`` on the netlists of the
 commit that last changed this file, before bias_cgm's present start-up; it
 was not rerun since. The start-up settling row alone comes from ``signoff sim
-signoff/lowpass.toml startup --corner
-tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` on the present circuit,
-with the startup bench that times every bias current (the same crossings
-are among its points). The filter (ac), the bias and input stage (startup), the balanced
+signoff/lowpass.toml startup --corner CORNER --at AT`` at each of the four
+points, on the present circuit (start-up pull-up on each core's C1,
+common-mode loop of three times the gain, slower class-A kick), with the
+startup bench that times every bias current. The filter (ac), the bias and input stage (startup), the balanced
 integrator (cmstep, core) and the mirrors (coef) each have one row group.
 
 .. list-table::
@@ -64,10 +64,10 @@ integrator (cmstep, core) and the mirrors (coef) each have one row group.
      - -0.04
      - 0.17
    * - start-up settling (us), 50 or less
-     - 161.1
-     - 103.9
-     - 102.8
-     - 164.8
+     - 64.7
+     - 42.6
+     - 64.8
+     - 48.8
    * - class-A unit over 1 uA, 0.95 to 1.1
      - 1.046
      - 1.063

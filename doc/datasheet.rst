@@ -169,44 +169,44 @@ the class-A unit in the filter's checked operating point, which gave the same
      - extracted int_bal
    * - Output offset, 3 sigma about the mean (nA)
      - offset, 30 samples at tt
-     - -136.6
+     - -152.4
      -
-     - +143.8
+     - +141.6
      -
      - -100 to 100
-     - extracted int_bal, **not met**
+     - extracted int_bal (2), **not met**
    * - Start-up settling after a 10 us supply ramp, every bias current (us)
      - startup
-     - 89.2
-     - 126.7
-     - 200.5
-     - 89.2 to 200.5
+     - 39.5
+     - 40.2
+     - 46.3
+     - 60.0 and 62.3 at the crossed corners
      - 50 or less
      - extracted int_bal (2), **not met**
    * - Restart after 40 us at 0 V, 1.6 V and -40 C (us)
      - restart
-     - 36.4
-     - 41.1
-     - 41.1
-     -
+     - 34.9
+     - 36.6
+     - 38.9
+     - 34.3 and 38.9 at the crossed corners
      - 50 or less
-     - extracted int_bal (1)
+     - extracted int_bal (2)
    * - Supply current, nominal die (uA)
      - startup, tt
      -
-     - 146.5
+     - 148.3
      -
      - 138 to 169
      - 150 or less
      - extracted int_bal
    * - Supply current over 30 mismatch samples (uA)
      - offset, tt
-     - 141.8
-     - 145.7 (mean)
-     - 150.4
+     - 144.9
+     - 148.3 (mean)
+     - 153.0
      -
      -
-     - extracted int_bal
+     - extracted int_bal (2)
    * - Step overshoot, 0.2 uA step (%)
      - step
      - 10.8
@@ -232,14 +232,19 @@ the class-A unit in the filter's checked operating point, which gave the same
      - 5 or less
      - model against extracted int_bal
 
-Rows marked (1) come from ``signoff sim signoff/lowpass.toml restart startup
---corner tt,ss_cold,ff_hot`` on the present bias_cgm, whose start-up changed
-after the whole run above. The row marked (2) comes from ``signoff sim
-signoff/lowpass.toml startup --corner
-tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` on the present circuit
-with the startup bench that times every bias current (section 6); it is
-120.0 us at ss_cold_low_rc and 157.1 us at ff_hot_high_rc. The restart row is judged at 1.6 V and -40 C at
-each corner, and the locked corners ss_cold_low_rc and ff_hot_high_rc, which
+The rows marked (2) come from runs of the present
+circuit (the start-up pull-up on each core's C1, the common-mode loop of
+three times the gain and the slower class-A kick): the startup row and the
+nominal supply from ``signoff sim signoff/lowpass.toml startup --corner
+tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` with the startup bench that
+times every bias current (section 6), whose crossings column gives the two
+corners that cross the MOS and passive corners; the offset and the supply
+over the samples from ``signoff sim signoff/lowpass.toml step tran offset
+noise classa cmstep core model overload --corner tt``; the restart row from
+``signoff sim signoff/lowpass.toml restart --corner
+ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` and ``signoff sim
+signoff/lowpass.toml restart im3 ac --corner tt``. The restart row is judged
+at 1.6 V and -40 C at each corner. Otherwise the locked corners ss_cold_low_rc and ff_hot_high_rc, which
 cross the MOS and passive corners, are not in this table (signoff/pending
 lists what misses there).
 
@@ -263,9 +268,7 @@ draws 138 to 169 uA, over 150 uA at -40 C on 1.98 V.
 The output offset misses its limit: sigma 46.7 nA, against the 29 nA that
 the limit allows. in_stage's share is 22.3 nA and int_bal's 23.5 nA after
 their gate area was raised, and the mirrors' share is about 37 nA; the IM3
-lever was not tried (doc/attempts/offset.rst). The overload recovery of the
-project's own rows, 120.3 us at ss_cold against 100 us, is set by section
-B's own time constant (doc/attempts/overload.rst). All three stand in
+lever was not tried (doc/attempts/offset.rst). Both stand in
 ``signoff/pending``.
 
 Every in-band product of the two-tone test is listed below, in dBc against
@@ -412,6 +415,14 @@ RZ (73 kohm) with C1, whose zero cancels the pole of the sense pair's mirror
 load (about 1.7 Mrad/s); without it the excess phase raised section B's Q
 from the slow to the fast corner.
 
+A start-up pull-up MK (nmos, W = 0.42 um, L = 1 um) from VDD to C1, with
+its gate on D3, charges C1 after a supply ramp while M3 is still off, since
+the sense pair's 0.15 uA tail alone would take tens of microseconds. Once the
+core runs, D3 - VZ is 0.29 V at tt (0.11 V at ff_hot) against MK's
+threshold, raised by the body effect at VZ near 1 V, and MK carries about
+1 pA (operating point of the startup bench at tt, ff_hot, ff_hot_high_rc and
+ss_cold, schematic int_bal).
+
 The core schematic is drawn below in signal-flow order (``make
 schematic-figures``).
 
@@ -430,9 +441,15 @@ VDD at every corner, so M1 stays in saturation.
 
 The sum of the two core outputs has no signal of its own, so a common-mode
 loop in the subtractor compares it with its bias and returns correction
-currents (CMP, CMN) to both core inputs. It holds each core's output within
-132.7 nA under a 130 nA common-mode input error and settles within 55.5 us
-(rows cm_shift and cm_settle, worst at ss_cold).
+currents (CMP, CMN) to both core inputs. Its error mirror M18 is three units
+of the diode M17, and M15, the class-A reference it compares with, is
+widened so that M17 idles near 0.1 uA: a loop gain of three that settles the
+cores' common mode after a supply ramp without more idle current. It holds each core's output within
+46.8 nA under a 130 nA common-mode input error and settles within 11.1 us
+(rows cm_shift and cm_settle, worst at ss_cold; ``signoff sim
+signoff/lowpass.toml cmstep --corner
+ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` on the present circuit,
+against 132.7 nA and 55.5 us with a loop gain of one).
 
 .. image:: plots/subtractor_sch.png
 
@@ -479,7 +496,10 @@ whatever charge C1 and the gates on the bus keep, and once the multiplier
 runs it holds st within a few millivolts of VSS. A 0.2 pF capacitor from VDD
 lifts st on every supply ramp, because the long pull-up alone takes tens of
 microseconds to raise it. The class-A reference has its own kick on VBA,
-released once GA is up. Once started, the start-up branches draw 28.5 to
+MS9, released once GA is up. VBA carries the gates of every class-A pfet,
+about 25,900 um2 (some 150 to 220 pF), so MS9 is long (L = 5 um): it pulls
+the bus down at a limited rate, and the class-A units come up 5 to 10 us
+after the ramp without the fourfold overshoot of a short kick. Once started, the start-up branches draw 28.5 to
 34.4 nA at tt, ss_cold and ff_hot and 15.5 to 45.8 nA at their crossings
 (row startup_branch).
 
@@ -494,45 +514,53 @@ the ADC input, a node held at VDD/2 through 10 kohm with 5 pF; every bench
 uses this load. The supply is 1.6 to 1.98 V, fed through 1 ohm in the
 benches.
 
-The filter starts by itself, but its bias does not settle within the
-specification's 50 us. After a supply ramp of 10 us from 0 V, the bias
-currents of bias_cgm and of every cell (every bias branch of bias_cgm, VGG's
-among them, a core's tail and M1 in each int_bal, the class-A units of
+The filter starts by itself, but its bias does not yet settle within the
+specification's 50 us everywhere. After a supply ramp of 10 us from 0 V, the
+bias currents of bias_cgm and of every cell (every bias branch of bias_cgm,
+VGG's among them, a core's tail and M1 in each int_bal, the class-A units of
 in_stage and of each coefficient cell) and the supply current settle within
-1% in 126.7 us at tt, 200.5 us at ss_cold and 89.2 us at ff_hot, and in 81.2
-to 210.8 us over every corner and crossing (row startup, listed in
-signoff/pending). The cores come last: each core's C1 is charged by its
-sense pair's 0.17 uA tail, and the cores' common mode then decays with the
-integrator's own time constant (doc/attempts/startup.rst). VGG's branch
-settles in 60.9 to 126.1 us and the class-A units in 39.1 to 41.8 us at tt,
-ss_cold and ff_hot. IOUT settles within 10 nA in 124.5 us at tt, 183.7 us
-at ss_cold and 89.9 us at ff_hot. The start-up branches, which carry no bias current, are not in that
-figure. A 200 nA input step at 300 us then reaches IOUT within 1 dB (row
-startup_step). Figures from the run of the row marked (2) in section 3.
+1% in 40.2 us at tt, 46.3 us at ss_cold and 39.5 us at ff_hot, but in 62.3
+us at ss_cold_low_rc and 60.0 us at ff_hot_high_rc (row startup, listed in
+signoff/pending). VGG's branch settles in 18.5 to 36.0 us and the class-A
+units in 18.3 to 43.9 us at those five corners; the cores' M1 come last. At
+125 C and 1.6 V and at the crossed corners the class-A units come up after
+the cores run and approach their point with the class-A bus's 9 to 10 us
+time constant; the coefficient cells clip briefly meanwhile, and the cores
+integrate that (doc/attempts/startup.rst). IOUT settles within 10 nA in 51.9
+us at tt, 72.8 us at ss_cold and 55.5 us at ff_hot. The start-up branches,
+which carry no bias current, are not in that figure. A 200 nA input step at
+300 us then reaches IOUT within 1 dB (row startup_step). Figures from the
+run of the row marked (2) in section 3.
 
 The bias also starts again after a supply interruption: after 40 us at 0 V,
 at 1.6 V and -40 C, the constant-gm and class-A references of bias_cgm (the
 drops on ns and sa; that figure times no other current) are back within 1%
-in 36.4 to 41.1 us after the ramp back at tt, ss_cold and ff_hot and in 20.8
-us at ss_cold_low_rc, and the supply current returns to within 0.11% of its
-value before the interruption (rows restart and restart_supply). At
-ff_hot_high_rc the row restart misses with 56.4 us and is listed in
-signoff/pending. After interruptions of 10 and 200 us at ss_cold (``make
-restart-offtimes``) the same two references are back within 1% in 31.0 and
-10.1 us, and the supply current within 0.10%. Like the restart figure,
-these time the two references alone, not the cells' currents.
+in 34.9 to 38.9 us after the ramp back at tt, ss_cold and ff_hot and at the
+two crossed corners, and the supply current returns to within 0.0004% of
+its value before the interruption (rows restart and restart_supply;
+``signoff sim signoff/lowpass.toml restart --corner
+ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` and the tt run of section 3,
+on the present circuit; 56.4 us at ff_hot_high_rc with the short class-A
+kick before). After interruptions of 10 and 200 us at ss_cold (``make
+restart-offtimes``, on the circuit before the start-up pull-up and the
+slower kick; not rerun) the same two references were back within 1% in
+31.0 and 10.1 us, and the supply current within 0.10%. Like the restart
+figure, these time the two references alone, not the cells' currents.
 
 The input stage's class-A current takes a 2 uA peak at IIN with a margin of 1.5; a
 burst of 10 uA peak clips the states, and the filter returns to its linear
-response within 117.4 us at ss_cold (the project's row overload_recovery,
-not met against 100 us).
+response within 92.8 us at ss_cold (the project's row overload_recovery,
+100 us or less; ``signoff sim signoff/lowpass.toml overload --corner
+ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` on the present circuit,
+117.4 us before the start-up pull-up and the common-mode loop of three
+times the gain; doc/attempts/overload.rst).
 
 7. Layout
 =========
 
 int_bal is drawn by a short Magic script (layout/int_bal.tcl) from the kit's
 device generators, with wires on explicit coordinates. Its area is
-78,519 um2 (figure int_bal.area_um2 of ``signoff run
+78,833 um2 (figure int_bal.area_um2 of ``signoff run
 signoff/integrator.toml``), against the plan's 30,000 um2, because the two
 banks of MIM units and the resistor row are side by side rather than
 stacked, and core B is placed beside core A. Core B is a translated copy of
@@ -576,8 +604,9 @@ into a failing one.
      - the start-up's kick capacitor returned to VSS, so the kick waits
        for the weak always-on pull-up
      - row startup at ss_cold (in a scratch deck of the startup bench the kick
-       fires about 85 us after the ramp). Row startup now misses on the
-       design itself (section 6), so the fault can catch nothing: the fault
+       fires about 85 us after the ramp). Row startup still misses on the
+       design itself at the crossed corners (section 6), so the fault can
+       catch nothing: the fault
        check fails it, and it is listed in signoff/pending until row
        startup passes.
    * - layout fault of int_bal
@@ -611,12 +640,9 @@ CI prints. They are listed below.
    * - offset (specification)
      - -181.5 / +158.0 nA at 3 sigma against 100 nA, four attempts recorded
    * - startup (specification)
-     - 81.2 to 210.8 us against 50 us over every corner and crossing (126.7
-       us at tt), three attempts recorded (doc/attempts/startup.rst)
-   * - restart (project)
-     - 56.4 us at ff_hot_high_rc against 50 us, one attempt recorded
-   * - overload_recovery (project)
-     - 117.4 us at ss_cold against 100 us, three attempts recorded
+     - 62.3 and 60.0 us at ss_cold_low_rc and ff_hot_high_rc against 50 us
+       (40.2 us at tt), and over 50 us at 125 C and 1.6 V in scratch decks;
+       seven attempts recorded (doc/attempts/startup.rst)
    * - integrator w0
      - judged with bias_cgm's schematic, because bias_cgm is not drawn
    * - headroom, core_im3, supply_budget, class_a_mismatch, area

@@ -94,8 +94,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
      - pfet pairs in their own well tied to their source, an uncascoded tail,
        and an overload case at ss_cold in the core bench.
      - every row at ss_cold; the overload bench, row
-       ``overload_recovery`` at ss_cold (missed, listed in
-       ``signoff/pending`` with ``doc/attempts/overload.rst``); headroom
+       ``overload_recovery`` at ss_cold (92.8 us, met since the start-up
+       mend; ``doc/attempts/overload.rst``); headroom
        bench (``make headroom``, 27 mV at I4's tail at ss_cold, listed)
    * - R7
      - Class-A copies at 1.5 times each branch's peak need 48 to 58 uA in
@@ -417,8 +417,8 @@ file; rows that are not met yet stand in ``signoff/pending``.
        pull-up and a ramp kick.
      - restart bench, rows ``restart`` and ``restart_supply``
    * - F88
-     - After a 10 us ramp the cores, VGG and the supply current settle 89 to
-       200 us late.
+     - After a 10 us ramp, cores, VGG and supply settle 89 to 200 us.
      - Serious
-     - Not mended; three attempts recorded.
-     - startup bench timing every bias current, row ``startup`` (pending)
+     - Partly mended: C1 pull-up, common-mode gain 3, slower kick; 39.5 to
+       62.3 us.
+     - startup bench, row ``startup`` (pending)

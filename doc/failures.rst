@@ -719,10 +719,18 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        up 43 mV by the cores' gates, returns through the degenerated MN6.
        The class-A reference, overshooting from its kick, decays with
        about 9 us.
-     - None yet. Three attempts are recorded in doc/attempts/startup.rst;
-       the best, a pull-up on C1 with a common-mode loop of three times the
-       gain, reached 52.4 to 71.6 us in scratch decks. Row startup stays in
-       signoff/pending.
+     - Partly mended: a pull-up MK on each core's C1, on while M3 is off;
+       a common-mode loop of three times the gain (subtractor M18 three
+       units of M17, M15 W = 2.45 um), both drawn in int_bal; the class-A
+       kick MS9 at L = 5 um in place of 1 um, so that the class-A units no
+       longer overshoot 4.3 times. 40.2 / 46.3 / 39.5 us at tt / ss_cold /
+       ff_hot, 62.3 and 60.0 us at ss_cold_low_rc and ff_hot_high_rc
+       (same command, extracted int_bal); VGG settles in 18.5 to 36.0 us.
+       Still over 50 us at 125 C and 1.6 V and at the crossed corners,
+       where the class-A bus (about 150 to 220 pF of gates on a 1 uA diode)
+       and the coefficient cells' clipping while the class-A units come up
+       hold the cores back. Seven attempts in doc/attempts/startup.rst; row
+       startup stays in signoff/pending.
    * - 89
      - The first whole ``.ci/run`` of this start-up bench (3a0b29a) ended
        SIGNOFF FAIL: the fault check refused startup_kick_cap_vss.
@@ -730,3 +738,13 @@ netlists. The other runs were scratch ngspice decks of one block at typical
        the design itself, so the fault can catch nothing.
      - The fault stays, listed in signoff/pending until row startup passes;
        the next whole run (b072b8d) ended SIGNOFF OPEN.
+   * - 90
+     - With MK added to the layout, the startup bench would have timed a
+       sense-pair device as core A's tail: Magic numbers the extracted
+       devices in drawing order, and X177 and X60 became M8 and M7 of the
+       cores.
+     - The bench reads the extracted devices by name, and the names follow
+       the layout script.
+     - The bench reads X176 (M14) and X64 (M1); tests/test_startup_probes.py
+       checks both against a fresh extraction, and fails when a layout
+       change moves them again.

@@ -22,6 +22,7 @@ array set core_size {
     M18  {nfet  2    16   1}
     MC3  {nfet 10    10   1}
     MC4  {nfet 10    10   1}
+    MK   {nfet  0.42  1   1}
     M7   {pfet 10   1.5  20}
     M8   {pfet 10   1.5  20}
     M11  {pfet  8     8   1}
@@ -58,9 +59,9 @@ array set sub_size {
     M10  {nfet  2     1   8}
     M11  {nfet  2     4   8}
     M12  {nfet  2     1   8}
-    M15  {nfet  2     4   4}
+    M15  {nfet  2.45  4   4}
     M17  {nfet  2     4   1}
-    M18  {nfet  2     4   1}
+    M18  {nfet  2     4   3}
     M22  {nfet  2     4   2}
     M23  {nfet  2     4   2}
     M24  {nfet  2    16   1}
@@ -324,7 +325,7 @@ set rows {
         {MA1 M2 M4 M13 M14 M1 M5 M3 M7 D1 M20/0 M21/0 M21/1 M20/1 D5 M8 M6 M19}
     N1  {M1 M2 M3 M4 M5 M6 M10 M9}
         {D2 M10 M9 M11 M12 D3}
-    N2  {M15 M16 M17 M18}
+    N2  {M15 M16 M17 M18 MK}
         {M24 M25 D4 M22/0 M23/0 M23/1 M22/1 D6 MA2 M15 M17 M18}
     R   {R3 R4 RZ}
         {A:MC3 A:MC4 B:MC4 B:MC3}
@@ -400,11 +401,12 @@ set core_nets {
     N1  IN    11    {M2/d}
     N1  OUT   12    {M1/d}
     N1  VSS   rail  {M5/s M6/s}
-    N2  D3    5     {M15/g}
+    N2  D3    5     {M15/g MK/g}
     N2  D4    3     {M16/g}
     N2  G5    2     {M15/s M17/d}
     N2  G6    1     {M16/s M18/d}
-    N2  VDD   4     {M15/d M16/d}
+    N2  VDD   4     {M15/d M16/d MK/d}
+    N2  VZ    6     {MK/s}
     N2  VSS   rail  {M17/s M18/s}
     R   N9    1     {R3/n}
     R   N10   0     {R4/n}

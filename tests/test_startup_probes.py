@@ -18,8 +18,8 @@ GDS = ROOT / "build" / "layout" / "int_bal.gds"
 
 # extracted name -> (drain, gate, source, body, model, w, l) of the device meant
 PROBES = {
-    "X177": ("xa_tail", "VBP", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 8.2, 8.0),   # M14
-    "X60":  ("ia", "VGG", "xa_s1", "VSS", "sky130_fd_pr__nfet_01v8", 3.0, 18.0),    # M1
+    "X176": ("xa_tail", "VBP", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 8.2, 8.0),   # M14
+    "X64":  ("ia", "VGG", "xa_s1", "VSS", "sky130_fd_pr__nfet_01v8", 3.0, 18.0),    # M1
 }
 
 

@@ -77,3 +77,21 @@ figure. What the plan's finding R6 asks (the sense pair leaving its range
 and Gm collapsing) is not separated from the free response by this metric;
 a probe after the burst, compared with the same probe alone, would measure
 the return to linear operation, and is not built.
+
+Later change
+============
+
+The start-up mend (doc/attempts/startup.rst, attempt 4: a pull-up MK on
+each core's C1 gated by D3, a common-mode loop of three times the gain and
+a slower class-A kick) brought the figure to 92.8 us at ss_cold, where the
+row is judged (``signoff sim signoff/lowpass.toml overload --corner
+ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc``, extracted int_bal; 78.1 us
+at ff_hot, 74.3 at ss_cold_low_rc and 138.9 at ff_hot_high_rc, where the
+earlier circuit gave 138.8). The row is met and left ``signoff/pending``.
+Which of the three changes moved it was not separated. The bound of the
+analysis above assumed that the error left after the burst decays with
+section B's time constant alone from 2 to 4 uA; a smaller error at the end
+of the burst, as a core that clips recovers its C1 through MK, would give
+that, but the error at the end of the burst was not read on the new
+circuit.
+

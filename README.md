@@ -56,8 +56,8 @@ figures were read from that run with `python3 -m cayo.results build/signoff
 | im3 | dBc | <= -40 | specification | -57.37 | -55.33 | -60.16 |  |  |  |
 | offset | nA | -100 to 100 | specification |  |  |  | -136.6 / 143.8 |  |  |
 | noise | nA | <= 2.5 | specification |  |  |  |  | 2.021 | 1.993 |
-| startup (2) | us | <= 50 | specification | 126.7 | 200.5 | 89.2 |  |  |  |
-| supply_current | uA | <= 150 | specification | 146.5 |  |  |  |  |  |
+| startup (2) | us | <= 50 | specification | 40.2 | 46.3 | 39.5 |  |  |  |
+| supply_current (2) | uA | <= 150 | specification | 148.3 |  |  |  |  |  |
 | function_typ | dB | -1 to 1 | specification | 0.0405 |  |  |  |  |  |
 | function_corners | dB | >= 40 | specification | 57.34 | 65.49 | 49.88 |  |  |  |
 | stability | % | <= 16 | specification | 12.10 | 10.76 | 14.43 |  |  |  |
@@ -81,39 +81,56 @@ sweeps where a row has them).
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | cutoff_crossings (cutoff at -40 and 125 C, 1.6 and 1.98 V) | 14 to 26 kHz | 14.42 kHz (25.13 at the other end) | ss_cold, -40 C, 1.6 V |
-| cm_shift (each core under a 130 nA common-mode error) | <= 500 nA | 132.5 nA | ss_cold |
-| cm_settle | <= 100 us | 55.3 us | ss_cold |
+| cm_shift (each core under a 130 nA common-mode error) (2) | <= 500 nA | 46.8 nA | ss_cold |
+| cm_settle (2) | <= 100 us | 11.1 us | ss_cold |
 | core_margin (M1, the followers, the sense pair and the tail at full scale) | >= 50 mV | 67.2 mV | ff_hot |
 | mirror_margin (every saturated device of coef1 to coef4, two tones) | >= 50 mV | 58.6 mV | ss_cold |
 | input_margin (every saturated device of in_stage, two tones) | >= 50 mV | 59.7 mV | ss_cold |
 | core_if2 (forward current of M2) | >= 3 uA | 3.46 uA | ff_hot |
 | core_im3 (one int_bal, stretch) | <= -62 dBc | -49.1 dBc | ff_hot |
 | supply_mismatch (mean + 3 sigma over the 30 samples) | <= 150 uA | 152.3 uA | tt |
-| overload_recovery (10 uA peak burst) | <= 100 us | 120.3 us | ss_cold |
+| overload_recovery (10 uA peak burst) (2) | <= 100 us | 92.8 us | ss_cold |
 | class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 0.989 and 1.082 | ss_cold, -40 C, 1.6 V and ff_hot, -40 C, 1.98 V |
 | startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.1 nA | ff_hot |
 | startup_branch (start-up branches once started) (1) | <= 50 nA | 34.4 nA | ff_hot |
-| restart (bias within 1% after a 40 us supply interruption, 1.6 V, -40 C) (1) | <= 50 us | 41.1 us (56.4 us at ff_hot_high_rc, not met) | tt |
-| restart_supply (supply after the interruption against before it) (1) | <= 1% | 0.10% | ss_cold |
+| restart (bias within 1% after a 40 us supply interruption, 1.6 V, -40 C) (2) | <= 50 us | 38.9 us (at ff_hot_high_rc also 38.9) | ss_cold |
+| restart_supply (supply after the interruption against before it) (2) | <= 1% | 0.0004% | ss_cold |
 
-Rows marked (1) come from `signoff sim signoff/lowpass.toml restart startup
---corner tt,ss_cold,ff_hot` and the same restart bench at ss_cold_low_rc and
-ff_hot_high_rc, on bias_cgm's present start-up (a sense on a copy of the
+The row marked (1) comes from `signoff sim signoff/lowpass.toml restart startup
+--corner tt,ss_cold,ff_hot`, on bias_cgm's start-up (a sense on a copy of the
 multiplier's own branch, an always-on pull-up of 40 long pfets and a kick
-capacitor from VDD), which came after the whole run above. The locked limits
+capacitor from VDD), which came after the whole run above, before the
+start-up pull-up and the slower class-A kick (28.5 to 34.4 nA again at the
+five corners in the startup run of the rows marked (2)). The locked limits
 now also cross each MOS corner with the other passive corner
 (ss_cold_low_rc, ff_hot_high_rc). At those two corners class_a_bias,
-mirror_margin, core_if2, cutoff_crossings and model_cutoff miss, and restart
-misses at ff_hot_high_rc; `signoff/pending` gives each figure and its run.
+mirror_margin, core_if2, cutoff_crossings and model_cutoff miss;
+`signoff/pending` gives each figure and its run.
 
-The row marked (2) comes from `signoff sim signoff/lowpass.toml startup
+The rows marked (2) come from `signoff sim signoff/lowpass.toml startup
 --corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc` on the present
-circuit, with the startup bench that times every bias current of bias_cgm
-and of the cells (VGG's branch, a core's tail and M1 in each int_bal, the
-class-A units) and the supply current to 1% after a 10 us ramp. It is not
-met: 120.0 and 157.1 us at ss_cold_low_rc and ff_hot_high_rc, 81.2 to 210.8
-us over every crossing, against 50 us; the cores settle last
-(doc/attempts/startup.rst, listed in `signoff/pending`).
+circuit (a pull-up on each core's C1, a common-mode loop of three times the
+gain and a slower class-A kick), with the startup bench that times every
+bias current of bias_cgm and of the cells (VGG's branch, a core's tail and
+M1 in each int_bal, the class-A units) and the supply current to 1% after a
+10 us ramp. Row startup is met at those three corners but not at
+ss_cold_low_rc and ff_hot_high_rc (62.3 and 60.0 us), nor at 125 C and
+1.6 V, where the class-A units come up after the cores run
+(doc/attempts/startup.rst, listed in `signoff/pending`). The change moved
+the other rows little: at tt, `signoff sim signoff/lowpass.toml step tran
+offset noise classa cmstep core model overload --corner tt` gives an offset
+of -152.4 / +141.6 nA and a supply over the samples of 154.2 uA at mean + 3
+sigma, and `signoff sim signoff/lowpass.toml restart im3 ac --corner tt`
+gives IM3 -58.9 dBc and a cutoff of 18.99 kHz. The restart rows (2) come
+from that tt run and `signoff sim signoff/lowpass.toml restart --corner
+ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`: 34.3 to 38.9 us at all five
+corners (56.4 us at ff_hot_high_rc before the slower class-A kick). The
+overload_recovery row (2), judged at ss_cold, comes from `signoff sim
+signoff/lowpass.toml overload --corner
+ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc` (120.3 us in the whole run
+above), and cm_shift and cm_settle (2) from `signoff sim signoff/lowpass.toml
+cmstep --corner ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc` (132.5 nA and
+55.3 us before, with a common-mode loop gain of one).
 
 In that run the spec check ended OPEN (21 of 24 items). Missed, and listed
 in `signoff/pending` with their figures and records: the offset,
