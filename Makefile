@@ -170,7 +170,8 @@ model-offset: netlists layout
 # from stale figures. The sweep needs matplotlib (requirements-plots.txt).
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_OUT     := build/signoff/model_corners
-MODEL_PARAMS  := $(MODEL_CORNERS:%=$(MODEL_OUT)/spec/model/%/model_params.toml)
+MODEL_FULL    := $(MODEL_OUT)/full
+MODEL_PARAMS  := $(MODEL_CORNERS:%=$(MODEL_FULL)/%/model_params.toml)
 MODEL_JOBS    ?= 3
 MODEL_SIM     := signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT)
 
@@ -187,6 +188,13 @@ dynamic-range: netlists layout
 	@mkdir -p build
 	rm -f $(MODEL_PARAMS) $(POINT_VALUES)
 	-$(MODEL_SIM) | tee build/model_corners.log
+	@# the model bench of the configuration fits with --linear; the sweep
+	@# needs the cubic terms, so the whole fit runs again on each corner's
+	@# header and netlist that signoff composed
+	for c in $(MODEL_CORNERS); do mkdir -p $(MODEL_FULL)/$$c; \
+	  SIGNOFF_DIR=$(abspath $(MODEL_FULL))/$$c SIGNOFF_HEADER=$(abspath $(MODEL_OUT))/spec/model/$$c/header.spice \
+	  SIGNOFF_NETLIST=$(abspath $(MODEL_OUT))/spec/model/$$c/cells.spice SIGNOFF_CORNER=$$c \
+	  $(PYTHON) -m cayo.fit > $(MODEL_FULL)/$$c/fit.log 2>&1 & done; wait
 	@missing=0; for params in $(MODEL_PARAMS); do \
 	  [ -s $$params ] || { echo "dynamic-range: no parameter file $$params (build/model_corners.log)"; missing=1; }; \
 	done; exit $$missing

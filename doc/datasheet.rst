@@ -185,9 +185,9 @@ the class-A unit in the filter's checked operating point, which gave the same
      - extracted int_bal (2), **not met**
    * - Restart after 40 us at 0 V, 1.6 V and -40 C (us)
      - restart
-     - 34.9
-     - 36.6
-     - 38.9
+     - 35.0
+     - 36.7
+     - 38.8
      - 34.3 and 38.9 at the crossed corners
      - 50 or less
      - extracted int_bal (2)
@@ -242,8 +242,7 @@ corners that cross the MOS and passive corners; the offset and the supply
 over the samples from ``signoff sim signoff/lowpass.toml step tran offset
 noise classa cmstep core model overload --corner tt``; the restart row from
 ``signoff sim signoff/lowpass.toml restart --corner
-ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` and ``signoff sim
-signoff/lowpass.toml restart im3 ac --corner tt``. The restart row is judged
+tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc``. The restart row is judged
 at 1.6 V and -40 C at each corner. Otherwise the locked corners ss_cold_low_rc and ff_hot_high_rc, which
 cross the MOS and passive corners, are not in this table (signoff/pending
 lists what misses there).
@@ -535,13 +534,11 @@ run of the row marked (2) in section 3.
 The bias also starts again after a supply interruption: after 40 us at 0 V,
 at 1.6 V and -40 C, the constant-gm and class-A references of bias_cgm (the
 drops on ns and sa; that figure times no other current) are back within 1%
-in 34.9 to 38.9 us after the ramp back at tt, ss_cold and ff_hot and at the
-two crossed corners, and the supply current returns to within 0.0004% of
-its value before the interruption (rows restart and restart_supply;
-``signoff sim signoff/lowpass.toml restart --corner
-ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` and the tt run of section 3,
-on the present circuit; 56.4 us at ff_hot_high_rc with the short class-A
-kick before). After interruptions of 10 and 200 us at ss_cold (``make
+in 34.3 to 38.9 us after the ramp back at the five corners, and the supply
+current returns to within 0.003% of its value before the interruption (rows
+restart and restart_supply; ``signoff sim signoff/lowpass.toml restart
+--corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`` on the present
+circuit; 56.4 us at ff_hot_high_rc with the short class-A kick before). After interruptions of 10 and 200 us at ss_cold (``make
 restart-offtimes``, on the circuit before the start-up pull-up and the
 slower kick; not rerun) the same two references were back within 1% in
 31.0 and 10.1 us, and the supply current within 0.10%. Like the restart
@@ -713,7 +710,9 @@ names the same source beside every value.
        so it holds coef4's output noise and the load's)
    * - offset sigma of I1 to I4 and IOUT
      - model_offset.spice, 12 mismatch samples at tt (make model-offset;
-       the model bench of CI fits without them)
+       the model bench of CI fits without them, and with --linear, without
+       the tones bench: its cubic terms come from make dynamic-range and
+       make model-offset)
      - DC input that nulls each integrator, through its source copy
 
 The copies' poles matter. Taking the poles and the integrators' delays out

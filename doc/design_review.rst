@@ -336,8 +336,9 @@ file; rows that are not met yet stand in ``signoff/pending``.
        row runs at five corners. The class-A reference and the cutoff have
        had no design work at those corners yet.
      - open: rows ``class_a_bias``, ``cutoff_crossings``,
-       ``mirror_margin``, ``core_if2``, ``model_cutoff`` at the crossed
-       corners (listed in ``signoff/pending``)
+       ``mirror_margin``, ``core_if2`` at the crossed corners (listed in
+       ``signoff/pending``); ``model_cutoff`` met at all five corners since
+       the start-up mend (whole ``.ci/run`` of 0bf903b)
    * - R32
      - A front end returned to VSS in place of VCM gives OUTP no signal: the
        passband falls by about 6 dB and half the source's common mode

@@ -748,3 +748,17 @@ netlists. The other runs were scratch ngspice decks of one block at typical
      - The bench reads X176 (M14) and X64 (M1); tests/test_startup_probes.py
        checks both against a fresh extraction, and fails when a layout
        change moves them again.
+   * - 91
+     - The whole ``.ci/run`` of 0bf903b ended SIGNOFF FAIL, and took 41.5
+       minutes and 242.6 CPU-minutes (aim 200).
+     - The fail: row model_cutoff, listed as pending for its missing figure
+       at ff_hot_high_rc, now passes there (0.839%), and a pending row under
+       which nothing fails is refused. The time: with that figure the model
+       bench runs its whole fit at ff_hot_high_rc too, about 16 minutes a
+       corner.
+     - The row left signoff/pending. The model bench of the configuration
+       runs with ``--linear`` (no tones bench, which only the cubic terms
+       need; make dynamic-range and make model-offset run the whole fit),
+       and the restart bench holds 150 us in place of 250 us before the
+       interruption and after the return.
+

@@ -44,3 +44,16 @@ the fall.
        dips while the cores settle (scratch deck of the same run folder
        with the bus nodes saved).
      - extracted int_bal
+
+Later change
+============
+
+With the start-up mend (doc/attempts/startup.rst, attempt 4), whose class-A
+kick MS9 is long (L = 5 um), the row gives 34.3 to 38.9 us at all five
+corners, 38.9 us at ff_hot_high_rc (``signoff sim signoff/lowpass.toml
+restart --corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc``), and
+left ``signoff/pending``. Which part of the mend moved it was not separated.
+The bench now holds the filter 150 us at its point before the interruption
+and after the return (250 us before), since the start-up settles within
+72 us at every point run.
+

@@ -93,8 +93,8 @@ sweeps where a row has them).
 | class_a_bias (VBA unit over 1 uA, every crossing) | 0.95 to 1.1 | 0.989 and 1.082 | ss_cold, -40 C, 1.6 V and ff_hot, -40 C, 1.98 V |
 | startup_step (200 nA step at IOUT after start-up) | >= 178 nA | 199.1 nA | ff_hot |
 | startup_branch (start-up branches once started) (1) | <= 50 nA | 34.4 nA | ff_hot |
-| restart (bias within 1% after a 40 us supply interruption, 1.6 V, -40 C) (2) | <= 50 us | 38.9 us (at ff_hot_high_rc also 38.9) | ss_cold |
-| restart_supply (supply after the interruption against before it) (2) | <= 1% | 0.0004% | ss_cold |
+| restart (bias within 1% after a 40 us supply interruption, 1.6 V, -40 C) (2) | <= 50 us | 38.9 us | ff_hot_high_rc |
+| restart_supply (supply after the interruption against before it) (2) | <= 1% | 0.003% | ff_hot_high_rc |
 
 The row marked (1) comes from `signoff sim signoff/lowpass.toml restart startup
 --corner tt,ss_cold,ff_hot`, on bias_cgm's start-up (a sense on a copy of the
@@ -104,8 +104,11 @@ start-up pull-up and the slower class-A kick (28.5 to 34.4 nA again at the
 five corners in the startup run of the rows marked (2)). The locked limits
 now also cross each MOS corner with the other passive corner
 (ss_cold_low_rc, ff_hot_high_rc). At those two corners class_a_bias,
-mirror_margin, core_if2, cutoff_crossings and model_cutoff miss;
-`signoff/pending` gives each figure and its run.
+mirror_margin, core_if2 and cutoff_crossings miss; `signoff/pending` gives
+each figure and its run. model_cutoff, which had no figure at
+ff_hot_high_rc (the model's stage deck missed the bias check there), gives
+0.080 to 0.839% at all five corners in the whole `.ci/run` of 0bf903b, after
+the slower class-A kick; why the stage deck now lands was not examined.
 
 The rows marked (2) come from `signoff sim signoff/lowpass.toml startup
 --corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc` on the present
@@ -122,9 +125,9 @@ offset noise classa cmstep core model overload --corner tt` gives an offset
 of -152.4 / +141.6 nA and a supply over the samples of 154.2 uA at mean + 3
 sigma, and `signoff sim signoff/lowpass.toml restart im3 ac --corner tt`
 gives IM3 -58.9 dBc and a cutoff of 18.99 kHz. The restart rows (2) come
-from that tt run and `signoff sim signoff/lowpass.toml restart --corner
-ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`: 34.3 to 38.9 us at all five
-corners (56.4 us at ff_hot_high_rc before the slower class-A kick). The
+from `signoff sim signoff/lowpass.toml restart --corner
+tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc`: 34.3 to 38.9 us at all
+five corners (56.4 us at ff_hot_high_rc before the slower class-A kick). The
 overload_recovery row (2), judged at ss_cold, comes from `signoff sim
 signoff/lowpass.toml overload --corner
 ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc` (120.3 us in the whole run
@@ -163,8 +166,11 @@ The model bench (`[[bench]] name = "model"`, `cayo/fit.py`) fits the
 behavioural model `cayo/model.py` at each corner from stage benches that
 hold each int_bal between the cells of its filter position, runs the
 filter's own ac deck on the same netlist, and prints both cutoffs (row
-model_cutoff). Its mismatch samples, which give the model's offset, run
-outside CI (`make model-offset`). The model's long amplitude sweeps, IM3
+model_cutoff). In CI it runs with `--linear`: the row needs only the
+linear fit, and the tones bench that gives the cubic terms (about 5 of its
+16 minutes a corner) runs in `make dynamic-range` and `make model-offset`,
+which repeat the whole fit. Its mismatch samples, which give the model's
+offset, run outside CI (`make model-offset`). The model's long amplitude sweeps, IM3
 and THD from 10 nA to 4 uA per tone with the noise floor and the dynamic
 range, are in `doc/dynamic_range.rst` (`make dynamic-range`, run on an
 earlier netlist).
