@@ -175,9 +175,14 @@ and THD from 10 nA to 4 uA per tone with the noise floor and the dynamic
 range, are in `doc/dynamic_range.rst` (`make dynamic-range`, run on an
 earlier netlist).
 
-The whole `.ci/run` of 09eb2ff took 38.2 minutes on 8 cores (spec check of
-the lowpass configuration 1870 s, its fault check 250 s), over the 30
-minutes that CI aims at. The model bench at tt ends last: its stage benches
+The whole `.ci/run` of 803a7ca, on a clean clone with an empty HOME, took
+38.2 minutes on 8 cores and 224.0 CPU-minutes (spec check of the lowpass
+configuration 1538 s, its fault check 638 s), over the 30 minutes and the
+200 CPU-minutes that CI aims at; a 2-core machine would need about 112
+minutes. The ac bench at its 25 points, the startup, tran, restart, offset
+and im3 benches take the most, and the fault check runs the startup bench
+again for a fault that cannot catch while row startup misses. Earlier, the
+model bench at tt ended last: its stage benches
 solve about a dozen operating points, gmin stepping first, which source
 stepping alone could not replace (doc/failures.rst, 83 and 84).
 
