@@ -419,8 +419,9 @@ its gate on D3, charges C1 after a supply ramp while M3 is still off, since
 the sense pair's 0.15 uA tail alone would take tens of microseconds. Once the
 core runs, D3 - VZ is 0.29 V at tt (0.11 V at ff_hot) against MK's
 threshold, raised by the body effect at VZ near 1 V, and MK carries about
-1 pA (operating point of the startup bench at tt, ff_hot, ff_hot_high_rc and
-ss_cold, schematic int_bal).
+1 pA (operating points of scratch copies of the startup bench at tt, ff_hot,
+ff_hot_high_rc and ss_cold with the schematic int_bal; not a committed
+bench).
 
 The core schematic is drawn below in signal-flow order (``make
 schematic-figures``).
@@ -443,7 +444,8 @@ loop in the subtractor compares it with its bias and returns correction
 currents (CMP, CMN) to both core inputs. Its error mirror M18 is three units
 of the diode M17, and M15, the class-A reference it compares with, is
 widened so that M17 idles near 0.1 uA: a loop gain of three that settles the
-cores' common mode after a supply ramp without more idle current. It holds each core's output within
+cores' common mode after a supply ramp. The filter draws 1.7 uA more at tt
+(148.3 against 146.5 uA, startup bench, row marked (2) in section 3). It holds each core's output within
 46.8 nA under a 130 nA common-mode input error and settles within 11.1 us
 (rows cm_shift and cm_settle, worst at ss_cold; ``signoff sim
 signoff/lowpass.toml cmstep --corner
@@ -496,9 +498,11 @@ runs it holds st within a few millivolts of VSS. A 0.2 pF capacitor from VDD
 lifts st on every supply ramp, because the long pull-up alone takes tens of
 microseconds to raise it. The class-A reference has its own kick on VBA,
 MS9, released once GA is up. VBA carries the gates of every class-A pfet,
-about 25,900 um2 (some 150 to 220 pF), so MS9 is long (L = 5 um): it pulls
-the bus down at a limited rate, and the class-A units come up 5 to 10 us
-after the ramp without the fourfold overshoot of a short kick. Once started, the start-up branches draw 28.5 to
+about 25,900 um2 (W L m summed over the schematic netlists; some 150 to 220
+pF estimated from the oxide capacitance), so MS9 is long (L = 5 um): it
+pulls the bus down at a limited rate, and the class-A units come up 5 to 10
+us after the ramp without the fourfold overshoot of a short kick (scratch
+copies of the startup bench, doc/attempts/startup.rst, attempt 4). Once started, the start-up branches draw 28.5 to
 34.4 nA at tt, ss_cold and ff_hot and 15.5 to 45.8 nA at their crossings
 (row startup_branch).
 

@@ -168,7 +168,8 @@ hold each int_bal between the cells of its filter position, runs the
 filter's own ac deck on the same netlist, and prints both cutoffs (row
 model_cutoff). In CI it runs with `--linear`: the row needs only the
 linear fit, and the tones bench that gives the cubic terms (about 5 of its
-16 minutes a corner) runs in `make dynamic-range` and `make model-offset`,
+16 minutes at ff_hot, read from the run folder's file times in the whole
+`.ci/run` of 0bf903b) runs in `make dynamic-range` and `make model-offset`,
 which repeat the whole fit. Its mismatch samples, which give the model's
 offset, run outside CI (`make model-offset`). The model's long amplitude sweeps, IM3
 and THD from 10 nA to 4 uA per tone with the noise floor and the dynamic
